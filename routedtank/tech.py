@@ -1,0 +1,61 @@
+"""Layers and the design rules of IHP SG13G2 that the generators use."""
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+DBU = 0.001
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "Substrate": (40, 0),
+}
+
+# contact and via cuts: size, space, enclosure by the layer below, enclosure by the layer above
+CUTS = {
+    "Cont": {"size": 0.16, "space": 0.18, "below": 0.07, "above": 0.05},
+    "Via1": {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    "Via2": {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+}
+
+RULES = {
+    "poly_over_activ": 0.18,
+    "cont_to_gate": 0.11,
+    "psd_over_pactiv": 0.18,
+    "psd_over_gate_end": 0.30,
+    "nwell_over_pactiv": 0.31,
+    "nwell_over_ntap": 0.24,
+    "nwell_space_other_net": 1.80,
+    "nwell_to_ptap": 0.24,
+    "psd_space": 0.31,
+    "activ_space": 0.21,
+    "metal1_space": 0.18,
+    "metal2_space": 0.21,
+    "metal3_space": 0.21,
+}
+
+
+def snap(value, grid=GRID):
+    """Round a length in um to the manufacturing grid."""
+    return round(round(value / grid) * grid, 6)
+
+
+def snap_down(value, grid=GRID):
+    steps = int((value + 1e-9) // grid)
+    return round(steps * grid, 6)

@@ -1,0 +1,58 @@
+# routedtank
+
+routedtank is a Python library of klayout.db layout primitives for IHP SG13G2
+(1.2 V sg13_lv devices) and the blocks of a 5 GHz quadrature LO drawn with
+them. The central block is a bulk-coupled Colpitts QVCO, after *A Colpitts
+CMOS Quadrature VCO Using Direct Connection of Substrates for Coupling*
+(Ebrahimi and Naseh). Every block is generated from one parameter file in
+`params/`, which gives both the layout and the schematic netlist.
+
+## Set up and run
+
+On a machine with the tools below:
+
+    make setup    # Python environment in .venv, with the pinned packages from PyPI
+    make check    # builds every view, runs the tests and signs off
+
+`make` alone builds the views under `build/`. `make check` ends with
+`signoff run signoff/lo.toml`, whose last line is the verdict. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which `.ci/run` prints first.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Python 3.11 and make | generators, tests, build |
+| KLayout 0.30 | runs the generators (`klayout -zz`), so that the kit's SG13_dev PCells load |
+| IHP SG13G2 kit under `PDK_ROOT` | PCells, DRC and LVS decks, ngspice models |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| ngspice 45 | benches |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, LEF, planted faults |
+
+`KLAYOUT_PATH` is set by the Makefile to the kit's `libs.tech/klayout`
+folder. `PDK_ROOT` defaults to `/opt/pdk`.
+
+## Specification
+
+The specification is locked. `signoff/lo.limits.toml` is an unchanged copy of
+the shared lock, refreshed from the checkout beside this one with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and `signoff/lo.toml` includes it. CI does not copy the lock, and `signoff run`
+fails when the copy differs. `signoff/pending` holds every row, cell, study
+and fault that is not met or not built yet.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `routedtank/primitives/` | guard ring, PMOS pair, varactor array |
+| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair` and `varactor_pair` |
+| `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell |
+| `params/qvco.toml` | sizes and layout settings of the QVCO |
+| `views/schematic/` | schematic netlists written by `make views`, compared with the build by `signoff` |
+| `signoff/` | `lo.toml`, the locked `lo.limits.toml` and `pending` |
+| `tests/` | tests, with inputs in `tests/cases/` |
+| `doc/` | design description and design review |
