@@ -48,12 +48,27 @@ def test_dummies_stand_at_both_ends(built):
         assert set(dummy["nets"][t] for t in "dgs") == {"VDD"}
 
 
-def test_each_switch_half_sits_in_a_well_of_its_own_bulk(built):
+def test_each_switch_half_sits_in_a_well_of_its_own(built):
     manifest = manifest_of(built, "switch_pair")
-    assert [w["net"] for w in manifest["wells"]] == ["A", "B", "A"]
+    assert [w["net"] for w in manifest["wells"]] == ["VDD", "A", "B", "B", "A", "VDD"]
+    assert all(len(w["devices"]) == 1 for w in manifest["wells"])
     for device in manifest["devices"]:
-        bulk = device["nets"]["b"]
-        assert bulk == {"A": "A", "B": "B", "": "A"}[device["group"]]
+        assert device["nets"]["b"] == {"A": "A", "B": "B", "": "VDD"}[device["group"]]
+
+
+def well_area(manifest, net):
+    return sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in
+               (w["box"] for w in manifest["wells"] if w["net"] == net))
+
+
+@pytest.mark.parametrize("cell_name,nets", [("switch_pair", "AB"), ("varactor_pair", "CD")])
+def test_coupling_wells_carry_equal_area(built, cell_name, nets):
+    manifest = manifest_of(built, cell_name)
+    layout, cell = read(built / "gds" / f"{cell_name}.gds")
+    drawn = flat_region(layout, cell, "NWell").area() * tech.DBU ** 2
+    assert drawn == pytest.approx(sum(well_area(manifest, net) for net in {w["net"] for w in manifest["wells"]}))
+    first, second = nets
+    assert well_area(manifest, first) == pytest.approx(well_area(manifest, second), rel=1e-9)
 
 
 @pytest.mark.parametrize("cell_name", CELLS)
@@ -65,13 +80,13 @@ def test_every_coupling_well_lies_inside_a_closed_ring(built, cell_name):
     assert all(count == 1 for count in wells_per_hole(layout, cell))
 
 
-def test_a_ring_with_a_one_grid_gap_is_found(built, tmp_path):
+def test_a_ring_with_a_one_grid_gap_is_found(built):
     layout, cell = read(built / "gds" / "switch_pair.gds")
-    ring = manifest_of(built, "switch_pair")["rings"][0]
-    x0, y0, x1, _ = ring["outer"]
-    hole_y0 = ring["holes"][0][1]
-    middle = (x0 + x1) / 2
-    cut = db.DBox(middle, y0 - 1, middle + tech.GRID, hole_y0 + 0.01)
+    manifest = manifest_of(built, "switch_pair")
+    ring = manifest["rings"][0]
+    hole = ring["holes"][1]
+    middle = tech.snap((hole[0] + hole[2]) / 2)
+    cut = db.DBox(middle, ring["outer"][1] - 1, middle + tech.GRID, hole[1] + 0.01)
     flat = layout.cell(layout.add_cell("flat"))
     flat.copy_tree(cell)
     flat.flatten(True)
@@ -81,8 +96,7 @@ def test_a_ring_with_a_one_grid_gap_is_found(built, tmp_path):
         flat.shapes(index).clear()
         flat.shapes(index).insert(region)
     open_wells = unringed_wells(layout, flat)
-    middle_well = manifest_of(built, "switch_pair")["wells"][1]
-    assert [well.to_dtype(tech.DBU).left for well in open_wells] == pytest.approx([middle_well["box"][0]])
+    assert [well.to_dtype(tech.DBU).left for well in open_wells] == pytest.approx([manifest["wells"][1]["box"][0]])
 
 
 @pytest.mark.parametrize("cell_name,ports", CELLS.items())

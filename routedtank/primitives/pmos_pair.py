@@ -12,8 +12,10 @@ def pmos_pair(layout, name, device_a, device_b, source, sizes, layout_params, sp
 
     device_a and device_b are dictionaries with the drain, gate and bulk nets
     of the two devices. Each device is drawn as two halves of w / 2. With
-    split_wells each half sits in a well of its own bulk net; otherwise every
-    device shares one well on shared_bulk.
+    split_wells each half sits in an n-well of its own, and the two dummies
+    sit in wells of their own tied to the source, so that every coupling well
+    carries the same area and the same neighbours. Otherwise every device
+    shares one well on shared_bulk.
     """
     w, l, finger_w = sizes["w"], sizes["l"], sizes["finger_w"]
     half_fingers = round(w / 2 / finger_w)
@@ -22,6 +24,7 @@ def pmos_pair(layout, name, device_a, device_b, source, sizes, layout_params, sp
         raise ValueError(f"{name}: a shared well needs its bulk net")
     well_a = device_a["bulk"] if split_wells else shared_bulk
     well_b = device_b["bulk"] if split_wells else shared_bulk
+    well_dummy = source if split_wells else shared_bulk
 
     def half(label, device, well, suffix):
         return Device(f"{label}{suffix}", well, w / 2, l, half_fingers,
@@ -32,13 +35,17 @@ def pmos_pair(layout, name, device_a, device_b, source, sizes, layout_params, sp
                       source, source, source, role="dummy")
 
     devices = [
-        dummy("_left", well_a),
+        dummy("_left", well_dummy),
         half("A", device_a, well_a, "_left"),
         half("B", device_b, well_b, "_left"),
         half("B", device_b, well_b, "_right"),
         half("A", device_a, well_a, "_right"),
-        dummy("_right", well_a),
+        dummy("_right", well_dummy),
     ]
+    if split_wells:
+        wells = [(device.well, [device]) for device in devices]
+    else:
+        wells = [(shared_bulk, devices)]
 
     drain_nets = [device_a["drain"], device_b["drain"]]
     gate_nets = [device_a["gate"], device_b["gate"]]
@@ -47,7 +54,7 @@ def pmos_pair(layout, name, device_a, device_b, source, sizes, layout_params, sp
     bottom = [source] + [net for net in bulks if net != source]
 
     cell = layout.create_cell(name)
-    manifest, vias = draw_row(cell, devices, top, bottom, layout_params)
+    manifest, vias = draw_row(cell, wells, top, bottom, layout_params)
     manifest["matched"] = [{"name": name, "kind": "common_centroid", "groups": ["A", "B"]}]
     manifest["coupling_wells"] = bulks if split_wells else []
     manifest["via2"] = vias

@@ -64,17 +64,6 @@ class Device:
         return self.source if k % 2 == 0 else self.drain
 
 
-def wells_of(devices):
-    """Consecutive devices that share a well net make one well."""
-    wells = []
-    for device in devices:
-        if wells and wells[-1][0] == device.well:
-            wells[-1][1].append(device)
-        else:
-            wells.append((device.well, [device]))
-    return wells
-
-
 def place_pcell(cell, device, x, y):
     layout = cell.layout()
     pcell = layout.create_cell("pmos", tech.PCELL_LIBRARY, {
@@ -121,8 +110,14 @@ def strap_roles(device, count):
     return [device.gate] + middle + [device.gate]
 
 
-def draw_row(cell, devices, top_tracks, bottom_tracks, layout_params, ring_net="VSS"):
-    """Draw the row in cell and return its manifest and the count of vias per net."""
+def draw_row(cell, wells, top_tracks, bottom_tracks, layout_params, ring_net="VSS"):
+    """Draw the row in cell and return its manifest and the count of vias per net.
+
+    wells is a list of (net, devices), one entry for each n-well from left to right.
+    """
+    devices = [device for _, members in wells for device in members]
+    if any(device.well != net for net, members in wells for device in members):
+        raise ValueError("every device must sit in a well of its own bulk net")
     strap_w = layout_params["strap_width"]
     track_w = layout_params["track_width"]
     ring_w = layout_params["ring_width"]
@@ -144,7 +139,7 @@ def draw_row(cell, devices, top_tracks, bottom_tracks, layout_params, ring_net="
     bars = {}
     x = ring_w + clearance
     holes = []
-    for index, (net, members) in enumerate(wells_of(devices)):
+    for index, (net, members) in enumerate(wells):
         well_x0 = x
         x += NWELL_MARGIN + strap_w + DEVICE_GAP
         for device in members:

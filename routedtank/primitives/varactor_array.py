@@ -20,7 +20,7 @@ def varactor_array(layout, name, gate, channel, well, sizes, layout_params):
                for k in range(count)]
 
     cell = layout.create_cell(name)
-    manifest, vias = draw_row(cell, devices, [gate], [channel, well], layout_params)
+    manifest, vias = draw_row(cell, [(well, devices)], [gate], [channel, well], layout_params)
     manifest["coupling_wells"] = [well]
     manifest["via2"] = vias
 

@@ -1,0 +1,273 @@
+Design review
+=============
+
+This table is the project's record of the faults found in reviews of the
+plan (*routedtank architecture*). Each fault is given with its severity, its
+fix or the reason there is none, and the test or run that covers it. Where
+that cover is not yet run, the entry names the part of the project that will
+bring it.
+
+First review
+------------
+
+These are the twelve faults of *Design review of the QVCO plan*, numbered as
+in that document. Its failing cases come from small ngspice runs on the kit's
+models at the plan's starting sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At the lead paper's widths scaled to L = 0.13 um, 1 mA per side and
+       the bulk of M1 at VDD, Msw needs 0.73 V and M1 0.93 V. VB would have
+       to sit at -0.46 V at tt and -0.67 V at ss, -40 C, 1.14 V, and even 16
+       times the widths leaves it at -0.10 V at that crossing.
+     - blocks operation
+     - M1 to M4 sit in wells tied to their sources and run at a low current
+       density (wide devices, a few hundred microamps per side). The headroom
+       is checked at ss_hot and at the cold crossing with 0.15 V left for the
+       tail.
+     - Not yet run. The hand sizing brings an operating-point test at the
+       three corners and the cold crossing that asserts a tail drain voltage
+       of 0.15 V or more.
+   * - 2
+     - With VB parked at VDD while EN is low, only the 50 uA reference pulls
+       it down after EN rises. At eight times the paper's widths VB settles
+       in 7.4 ns without a bypass capacitor and in 28.5 ns with 1 pF, and
+       start-up at ss_hot then takes 45 ns.
+     - blocks start-up
+     - An NMOS tail source at each centre tap is switched by an enable device
+       in its source. VB and the mirror stay biased while EN is low.
+     - Not yet run. The QVCO tran bench will print the time from the EN edge
+       to 90 % of the core current at every corner on the extracted netlist,
+       beside the sizing estimate.
+   * - 3
+     - With the current set only at the quiescent point, the mean supply
+       current in steady oscillation was 8.7 mA at tt with a lossless tank,
+       11.6 mA with a tank Q near 15, 10.1 mA at ss_hot and 12.6 mA at
+       ff_cold, all above the 6 mA limit.
+     - blocks current
+     - The NMOS tail sets the mean current at every corner.
+     - Not yet run. The QVCO benches bring the supply_current row at 1.2 V at
+       the three corners, and a sizing test that compares the predicted
+       current with the mean current of the first tran run within 10 %.
+   * - 4
+     - At the planned current the tank is limited by the headroom. I+ swung
+       from -0.95 to +1.06 V at VTUNE 1.2 V, which puts 2.1 V across a
+       varactor gate against its 1.65 V rating. The coupling wells swung from
+       0.88 to 1.69 V and forward-biased the source of Msw by 0.32 V in every
+       cycle.
+     - blocks device voltage, degrades coupling
+     - The tail current sets a single-ended peak of 0.25 to 0.45 V, with
+       limits on the lowest point of the wells and the highest point of the
+       outputs.
+     - Not yet run. The hand sizing covers the amplitude target in part. The
+       QVCO tran bench will print max_device_v and the extremes of every
+       coupling well against VDD and VTUNE at every corner, with the
+       device_voltage row at VTUNE 0 and 1.2 V.
+   * - 5
+     - A schematic without mismatch, kicked in the I tank only, walked from
+       335 to 280 deg between 30 and 60 ns at VTUNE 0.6 V and reached 270 deg
+       only near 90 ns (lock time constant near 10 ns). The planned window
+       read 306 deg by zero crossings and 290 deg by FFT. At VTUNE 1.2 V it
+       locked at 100.8 deg, and at a higher current it did not lock.
+     - blocks quadrature
+     - The run length is set from the measured lock time constant, and
+       quadrature is judged at both ends of the tuning range. Coupling and
+       amplitude are sized for a lock at 90 deg within 0.5 deg at VTUNE 0,
+       0.6 and 1.2 V in the nominal schematic.
+     - Not yet run. The QVCO schematic brings runs at VTUNE 0, 0.6 and 1.2 V
+       that print the phase against time, before layout.
+   * - 6
+     - The plan took a coupling factor of 0.1 from the paper's Av of 8, but
+       the measured Av of this C1 and C2 assignment is 1.6 to 2.2. The static
+       error is then about 360 times the relative tank offset, and the MIM
+       mismatch alone gives a sigma of about 1.4 deg, or about 3 deg for the
+       worst of 30 samples. The per-instance width and length offsets of the
+       varactor give 2.2 % capacitance sigma per instance at L = 0.13 um
+       whatever the width.
+     - blocks quadrature Monte Carlo
+     - The sizing budgets the quadrature error from the kit's mismatch terms
+       and the measured lock time before layout, with long-L varactors in
+       many instances and larger C1 and C2, for a worst of 30 under 1.5 deg.
+     - Partly. The varactor is drawn and netlisted as several instances
+       (``tests/test_primitives.py::test_varactor_is_split_into_instances``).
+       The budget is not yet run. The hand sizing brings it, and the QVCO
+       benches bring a 30-sample Monte Carlo on the schematic and on the
+       extracted netlist.
+   * - 7
+     - The kit varactor's C-V ratio between VTUNE 0 and 1.2 V is 1.69 at
+       L = 0.13 um at every corner. With the fixed capacitance of the tank
+       this gives a tuning range of 9.5 % to 10 %, against a row that needs
+       10 % at every corner.
+     - blocks tuning
+     - The varactor L is 0.5 um or more (ratio about 4, and 2.8 at 0.26 um).
+     - Partly. The varactor L defaults to 0.5 um in ``params/qvco.toml``
+       (``tests/test_params.py::test_varactor_length_is_long``). The hand
+       sizing still has to show the range from the C-V characterisation by
+       L, and the QVCO benches bring the tune bench at ss_hot with cornerCAP
+       wcs.
+   * - 8
+     - At the widths that the headroom needs, node x carries 0.7 to 1.3 pF of
+       device capacitance, more than the whole planned C2 of 0.5 pF. Keeping
+       the 2 to 1 ratio makes the series pair nearly all of the 0.9 pF tank,
+       and keeping the 37 % share makes the ratio 1 to 3.
+     - blocks sizing
+     - The tank is solved with the measured device capacitances first. The
+       ratio is kept with the device capacitance at x counted in C2, and the
+       share is an outcome.
+     - Not yet run. The hand sizing brings an AC analysis of x and of the
+       output at the chosen sizes that fails where the drawn C2 would be
+       negative or the frequency misses by more than 10 %.
+   * - 9
+     - Halving the varactors of one core moves its frequency about 12 % from
+       the other core, far outside the lock range, and a tune bench that
+       reads the other core still reports about 14 %. Halving both cores at
+       L = 0.13 um gives 10.4 % at tt and 11.2 % at ff_cold even with no
+       other fixed capacitance.
+     - fault not caught
+     - The patch halves both cores. The varactor is sized for 14 % to 16 %
+       with long L, so that half of it falls under 10 %. The tune bench
+       measures both I and Q and fails when their frequencies differ.
+     - Not yet run. The planted faults bring the half_varactor entry, and
+       the QVCO benches bring unit cases of the tune measurement with unequal
+       I and Q frequencies in both orders.
+   * - 10
+     - A 60 ns transient took 6.1 s with merged devices and 109 s with one
+       instance per finger (315 instances, about 11.5 us per device per time
+       step). The plan's tally left out 6 supply runs at 1.2 V, the 9 tran
+       and 3 tune runs that the faults repeat, and a pnoise run of at least
+       600 ns per corner. That makes about 105 run equivalents, or 53 to 95
+       minutes of benches on two cores.
+     - blocks CI
+     - The project's extraction keeps drawn devices as instances with their
+       fingers. The pnoise bench scales the noise up by 20 and 30 dB and
+       checks linearity. The tally counts every fault and supply run, and the
+       first timed extracted run sets the transient lengths.
+     - Not yet run. The project's extraction brings one timed ``signoff
+       sim`` of the tran bench on the extracted QVCO before the other
+       benches, and the CI budget takes the wall time of every bench group
+       from ``report.json`` in each CI run.
+   * - 11
+     - A 0.1 fC kick at the EN edge, while the core has no gain, rings down
+       with a time constant of about 2 ns and is 40 times smaller by the time
+       the bias settles. The start-up time then follows numerical residue.
+     - corrupts start-up figure
+     - The kick is applied 1 ns after the EN edge, once the tail conducts.
+     - Not yet run. The QVCO benches bring a unit case in which a waveform
+       with no oscillation, or one still growing at the end, gives no
+       start-up figure.
+   * - 12
+     - In the planned window the run of fault 5 at VTUNE 0.6 V reads 306 deg
+       by zero crossings and 290 deg by FFT, and a run at VTUNE 0 reads 92.1
+       and 91.3 deg. The 0.5 deg agreement rule refuses both without giving
+       the cause, and a slower drift could pass it.
+     - false figures
+     - The measurement refuses a window whose phase moves by more than
+       0.2 deg between its halves, or whose I and Q frequencies differ by
+       more than 0.01 %.
+     - Not yet run. The QVCO benches bring unit cases with a drifting phase
+       and with unequal frequencies, in both orders, that must be refused.
+
+Second review
+-------------
+
+A second review read the plan and the specification and simulated nothing,
+so its figures are estimates. None of its fixes is built yet. Each case is
+listed in ``signoff/pending`` under the row given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The magnetic coupling between the two spirals is in no netlist. Two
+       2 nH spirals 240 um across in a 600 um block have centres at most
+       360 um apart, and the dipole estimate gives a mutual inductance of
+       about 14 pH (k about 0.7 %). In quadrature the induced current is k
+       times Q, about 10 % of the tank drive at Q = 15. One core then swings
+       about 10 % higher and the other lower, about 1.8 dB against the 0.5 dB
+       amplitude_mismatch limit. The extraction replaces the turns by two
+       independent spiral instances, and Magic extracts no inductance.
+     - blocks amplitude match and quadrature
+     - The mutual inductance is computed from the drawn spirals and included
+       as a coupling element between the two spiral models in the schematic
+       and extracted simulations. The spirals are spaced or reshaped until
+       the amplitude and quadrature rows pass with it.
+     - Not yet run. The spiral, the floorplan and the project's extraction
+       bring it (``cell:spiral``).
+   * - 2
+     - Mismatch is simulated only at VTUNE 0.6 V, because the Monte Carlo
+       rows run there, and never at 1.2 V where the coupling is weakest. The
+       coupling is about three times weaker at 1.2 V, so a sample with
+       1.5 deg at 0.6 V gives about 4.5 deg there.
+     - hides quadrature failure
+     - The fixed Monte Carlo seeds also run at VTUNE 0 and 1.2 V, outside the
+       locked rows, in the project's ``make mc`` and in a run before release.
+       They are held to 2 deg and 0.5 dB before release. The sizing budget
+       uses the worst lock time constant over VTUNE.
+     - Not yet run. ``make mc`` and the pre-release run bring it
+       (``study:monte_carlo``).
+   * - 3
+     - Larger C1 and C2 cannot close the quadrature budget, because the tank
+       fixes their size. With a lock time constant of 10 ns, omega0 times tau
+       is 333, so 1.5 deg allows a worst frequency offset of 0.008 %. C1 and
+       C2 of 0.68 and 1.35 pF (450 and 900 um^2) give a tank-to-tank sigma
+       near 0.008 % from the MIM alone, which is 1.6 deg, or about 3.5 deg
+       for the worst of 30 before any varactor or transistor mismatch.
+     - blocks quadrature budget
+     - The lock time constant becomes a sizing target of about 3 ns or less,
+       reached through stronger coupling and a lower tank Q with the spare
+       swing and current. Layout of the QVCO starts only when the whole
+       mismatch budget closes.
+     - Not yet run. The hand sizing brings it (``study:hand_sizing``).
+   * - 4
+     - The settled-phase check accepts a phase that is still moving towards a
+       failing value. At VTUNE 1.2 V the lock time constant may be near
+       60 ns. A phase settling from 90 to 92.8 deg reads 1.9 deg in a window
+       from 70 to 90 ns, with halves 0.15 deg apart (under 0.2 deg) and
+       frequencies 0.001 % apart.
+     - false figures
+     - The lock time constant is measured at each VTUNE and corner and sets
+       the run length. The measurement refuses a window whose remaining
+       movement, extrapolated from the drift and the time constant, exceeds
+       0.2 deg.
+     - Not yet run. The QVCO tran bench and its measurement bring it
+       (``cell:qvco``).
+
+Layout
+------
+
+Faults found while drawing the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The first ``switch_pair`` placed each dummy in the well of the
+       neighbouring Msw1 half and both Msw2 halves in one well. The wells
+       of that build, all of one height, were 25.2 um wide on A (two) and
+       43.56 um on B, so net a carried about 16 % more well area than net b.
+       The two anti-phase couplings then see unequal well capacitance.
+     - degrades quadrature
+     - Each half sits in an n-well of its own, and each dummy in a well of
+       its own tied to VDD.
+     - ``tests/test_primitives.py::test_coupling_wells_carry_equal_area``,
+       on both cells.
