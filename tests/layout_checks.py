@@ -22,35 +22,26 @@ def read(gds):
     return layout, tops[0]
 
 
-def unringed_wells(layout, cell):
-    """N-well polygons that no closed p+ ring encloses.
-
-    A ring is a polygon of Activ under pSD and Metal1 outside every n-well;
-    a well is enclosed when it lies wholly inside one of the ring's holes.
-    """
+def ring_holes(layout, cell):
+    """The holes of every p+ ring: Activ under pSD and Metal1, outside every n-well."""
     wells = flat_region(layout, cell, "NWell")
     ring = (flat_region(layout, cell, "Activ") & flat_region(layout, cell, "pSD")
             & flat_region(layout, cell, "Metal1")) - wells
-    holes = db.Region()
+    holes = []
     for polygon in ring.each():
         for k in range(polygon.holes()):
-            holes.insert(db.Polygon(list(polygon.each_point_hole(k))))
-    missing = []
-    for well in wells.each():
-        if (db.Region(well) - holes).is_empty():
-            continue
-        missing.append(well.bbox())
-    return missing
+            holes.append(db.Region(db.Polygon(list(polygon.each_point_hole(k)))))
+    return wells, holes
+
+
+def unringed_wells(layout, cell):
+    """N-well polygons that lie wholly inside no hole of a closed ring."""
+    wells, holes = ring_holes(layout, cell)
+    return [well.bbox() for well in wells.each()
+            if not any((db.Region(well) - hole).is_empty() for hole in holes)]
 
 
 def wells_per_hole(layout, cell):
     """How many separate n-wells share each hole of the rings."""
-    wells = flat_region(layout, cell, "NWell")
-    ring = (flat_region(layout, cell, "Activ") & flat_region(layout, cell, "pSD")
-            & flat_region(layout, cell, "Metal1")) - wells
-    counts = []
-    for polygon in ring.each():
-        for k in range(polygon.holes()):
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(k))))
-            counts.append(wells.interacting(hole).count())
-    return counts
+    wells, holes = ring_holes(layout, cell)
+    return [wells.interacting(hole).count() for hole in holes]

@@ -40,9 +40,13 @@ def draw_ring(cell, outer, holes):
     return region
 
 
-def guard_ring(layout, name, inner, width=0.5, net="VSS"):
-    """A cell holding one ring whose hole is the rectangle inner."""
+def guard_ring(layout, name, region, clearance=tech.RULES["nwell_to_ptap"], width=0.5, net="VSS"):
+    """A cell holding one ring around the n-well rectangle region, at clearance from it."""
+    if clearance < tech.RULES["nwell_to_ptap"]:
+        raise ValueError(f"{name}: a clearance of {clearance} um is under the kit's "
+                         f"{tech.RULES['nwell_to_ptap']} um from n-well to a p+ tie")
     cell = layout.create_cell(name)
+    inner = region.grown(clearance)
     outer = inner.grown(width)
     draw_ring(cell, outer, [inner])
     pin(cell, "Metal1", Rect(outer.x0, inner.y0, inner.x0, inner.y0 + min(2.0, inner.height)), net)

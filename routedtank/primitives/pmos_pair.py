@@ -59,7 +59,7 @@ def pmos_pair(layout, name, device_a, device_b, source, sizes, layout_params, sp
     manifest["coupling_wells"] = bulks if split_wells else []
     manifest["via2"] = vias
 
-    subckt = Subckt(name, [])
+    subckt = Subckt(name, list(dict.fromkeys(top + bottom + ["VSS"])))
     for device in devices:
         netlist.pmos(subckt, device.name, device.drain, device.gate, device.source,
                      device.well, device.w, device.l, device.ng)

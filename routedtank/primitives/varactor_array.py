@@ -24,7 +24,7 @@ def varactor_array(layout, name, gate, channel, well, sizes, layout_params):
     manifest["coupling_wells"] = [well]
     manifest["via2"] = vias
 
-    subckt = Subckt(name, [])
+    subckt = Subckt(name, [gate, channel, well, "VSS"])
     for device in devices:
         netlist.pmos(subckt, device.name, device.drain, device.gate, device.source,
                      device.well, device.w, device.l, device.ng)
