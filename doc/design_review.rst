@@ -263,7 +263,7 @@ Faults found while drawing the cells.
    * - 1
      - The first ``switch_pair`` placed each dummy in the well of the
        neighbouring Msw1 half and both Msw2 halves in one well. The wells
-       of that build, all of one height, were 25.2 um wide on A (two) and
+       of that build (commit 676ee95), all of one height, were 25.2 um wide on A (two) and
        43.56 um on B, so net a carried about 16 % more well area than net b.
        The two anti-phase couplings then see unequal well capacitance.
      - degrades quadrature

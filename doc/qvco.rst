@@ -58,8 +58,8 @@ Cells
 -----
 
 Two cells are drawn, each with its layout, schematic netlist and manifest.
-Both pass DRC and LVS under the signoff command, and their wiring
-capacitance is extracted. No circuit simulation has been run on them yet.
+Both pass DRC, LVS and extraction in the signoff run of ``make check``. No
+circuit simulation has been run on them yet.
 
 switch_pair
 ~~~~~~~~~~~
@@ -71,8 +71,8 @@ each end. The dummies have gate, drain and source on VDD.
 The wells are split, because the two bulks are different coupling nets.
 Each of the four halves sits in an n-well of its own (A, B, B, A), and each
 dummy sits in a well of its own tied to VDD. The four coupling wells
-therefore carry the same area and the same neighbours, so nets a and b see
-the same well capacitance. Each well is brought out through an n+ tie bar,
+therefore carry the same area and each has a well on either side, so nets a
+and b see the same well capacitance to the substrate. Each well is brought out through an n+ tie bar,
 and the wells of one net are joined by Metal3 straps to one Metal2 track.
 Every device terminal reaches a Metal2 track above or below the row through
 a vertical Metal3 strap. Each well sits in its own hole of one p+ guard ring
