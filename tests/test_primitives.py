@@ -66,7 +66,8 @@ def test_coupling_wells_carry_equal_area(built, cell_name, nets):
     manifest = manifest_of(built, cell_name)
     layout, cell = read(built / "gds" / f"{cell_name}.gds")
     drawn = flat_region(layout, cell, "NWell").area() * tech.DBU ** 2
-    assert drawn == pytest.approx(sum(well_area(manifest, net) for net in {w["net"] for w in manifest["wells"]}))
+    listed = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in (w["box"] for w in manifest["wells"]))
+    assert drawn == pytest.approx(listed)
     first, second = nets
     assert well_area(manifest, first) == pytest.approx(well_area(manifest, second), rel=1e-9)
 

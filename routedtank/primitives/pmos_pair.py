@@ -14,7 +14,7 @@ def pmos_pair(layout, name, device_a, device_b, source, sizes, layout_params, sp
     of the two devices. Each device is drawn as two halves of w / 2. With
     split_wells each half sits in an n-well of its own, and the two dummies
     sit in wells of their own tied to the source, so that every coupling well
-    carries the same area and the same neighbours. Otherwise every device
+    carries the same area and has a well on either side. Otherwise every device
     shares one well on shared_bulk.
     """
     w, l, finger_w = sizes["w"], sizes["l"], sizes["finger_w"]

@@ -117,7 +117,7 @@ def draw_row(cell, wells, top_tracks, bottom_tracks, layout_params, ring_net="VS
     """
     devices = [device for _, members in wells for device in members]
     if any(device.well != net for net, members in wells for device in members):
-        raise ValueError("every device must sit in a well of its own bulk net")
+        raise ValueError("every device must sit in a well on its bulk net")
     strap_w = layout_params["strap_width"]
     track_w = layout_params["track_width"]
     ring_w = layout_params["ring_width"]
