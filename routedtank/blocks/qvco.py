@@ -3,12 +3,16 @@
 import klayout.db as db
 
 from routedtank import tech
-from routedtank.netlist import Subckt
+from routedtank.netlist import Subckt, use_rf_card
 from routedtank.primitives import pmos_pair, varactor_array
 from routedtank.primitives.draw import Drawn, Rect, box, pin
 
 SWITCH_PAIR_PORTS = ["VDD", "VSS", "XP", "XN", "A", "B"]
 VARACTOR_PAIR_PORTS = ["VTUNE", "IP", "IN", "C", "D", "VSS"]
+
+# tank and coupling nets, whose devices take the kit's RF card
+SWITCH_PAIR_RF_NETS = ["XP", "XN", "A", "B"]
+VARACTOR_PAIR_RF_NETS = ["IP", "IN", "C", "D"]
 ARRAY_GAP = 2.0
 
 
@@ -56,6 +60,7 @@ def switch_pair(layout, params):
 
     subckt = Subckt("switch_pair", SWITCH_PAIR_PORTS)
     subckt.instances = list(pair.subckt.instances)
+    use_rf_card(subckt, SWITCH_PAIR_RF_NETS)
     manifest.update({"cell": "switch_pair", "ports": SWITCH_PAIR_PORTS})
     return Drawn(top, subckt, manifest)
 
@@ -104,6 +109,7 @@ def varactor_pair(layout, params):
     for prefix, part in (("c", left), ("d", right)):
         for instance in part.subckt.instances:
             subckt.add(f"{prefix}_{instance.name}", instance.nodes, instance.model, **instance.params)
+    use_rf_card(subckt, VARACTOR_PAIR_RF_NETS)
     return Drawn(top, subckt, manifest)
 
 

@@ -1,0 +1,91 @@
+import pytest
+
+from conftest import ROOT
+from routedtank import netlist
+from routedtank.netlist import NetlistError, Subckt, off_rf_card
+
+# tank and coupling nets of each cell, from the QVCO's device and coupling tables
+TANK_AND_COUPLING = {
+    "switch_pair": ["XP", "XN", "A", "B"],
+    "varactor_pair": ["IP", "IN", "C", "D"],
+}
+
+
+def test_every_built_cell_has_its_tank_and_coupling_nets_listed(built):
+    assert sorted(path.stem for path in (built / "schematic").glob("*.spice")) == sorted(TANK_AND_COUPLING)
+
+
+@pytest.mark.parametrize("cell", TANK_AND_COUPLING)
+def test_tank_and_coupling_devices_take_the_rf_card(built, cell):
+    assert off_rf_card(built / "schematic" / f"{cell}.spice", TANK_AND_COUPLING[cell]) == []
+    assert off_rf_card(ROOT / "views" / "schematic" / f"{cell}.spice", TANK_AND_COUPLING[cell]) == []
+
+
+def test_the_dummies_stay_on_the_default_card(built):
+    devices = netlist.kit_mos((built / "schematic" / "switch_pair.spice").read_text())
+    cards = {device.name: device.params.get("rfmode", "0") for device in devices}
+    assert cards == {"dummy_left": "0", "A_left": "1", "B_left": "1", "B_right": "1", "A_right": "1",
+                     "dummy_right": "0"}
+
+
+@pytest.mark.parametrize("cell,device,edit", [
+    ("varactor_pair", "d_var5", ""),
+    ("varactor_pair", "c_var0", " rfmode=0"),
+    ("switch_pair", "A_right", ""),
+    ("switch_pair", "B_left", " rfmode=0"),
+])
+def test_a_device_left_on_the_default_card_is_found(built, tmp_path, cell, device, edit):
+    lines = (built / "schematic" / f"{cell}.spice").read_text().splitlines()
+    index = next(k for k, line in enumerate(lines) if line.startswith(f"X{device} "))
+    lines[index] = lines[index].replace(" rfmode=1", edit)
+    path = tmp_path / f"{cell}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert off_rf_card(path, TANK_AND_COUPLING[cell]) == [device]
+
+
+def test_a_card_given_on_a_continuation_line_counts(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell G W\nXv S G S W sg13_lv_pmos w=2u l=0.5u\n+ ng=1 rfmode=1\n.ends cell\n")
+    assert off_rf_card(path, ["G", "W"]) == []
+
+
+@pytest.mark.parametrize("line,reason", [
+    ("Xv S G S W sg13_lv_pmos w=2u rfmode=2", "neither 0 nor 1"),
+    ("Xv S G S W sg13_lv_pmos w=2u rfmode=", "cannot read the parameter"),
+    ("Xv S G S W sg13_lv_pmos rfmode=1 rfmode=0", "cannot read the parameter"),
+    ("Xv S G W sg13_lv_pmos w=2u rfmode=1", "needs 4 terminals"),
+    ("Xv S G w=2u S W sg13_lv_pmos rfmode=1", "cannot read"),
+    ("Mv S G S W sg13_lv_pmos w=2u", "is not read"),
+    (".model sg13_lv_pmos pmos", "unknown directive"),
+])
+def test_a_garbled_netlist_fails(tmp_path, line, reason):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt cell G W S\nXw S G S W sg13_lv_pmos w=2u rfmode=1\n{line}\n.ends cell\n")
+    with pytest.raises(NetlistError, match=reason):
+        off_rf_card(path, ["G", "W"])
+
+
+def test_a_leading_continuation_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("+ rfmode=1\n.subckt cell G W\n.ends cell\n")
+    with pytest.raises(NetlistError, match="nothing to continue"):
+        off_rf_card(path, ["G"])
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read the netlist"):
+        off_rf_card(tmp_path / "absent.spice", ["G"])
+
+
+def test_a_net_that_no_device_reaches_fails(built):
+    with pytest.raises(NetlistError, match=r"no kit MOS sits on \['XQ'\]"):
+        off_rf_card(built / "schematic" / "switch_pair.spice", ["XP", "XQ"])
+
+
+def test_the_writer_refuses_a_net_that_no_device_reaches():
+    subckt = Subckt("cell", ["G", "W"])
+    netlist.pmos(subckt, "v", "S", "G", "S", "W", 2.0, 0.5, 1)
+    with pytest.raises(ValueError, match="no device sits on"):
+        netlist.use_rf_card(subckt, ["G", "Q"])
+    netlist.use_rf_card(subckt, ["W"])
+    assert subckt.instances[0].params["rfmode"] == 1
