@@ -1,13 +1,15 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 PARAMS := params/qvco.toml
 SOURCES := $(shell find routedtank -name '*.py') $(PARAMS)
+CHAR := build/char/varactor_card.rst
 
-.PHONY: all setup test signoff check views clean
+.PHONY: all setup test signoff check views char clean
 
-all: build/views.stamp
+all: build/views.stamp $(CHAR)
 
 # the SG13_dev PCells load only inside the KLayout application
 build/views.stamp: $(SOURCES)
@@ -15,6 +17,12 @@ build/views.stamp: $(SOURCES)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) \
 		klayout -zz -rd params=$(PARAMS) -rd out=build -r routedtank/build.py
 	@touch $@
+
+char: $(CHAR)
+
+$(CHAR): build/views.stamp benches/char/varactor_card.sp
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.characterise.varactor_card \
+		--netlist build/schematic/varactor_pair.spice --out build/char > /dev/null
 
 setup: $(VENV)/installed.stamp
 
@@ -24,7 +32,7 @@ $(VENV)/installed.stamp: pyproject.toml
 	@touch $@
 
 test: all setup
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/lo.toml
@@ -33,6 +41,7 @@ check: test signoff
 
 views: all
 	cp build/schematic/*.spice views/schematic/
+	cp $(CHAR) doc/varactor_card.rst
 
 clean:
 	rm -rf build

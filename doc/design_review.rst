@@ -179,8 +179,9 @@ Second review
 -------------
 
 A second review read the plan and the specification and simulated nothing,
-so its figures are estimates. None of its fixes is built yet. Each case is
-listed in ``signoff/pending`` under the row given in the last column.
+so its figures are estimates. Of its fixes only that of case 2, a revision
+of the specification, is in place. Each case is listed in
+``signoff/pending`` under the row given in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -213,12 +214,14 @@ listed in ``signoff/pending`` under the row given in the last column.
        coupling is about three times weaker at 1.2 V, so a sample with
        1.5 deg at 0.6 V gives about 4.5 deg there.
      - hides quadrature failure
-     - The fixed Monte Carlo seeds also run at VTUNE 0 and 1.2 V, outside the
-       locked rows, in the project's ``make mc`` and in a run before release.
-       They are held to 2 deg and 0.5 dB before release. The sizing budget
-       uses the worst lock time constant over VTUNE.
-     - Not yet run. ``make mc`` and the pre-release run bring it
-       (``study:monte_carlo``).
+     - The specification was revised: the locked Monte Carlo rows
+       (quadrature_error_mc, amplitude_mismatch_mc and phase_order_mc) run
+       their 30 fixed seeds at VTUNE 0, 0.6 and 1.2 V. ``make mc`` runs 300
+       seeds at the same points, and the sizing budget uses the worst lock
+       time constant over VTUNE.
+     - The locked rows themselves, copied into ``signoff/lo.limits.toml``.
+       Not yet run, because the tran bench is not written (``lo:spec``).
+       ``make mc`` is not written yet (``study:monte_carlo``).
    * - 3
      - Larger C1 and C2 cannot close the quadrature budget, because the tank
        fixes their size. With a lock time constant of 10 ns, omega0 times tau
@@ -271,3 +274,39 @@ Faults found while drawing the cells.
        its own tied to VDD.
      - ``tests/test_primitives.py::test_coupling_wells_carry_equal_area``,
        on both cells.
+
+After the first landing
+-----------------------
+
+Case 17 of *Design review of the QVCO plan*, found at the review after the
+first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The plan's varactor figures came from the kit's default card
+       (rfmode=0), which has no gate, well or junction resistance and no
+       non-quasi-static charge. On it the drawn varactor array reads a Q of
+       3,000 to 12,000 at 5 GHz, against 4.3 to 6.4 on the RF card
+       (rfmode=1), whose capacitance and gate-to-well coupling also differ.
+       A tank sized on the default card overstates its Q several times, so
+       start-up margin, swing, current and coupling phase would all be wrong,
+       and extraction would not reveal it.
+     - corrupts every tank figure
+     - The netlist writer gives rfmode=1 to every device with a terminal on a
+       tank or coupling net, in the schematic and in any extraction that the
+       project writes. The characterisation reports both cards, and the hand
+       sizing chooses the varactor's L from the RF card.
+     - ``tests/test_rf_card.py`` reads every built netlist and the committed
+       views, with cases of one device left on the default card that must be
+       found. ``make char`` writes the table of both cards in *QVCO*,
+       *Device models at 5 GHz*, and signoff's rebuilt check holds it in
+       every CI run. The choice of L is not yet made
+       (``study:hand_sizing``).

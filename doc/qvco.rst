@@ -58,8 +58,9 @@ Cells
 -----
 
 Two cells are drawn, each with its layout, schematic netlist and manifest.
-Both pass DRC, LVS and extraction in the signoff run of ``make check``. No
-circuit simulation has been run on them yet.
+Both pass DRC, LVS and extraction in the signoff run of ``make check``. The
+only circuit simulation run on them so far is the characterisation of the
+varactor array under *Device models at 5 GHz*.
 
 switch_pair
 ~~~~~~~~~~~
@@ -187,6 +188,72 @@ starting values, and the hand sizing will replace them.
      - 0.8 um
      - width of the Metal2 tracks
 
+Device models at 5 GHz
+----------------------
+
+The kit's sg13_lv_pmos and sg13_lv_nmos take an instance parameter rfmode.
+The default card (rfmode=0) has no gate, well or junction resistance and no
+non-quasi-static charge, so at 5 GHz it reads a varactor's low-frequency
+capacitance with a Q in the thousands. Every device with a terminal on a tank
+or coupling net is therefore netlisted with rfmode=1, the kit's RF card. The
+netlist writer sets it from each cell's list of those nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cell
+     - Tank and coupling nets
+     - Devices on the RF card
+   * - ``switch_pair``
+     - XP, XN, A, B
+     - the four switch halves. The dummies, with every terminal on VDD, keep
+       the default card.
+   * - ``varactor_pair``
+     - IP, IN, C, D
+     - all sixteen varactors
+
+``tests/test_rf_card.py`` reads every built netlist and the committed views
+against its own copy of these lists, and finds a device left on the default
+card. Signoff's Magic extraction of both cells carries rfmode=1 over to
+every finger of those devices.
+
+Varactor on both cards
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the two cards on one varactor array as drawn (the array
+on IP, 8 instances of 8 um by 0.5 um, 32 fingers) at 5 GHz, at mos_tt and
+27 C. The gate sits at 0.2 V, the DC level of the outputs at the tail, the
+well at 1.2 V as its bias resistor holds it, and VTUNE is on drain and
+source. The capacitance and Q are those of the admittance at the gate with
+every other node held, and the transcapacitance is the part of the current
+into the well that the gate drives, over omega. The table is written by
+``make char`` (``benches/char/varactor_card.sp``, ngspice 45, one thread)
+in every build, and signoff's rebuilt check holds this copy equal to the one
+built in each CI run.
+
+.. include:: varactor_card.rst
+
+On the RF card the array's Q is 4.3 to 6.4 over the tuning range, against
+3,000 to 12,000 on the default card. At VTUNE 0.6 V its parallel loss,
+omega C / Q, is 1.03 mS per output (about 970 Ohm), which the tank
+resistance of the hand sizing has to include. The capacitance ratio from
+VTUNE 0 to 1.2 V is 3.9 on the RF card and 4.0 on the default card. The
+gate-to-well transcapacitance, which carries the coupling, falls 3.5 times
+across the range on the RF card (50.3 to 14.2 fF) and 4.8 times on the
+default card. At VTUNE 0 and 0.6 V the angle of its admittance is 68 to
+69 deg instead of 90 deg, because the well resistance sits in series with
+the coupling path. The coupling current therefore lags a pure capacitive
+coupling by about 21 deg there, which the default card does not show.
+
+The Q at the top of the range was compared with a hand calculation from the
+channel resistance. ``benches/char/finger_channel.sp`` gives a conductance
+of 0.230 mS for one finger (2 um by 0.5 um) at VTUNE 1.2 V with the gate at
+0.2 V, or 4.34 kOhm end to end. A channel fed from both ends acts as a
+twelfth of that, 362 Ohm, in series with the finger's 14.4 fF (461.4 fF over
+32 fingers), which gives Q = 6.10 against 6.43 in the table.
+``tests/test_characterise.py`` holds the two within 20 %.
+
 Rules for parts not yet built
 -----------------------------
 
@@ -202,11 +269,10 @@ extraction inserts two independent spiral instances and Magic extracts no
 inductance. The spirals are spaced or reshaped until the amplitude and
 quadrature rows pass with the coupling in place.
 
-Monte Carlo (case 2). The fixed Monte Carlo seeds must run at VTUNE 0 and
-1.2 V as well as at 0.6 V, in ``make mc`` and before every release, and are
-held there to 2 deg and 0.5 dB. The locked Monte Carlo rows run at 0.6 V
-only, and a sample that passes there can fail at 1.2 V where the
-coupling is weakest.
+Monte Carlo (case 2). The locked Monte Carlo rows run their 30 fixed seeds
+at VTUNE 0, 0.6 and 1.2 V, because the coupling is weakest at the top of the
+tuning range. ``make mc`` runs 300 seeds at the same three points, and the
+sizing budget uses the worst lock time constant over VTUNE.
 
 Lock time (case 3). The lock time constant of the coupled pair is a sizing
 target of about 3 ns or less at the worst VTUNE, reached through stronger

@@ -14,7 +14,8 @@ On a machine with the tools below:
     make setup    # Python environment in .venv, with the pinned packages from PyPI
     make check    # builds every view, runs the tests and signs off
 
-`make` alone builds the views under `build/`. `make check` ends with
+`make` alone builds the views under `build/`, the characterisation table of
+the varactor among them (`make char`, from a deck in `benches/char/`). `make check` ends with
 `signoff run signoff/lo.toml`, whose last line is the verdict. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `.ci/run` prints first.
@@ -51,8 +52,10 @@ and fault that is not met or not built yet.
 | `routedtank/primitives/` | guard ring, PMOS pair, varactor array |
 | `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair` and `varactor_pair` |
 | `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell |
+| `routedtank/characterise/` | ngspice characterisation runs of the kit's devices as drawn |
+| `benches/char/` | the ngspice decks of the characterisation |
 | `params/qvco.toml` | sizes and layout settings of the QVCO |
 | `views/schematic/` | schematic netlists written by `make views`, compared with the build by `signoff` |
 | `signoff/` | `lo.toml`, the locked `lo.limits.toml` and `pending` |
 | `tests/` | tests, with inputs in `tests/cases/` |
-| `doc/` | design description and design review |
+| `doc/` | design description, design review, and the generated table `varactor_card.rst` |
