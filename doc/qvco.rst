@@ -247,8 +247,8 @@ the coupling path. The coupling current therefore lags a pure capacitive
 coupling by about 21 deg there, which the default card does not show.
 
 The Q at the top of the range was compared with a hand calculation from the
-channel resistance. ``benches/char/finger_channel.sp`` gives a conductance
-of 0.230 mS for one finger (2 um by 0.5 um) at VTUNE 1.2 V with the gate at
+channel resistance. ``benches/char/finger_channel.sp``, run by
+``tests/test_characterise.py``, gives a conductance of 0.230 mS for one finger (2 um by 0.5 um) at VTUNE 1.2 V with the gate at
 0.2 V, or 4.34 kOhm end to end. A channel fed from both ends acts as a
 twelfth of that, 362 Ohm, in series with the finger's 14.4 fF (461.4 fF over
 32 fingers), which gives Q = 6.10 against 6.43 in the table.
