@@ -108,7 +108,7 @@ def kit_mos(text, source="netlist"):
             if not key or not value or key.lower() in params:
                 raise NetlistError(f"{where}: cannot read the parameter '{token}'")
             params[key.lower()] = value
-        model = positional[-1]
+        model = positional[-1].lower()
         if model not in KIT_MOS:
             continue
         nodes = positional[1:-1]

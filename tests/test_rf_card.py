@@ -49,6 +49,12 @@ def test_a_card_given_on_a_continuation_line_counts(tmp_path):
     assert off_rf_card(path, ["G", "W"]) == []
 
 
+def test_a_model_name_in_capitals_is_still_read(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".SUBCKT cell G W\nXv S G S W SG13_LV_PMOS w=2u l=0.5u\n.ENDS cell\n")
+    assert off_rf_card(path, ["G"]) == ["v"]
+
+
 @pytest.mark.parametrize("line,reason", [
     ("Xv S G S W sg13_lv_pmos w=2u rfmode=2", "neither 0 nor 1"),
     ("Xv S G S W sg13_lv_pmos w=2u rfmode=", "cannot read the parameter"),

@@ -13,6 +13,7 @@ VARACTOR_PAIR_PORTS = ["VTUNE", "IP", "IN", "C", "D", "VSS"]
 # tank and coupling nets, whose devices take the kit's RF card
 SWITCH_PAIR_RF_NETS = ["XP", "XN", "A", "B"]
 VARACTOR_PAIR_RF_NETS = ["IP", "IN", "C", "D"]
+
 ARRAY_GAP = 2.0
 
 
