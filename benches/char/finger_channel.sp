@@ -10,7 +10,7 @@ Xfinger D G S B sg13_lv_pmos w=2u l=0.5u ng=1
 
 .control
 op
-let g_channel = -i(Vdrain)/0.005
+let g_channel = -i(Vdrain)/(v(D)-v(S))
 print g_channel
 .endc
 .end
