@@ -12,11 +12,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from routedtank import netlist, params as parameters, tech
+from routedtank import inductor, netlist, params as parameters, tech
 from routedtank.blocks import qvco
 
 
-def build(params_path, out, cells=None):
+def build(params_path, out, cells=None, schematics=None):
     values = parameters.load(params_path)
     if db.Library.library_by_name(tech.PCELL_LIBRARY) is None:
         raise RuntimeError(f"the PCell library {tech.PCELL_LIBRARY} is not loaded; run under klayout -zz "
@@ -43,6 +43,23 @@ def build(params_path, out, cells=None):
         (out / "manifest" / f"{name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
         print(f"built {name}")
 
+    for name in schematics or qvco.SCHEMATICS:
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+        layout.technology_name = tech.TECHNOLOGY
+        subckts, manifest = qvco.SCHEMATICS[name](layout, values)
+        netlist.write(out / "schematic" / f"{name}.spice", subckts,
+                      f"{name}: schematic netlist written by routedtank.build from {params_path}")
+        manifest = dict(manifest, generator="routedtank.build", params=str(params_path))
+        (out / "manifest" / f"{name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
+        print(f"built the schematic of {name}")
+
+    spiral = values["spiral"]
+    (out / "models").mkdir(exist_ok=True)
+    model = inductor.spice_model(spiral["turns"], spiral["width_um"], spiral["spacing_um"], spiral["inner_um"])
+    (out / "models" / "inductor3.spice").write_text(
+        f"* inductor3: spiral model written by routedtank.build from {params_path}\n\n{model}")
+
 
 def main():
     settings = globals()
@@ -51,7 +68,7 @@ def main():
     cells = settings.get("cells")
     try:
         build(params_path, out, cells.split(",") if cells else None)
-    except (parameters.ParameterError, RuntimeError, ValueError) as error:
+    except (parameters.ParameterError, inductor.InductorError, RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -175,3 +175,32 @@ def inner_for_inductance(target_nh, turns, width_um, spacing_um, largest_inner_u
         else:
             upper = middle
     return max(round((lower + upper) / 2, 2), smallest)
+
+
+def spice_model(turns, width_um, spacing_um, inner_um):
+    """The project's SPICE model of inductor3, named as the kit's device.
+
+    L comes from the current-sheet expression, written in the subcircuit's
+    own parameters so that any drawn geometry gets its own value, and the
+    series loss is 1 Ohm per nH. Each half from an end to the centre tap
+    carries half of L and half of the loss. The halves are not coupled, so
+    the model holds for the differential mode only. The defaults are the
+    given geometry, checked here against the PCell's limits.
+    """
+    turns, width, spacing, inner = geometry(turns, width_um, spacing_um, inner_um)
+    c1, c2, c3, c4 = OCTAGON
+    return (
+        ".subckt inductor3 LA LB LC "
+        f"w={width:g}u s={spacing:g}u d={inner:g}u nr_r={turns}\n"
+        f".param step = {{w + s + {RING_STEP_EXTRA_UM:g}u}}\n"
+        ".param dout = {d + 2 * (nr_r - 1) * step + 2 * w}\n"
+        ".param davg = {(dout + d) / 2}\n"
+        ".param rho = {(dout - d) / (dout + d)}\n"
+        f".param ltotal = {{{MU0!r} * nr_r * nr_r * davg * {c1:g} / 2 "
+        f"* (ln({c2:g} / rho) + {c3:g} * rho + {c4:g} * rho * rho)}}\n"
+        f".param rtotal = {{ltotal * {OHM_PER_NH:g}e9}}\n"
+        "La LA na {ltotal / 2}\n"
+        "Ra na LC {rtotal / 2}\n"
+        "Lb LB nb {ltotal / 2}\n"
+        "Rb nb LC {rtotal / 2}\n"
+        ".ends inductor3\n")

@@ -51,6 +51,19 @@ def pmos(subckt, name, drain, gate, source, bulk, w, l, ng):
     subckt.add(name, [drain, gate, source, bulk], "sg13_lv_pmos", w=um(w), l=um(l), ng=ng)
 
 
+def nmos(subckt, name, drain, gate, source, bulk, w, l, ng):
+    subckt.add(name, [drain, gate, source, bulk], "sg13_lv_nmos", w=um(w), l=um(l), ng=ng)
+
+
+def mim(subckt, name, top, bottom, side):
+    """A square cap_cmim; the top plate comes first."""
+    subckt.add(name, [top, bottom], "cap_cmim", w=um(side), l=um(side))
+
+
+def rppd(subckt, name, first, second, w, l, bulk="VSS"):
+    subckt.add(name, [first, second, bulk], "rppd", w=um(w), l=um(l))
+
+
 def use_rf_card(subckt, nets):
     """Give rfmode=1 to every kit MOS of subckt with a terminal on one of nets.
 

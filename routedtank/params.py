@@ -47,6 +47,27 @@ INPUTS = {
         "widest_switch_um": (float, 16.0, 2000.0),
         "first_side_current_ma": (float, 0.01, 10.0),
     },
+    "mirror": {
+        "ibias_ua": (float, 1.0, 1000.0),
+        "l": (float, 0.13, 10.0),
+        "finger_w": (float, 0.15, 10.0),
+        "reference_fingers": (int, 1, 64),
+        "sink_fingers": (int, 1, 64),
+    },
+    "enable": {
+        "switch_w": (float, 0.15, 1000.0),
+        "switch_fingers": (int, 1, 256),
+        "buffer_pmos_w": (float, 0.15, 100.0),
+        "buffer_nmos_w": (float, 0.15, 100.0),
+    },
+    "level_shift": {
+        "bypass_side_um": (float, 7.0, 100.0),
+        "resistor_w": (float, 0.5, 10.0),
+    },
+    "wells": {
+        "resistor_kohm": (float, 10.0, 1000.0),
+        "resistor_w": (float, 0.5, 10.0),
+    },
     "budget": {
         "lock_time_ns": (float, 0.01, 1000.0),
         "phase_limit_deg": (float, 0.01, 90.0),

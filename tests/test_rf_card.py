@@ -8,6 +8,7 @@ from routedtank.netlist import NetlistError, Subckt, off_rf_card
 TANK_AND_COUPLING = {
     "switch_pair": ["XP", "XN", "A", "B"],
     "varactor_pair": ["IP", "IN", "C", "D"],
+    "qvco": ["IP", "IN", "QP", "QN", "X1P", "X1N", "X2P", "X2N", "A", "B", "C", "D", "T1", "T2", "VB1", "VB2"],
 }
 
 

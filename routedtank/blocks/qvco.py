@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from routedtank import tech
-from routedtank.netlist import Subckt, use_rf_card
+from routedtank.netlist import Subckt, mim, nmos, pmos, rppd, um, use_rf_card
 from routedtank.primitives import pmos_pair, varactor_array
 from routedtank.primitives.draw import Drawn, Rect, box, pin
 
@@ -115,3 +115,152 @@ def varactor_pair(layout, params):
 
 
 CELLS = {"switch_pair": switch_pair, "varactor_pair": varactor_pair}
+
+
+QVCO_PORTS = ["VDD", "VSS", "EN", "IBIAS", "VTUNE", "IP", "IN", "QP", "QN"]
+
+# tank and coupling nets of the whole block, centre taps and gate nodes included
+QVCO_RF_NETS = ["IP", "IN", "QP", "QN", "X1P", "X1N", "X2P", "X2N", "A", "B", "C", "D",
+                "T1", "T2", "VB1", "VB2"]
+
+# sheet resistance of rppd at the typical corner, from the kit's cornerRES.lib
+RPPD_OHM_PER_SQUARE = 260.0
+
+# per core: outputs, sources of the common-gate devices, its switch wells, the
+# wells of its varactors, centre tap, gate node and tail source; core 2's
+# varactor wells are b and a, so that a reaches Q- and b reaches Q+
+CORES = [
+    {"core": 1, "outputs": ("IP", "IN"), "x": ("X1P", "X1N"), "switch_wells": ("A", "B"),
+     "varactor_wells": ("C", "D"), "tap": "T1", "gate": "VB1", "tail": "S1"},
+    {"core": 2, "outputs": ("QP", "QN"), "x": ("X2P", "X2N"), "switch_wells": ("C", "D"),
+     "varactor_wells": ("B", "A"), "tap": "T2", "gate": "VB2", "tail": "S2"},
+]
+
+
+def rppd_length(resistance_ohm, width_um):
+    return tech.snap(resistance_ohm / RPPD_OHM_PER_SQUARE * width_um)
+
+
+def bias_sizes(params):
+    """Mirror fingers, currents and resistor lengths derived from the parameter file."""
+    mirror = params["mirror"]
+    per_finger_ua = mirror["ibias_ua"] / mirror["reference_fingers"]
+    tail_fingers = round(2 * params["bias"]["side_current_ma"] * 1000 / per_finger_ua)
+    sink_ua = per_finger_ua * mirror["sink_fingers"]
+    shift_ohm = params["bias"]["level_shift_v"] / (sink_ua * 1e-6)
+    return {
+        "tail_fingers": tail_fingers,
+        "tail_ma": tail_fingers * per_finger_ua / 1000,
+        "sink_ua": sink_ua,
+        "shift_ohm": shift_ohm,
+        "shift_l": rppd_length(shift_ohm, params["level_shift"]["resistor_w"]),
+        "well_l": rppd_length(params["wells"]["resistor_kohm"] * 1000, params["wells"]["resistor_w"]),
+    }
+
+
+def core_devices(subckt, params, core, sizes):
+    """M1 and M2 with C1, C2, the spiral, the tail, the enable switch and the VB network of one core."""
+    number = core["core"]
+    gate = params["common_gate"]
+    each = gate["w"] / gate["instances"]
+    fingers = round(each / params["switch"]["finger_w"])
+    for side, (output, x) in enumerate(zip(core["outputs"], core["x"])):
+        name = f"M{2 * number - 1 + side}"
+        for k in range(gate["instances"]):
+            pmos(subckt, f"{name}_{k}", output, core["gate"], x, x, each, params["switch"]["l"], fingers)
+        suffix = "P" if side == 0 else "N"
+        mim(subckt, f"C1{suffix}{number}", output, x, params["mim"]["c1_side_um"])
+        mim(subckt, f"C2{suffix}{number}", x, "VSS", params["mim"]["c2_side_um"])
+
+    spiral = params["spiral"]
+    subckt.add(f"L{number}", [*core["outputs"], core["tap"]], "inductor3",
+               w=um(spiral["width_um"]), s=um(spiral["spacing_um"]), d=um(spiral["inner_um"]),
+               nr_r=spiral["turns"])
+
+    # the enable switch sits above the tail source, so that the mirror's gate
+    # node, which IBIAS alone recharges, takes no kick from the EN edge
+    mirror = params["mirror"]
+    finger = mirror["finger_w"]
+    enable = params["enable"]
+    nmos(subckt, f"MEN{number}", core["tap"], "ENB", core["tail"], "VSS",
+         enable["switch_w"], 0.13, enable["switch_fingers"])
+    nmos(subckt, f"MT{number}", core["tail"], "IBIAS", "VSS", "VSS",
+         finger * sizes["tail_fingers"], mirror["l"], sizes["tail_fingers"])
+
+    nmos(subckt, f"MS{number}", core["gate"], "IBIAS", "VSS", "VSS",
+         finger * mirror["sink_fingers"], mirror["l"], mirror["sink_fingers"])
+    rppd(subckt, f"RS{number}", core["tap"], core["gate"], params["level_shift"]["resistor_w"], sizes["shift_l"])
+    mim(subckt, f"CB{number}", core["gate"], core["tap"], params["level_shift"]["bypass_side_um"])
+
+
+def flatten(subckt, children):
+    """Kit devices of subckt with their nodes on its own nets, through one level of child cells."""
+    devices = []
+    for instance in subckt.instances:
+        child = children.get(instance.model)
+        if child is None:
+            devices.append((instance.name, instance.model, instance.nodes))
+            continue
+        nets = dict(zip(child.ports, instance.nodes))
+        for inner in child.instances:
+            if inner.model in children:
+                raise ValueError(f"{child.name}: nested cell {inner.model} is not flattened")
+            nodes = [nets.get(node, f"{instance.name}.{node}") for node in inner.nodes]
+            devices.append((f"{instance.name}.{inner.name}", inner.model, nodes))
+    return devices
+
+
+def schematic(layout, params):
+    """The whole QVCO as a netlist, from the cells' own subcircuits and the parts not drawn yet."""
+    children = {name: CELLS[name](layout, params).subckt for name in CELLS}
+    sizes = bias_sizes(params)
+    subckt = Subckt("qvco", QVCO_PORTS)
+
+    for core in CORES:
+        number = core["core"]
+        subckt.add(f"SW{number}", ["VDD", "VSS", *core["x"], *core["switch_wells"]], "switch_pair")
+        subckt.add(f"VAR{number}", ["VTUNE", *core["outputs"], *core["varactor_wells"], "VSS"],
+                   "varactor_pair")
+        core_devices(subckt, params, core, sizes)
+
+    mirror = params["mirror"]
+    nmos(subckt, "MREF", "IBIAS", "IBIAS", "VSS", "VSS",
+         mirror["finger_w"] * mirror["reference_fingers"], mirror["l"], mirror["reference_fingers"])
+
+    enable = params["enable"]
+    pmos(subckt, "MBP1", "ENN", "EN", "VDD", "VDD", enable["buffer_pmos_w"] / 4, 0.13, 1)
+    nmos(subckt, "MBN1", "ENN", "EN", "VSS", "VSS", enable["buffer_nmos_w"] / 4, 0.13, 1)
+    pmos(subckt, "MBP2", "ENB", "ENN", "VDD", "VDD", enable["buffer_pmos_w"], 0.13, 2)
+    nmos(subckt, "MBN2", "ENB", "ENN", "VSS", "VSS", enable["buffer_nmos_w"], 0.13, 2)
+
+    wells = params["wells"]
+    for net in ("A", "B", "C", "D"):
+        rppd(subckt, f"RW{net}", net, "VDD", wells["resistor_w"], sizes["well_l"])
+
+    use_rf_card(subckt, QVCO_RF_NETS)
+    return [children["switch_pair"], children["varactor_pair"], subckt], manifest(subckt, children, sizes)
+
+
+def manifest(subckt, children, sizes):
+    """Device terminals that the tran bench's measurement reads, on the block's nets in lower case."""
+    gates, drains = [], []
+    for name, model, nodes in flatten(subckt, children):
+        if model not in ("sg13_lv_pmos", "sg13_lv_nmos"):
+            continue
+        drain, gate, source, bulk = (node.lower() for node in nodes)
+        others = sorted({drain, source, bulk} - {gate})
+        if others:
+            gates.append({"device": name, "gate": gate, "others": others})
+    for core in CORES:
+        for output, x in zip(core["outputs"], core["x"]):
+            drains.append({"device": f"core{core['core']}", "drain": output.lower(), "well": x.lower()})
+    nets = sorted({node.lower() for _, _, nodes in flatten(subckt, children) for node in nodes} - {"vss"})
+    # c is a constant in ngspice's control language, so no vector can take a well's bare name
+    wells = ["a", "b", "c", "d"]
+    columns = {net: f"well_{net}" if net in wells else net for net in nets}
+    return {"cell": "qvco", "ports": QVCO_PORTS, "gates": gates, "drains": drains,
+            "wells": wells, "columns": columns,
+            "bias": {key: round(value, 6) for key, value in sizes.items()}}
+
+
+SCHEMATICS = {"qvco": schematic}

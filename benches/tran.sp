@@ -1,0 +1,47 @@
+* tran: QVCO from the EN edge to steady oscillation, with a 0.1 fC kick into the I tank 1 ns after EN
+Xdut VDD 0 EN IBIAS VTUNE IP IN QP QN qvco
+Vdd VDD 0 {vdd}
+Ven EN 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+Vtune VTUNE 0 {vtune}
+Ibias 0 IBIAS 50u
+Cip IP 0 {cload}
+Cin IN 0 {cload}
+Cqp QP 0 {cload}
+Cqn QN 0 {cload}
+
+* differential kick, current into IP and out of IN
+Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
+
+.control
+tran 10p 50n
+let idd = -i(Vdd)
+let en = v(EN)
+let vtune = v(VTUNE)
+let vdd = v(VDD)
+let ip = v(IP)
+let in = v(IN)
+let qp = v(QP)
+let qn = v(QN)
+let ibias = v(IBIAS)
+let well_a = v(xdut.a)
+let well_b = v(xdut.b)
+let well_c = v(xdut.c)
+let well_d = v(xdut.d)
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+let t1 = v(xdut.t1)
+let t2 = v(xdut.t2)
+let s1 = v(xdut.s1)
+let s2 = v(xdut.s2)
+let vb1 = v(xdut.vb1)
+let vb2 = v(xdut.vb2)
+let enb = v(xdut.enb)
+let enn = v(xdut.enn)
+set wr_singlescale
+set numdgt=15
+set wr_vecnames
+wrdata tran.txt en vtune vdd idd ip in qp qn ibias well_a well_b well_c well_d x1p x1n x2p x2n t1 t2 s1 s2 vb1 vb2 enb enn
+.endc
+.end

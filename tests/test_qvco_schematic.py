@@ -1,0 +1,194 @@
+import json
+import re
+
+import pytest
+
+from conftest import ROOT
+from routedtank import inductor, params
+from routedtank.blocks import qvco
+from routedtank.characterise import spice
+
+SIZED = params.load(ROOT / "params" / "qvco.toml")
+KIT_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "rppd", "inductor3"}
+
+# the coupling table of the plan: well, the switch whose well it is, the output of the varactor on it
+COUPLING = {
+    "A": ("SW1", "XA", "QN"),
+    "B": ("SW1", "XB", "QP"),
+    "C": ("SW2", "XA", "IP"),
+    "D": ("SW2", "XB", "IN"),
+}
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit, keyed by its name."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name and not line.startswith("*"):
+            found[name]["lines"].append(words)
+    return found
+
+
+@pytest.fixture(scope="module")
+def netlist(built):
+    return subcircuits((built / "schematic" / "qvco.spice").read_text())
+
+
+@pytest.fixture(scope="module")
+def manifest(built):
+    return json.loads((built / "manifest" / "qvco.json").read_text())
+
+
+def instance(netlist, name):
+    return next(words for words in netlist["qvco"]["lines"] if words[0] == f"X{name}")
+
+
+def test_ports_come_in_the_stated_order(netlist):
+    assert netlist["qvco"]["ports"] == ["VDD", "VSS", "EN", "IBIAS", "VTUNE", "IP", "IN", "QP", "QN"]
+
+
+def test_every_device_is_a_kit_device_or_a_cell_of_the_project(netlist):
+    for name, cell in netlist.items():
+        for words in cell["lines"]:
+            assert words[0][0] == "X", f"{name}: {words[0]} is not a subcircuit call"
+            model = next(word for word in reversed(words) if "=" not in word)
+            assert model in KIT_MODELS | set(netlist), f"{name}: {words[0]} is a {model}"
+
+
+def test_no_own_subcircuit_takes_a_multiplier(netlist):
+    for cell in netlist.values():
+        for words in cell["lines"]:
+            assert not any(word.lower().startswith("m=") for word in words)
+
+
+@pytest.mark.parametrize("well", COUPLING)
+def test_each_coupling_well_joins_one_switch_well_with_the_varactor_of_the_other_core(netlist, well):
+    switch, port, output = COUPLING[well]
+    cells = {"SW1": "switch_pair", "SW2": "switch_pair", "VAR1": "varactor_pair", "VAR2": "varactor_pair"}
+    wired = {}
+    for name, cell in cells.items():
+        words = instance(netlist, name)
+        wired[name] = dict(zip(netlist[cell]["ports"], words[1:-1]))
+    assert wired[switch][port.removeprefix("X")] == well
+    varactor = next(name for name in ("VAR1", "VAR2") if output in wired[name].values())
+    side = "C" if wired[varactor]["IP"] == output else "D"
+    assert wired[varactor][side] == well
+    # the other core's varactor
+    assert (switch == "SW1") == (varactor == "VAR2")
+
+
+def test_core_one_drives_i_and_core_two_drives_q(netlist):
+    assert instance(netlist, "L1")[1:4] == ["IP", "IN", "T1"]
+    assert instance(netlist, "L2")[1:4] == ["QP", "QN", "T2"]
+    assert instance(netlist, "SW1")[3:5] == ["X1P", "X1N"]
+    assert instance(netlist, "SW2")[3:5] == ["X2P", "X2N"]
+
+
+def test_colpitts_divider_runs_from_the_output_to_x_and_from_x_to_ground(netlist):
+    for core, outputs, xs in ((1, ("IP", "IN"), ("X1P", "X1N")), (2, ("QP", "QN"), ("X2P", "X2N"))):
+        for suffix, output, x in zip("PN", outputs, xs):
+            assert instance(netlist, f"C1{suffix}{core}")[1:3] == [output, x]
+            assert instance(netlist, f"C2{suffix}{core}")[1:3] == [x, "VSS"]
+
+
+def test_common_gate_devices_sit_in_wells_tied_to_their_sources(netlist):
+    for name in ("M1_0", "M2_1", "M3_0", "M4_1"):
+        drain, gate, source, bulk = instance(netlist, name)[1:5]
+        assert source == bulk and gate in ("VB1", "VB2")
+
+
+def test_enable_switch_sits_between_the_centre_tap_and_the_tail_source(netlist):
+    for core in (1, 2):
+        assert instance(netlist, f"MEN{core}")[1:5] == [f"T{core}", "ENB", f"S{core}", "VSS"]
+        assert instance(netlist, f"MT{core}")[1:5] == [f"S{core}", "IBIAS", "VSS", "VSS"]
+
+
+def test_tail_mirror_ratio_gives_the_sized_current(manifest):
+    tail_ma = manifest["bias"]["tail_ma"]
+    assert tail_ma == pytest.approx(2 * SIZED["bias"]["side_current_ma"], rel=0.01)
+
+
+def rppd_ohm(words):
+    values = dict(word.split("=") for word in words if "=" in word)
+    return qvco.RPPD_OHM_PER_SQUARE * float(values["l"].rstrip("u")) / float(values["w"].rstrip("u"))
+
+
+def test_well_resistors_are_at_least_ten_kilohm(netlist):
+    for well in COUPLING:
+        words = instance(netlist, f"RW{well}")
+        assert words[1:3] == [well, "VDD"]
+        assert rppd_ohm(words) >= 10e3
+
+
+def test_level_shift_resistor_gives_the_sized_shift(netlist, manifest):
+    shift = rppd_ohm(instance(netlist, "RS1")) * manifest["bias"]["sink_ua"] * 1e-6
+    assert shift == pytest.approx(SIZED["bias"]["level_shift_v"], rel=0.01)
+
+
+def test_every_net_that_the_measurement_reads_is_written_by_the_tran_bench(manifest):
+    deck = (ROOT / "benches" / "tran.sp").read_text()
+    written = re.search(r"^wrdata tran\.txt (.*)$", deck, re.M).group(1).split()
+    needed = {net for entry in manifest["gates"] for net in [entry["gate"], *entry["others"]]}
+    needed |= {net for entry in manifest["drains"] for net in (entry["drain"], entry["well"])}
+    needed |= set(manifest["wells"])
+    needed -= {"vss"}
+    assert {manifest["columns"][net] for net in needed} <= set(written)
+
+
+def test_manifest_lists_the_switches_and_varactors_on_the_block_nets(manifest):
+    gates = {entry["device"]: entry for entry in manifest["gates"]}
+    assert gates["SW1.A_left"]["gate"] == "x1n"
+    assert set(gates["SW1.A_left"]["others"]) == {"x1p", "vdd", "a"}
+    assert gates["VAR2.d_var0"]["gate"] == "qn"
+    assert set(gates["VAR2.d_var0"]["others"]) == {"vtune", "a"}
+
+
+def test_spiral_model_gives_the_current_sheet_inductance_in_ngspice(tmp_path):
+    spiral = SIZED["spiral"]
+    geometry = (spiral["turns"], spiral["width_um"], spiral["spacing_um"], spiral["inner_um"])
+    deck = tmp_path / "spiral.sp"
+    deck.write_text("* spiral model against the current-sheet expression\n"
+                    ".include model.spice\n"
+                    "XL LA LB LC inductor3\n"
+                    "Vc LC 0 0\n"
+                    "Ia 0 LA dc 0 ac 1\n"
+                    "Rb LB 0 1e12\n"
+                    ".control\nac lin 1 1e9 1e9\n"
+                    "let la_nh = imag(v(LA)) / (2 * pi * 1e9) * 1e9\n"
+                    "let ra_ohm = real(v(LA))\n"
+                    "print la_nh ra_ohm\n.endc\n.end\n")
+    output = spice.run(deck, tmp_path / "run", {"model.spice": inductor.spice_model(*geometry)})
+    figures = spice.figures(output, ["la_nh", "ra_ohm"])
+    expected = inductor.inductance_nh(*geometry)
+    # LA to the centre tap is one half of the spiral
+    assert figures["la_nh"][0] == pytest.approx(expected / 2, rel=1e-4)
+    assert figures["ra_ohm"][0] == pytest.approx(expected / 2, rel=1e-4)
+
+
+def test_spiral_model_follows_the_geometry_given_on_the_instance(tmp_path):
+    deck = tmp_path / "spiral.sp"
+    deck.write_text("* spiral model at another inner diameter\n"
+                    ".include model.spice\n"
+                    "XL LA LB LC inductor3 w=8u s=2.1u d=150u nr_r=2\n"
+                    "Vc LC 0 0\n"
+                    "Ia 0 LA dc 0 ac 1\n"
+                    "Rb LB 0 1e12\n"
+                    ".control\nac lin 1 1e9 1e9\n"
+                    "let la_nh = imag(v(LA)) / (2 * pi * 1e9) * 1e9\n"
+                    "print la_nh\n.endc\n.end\n")
+    output = spice.run(deck, tmp_path / "run", {"model.spice": inductor.spice_model(2, 8.0, 2.1, 204.61)})
+    value = spice.figures(output, ["la_nh"])["la_nh"][0]
+    assert value == pytest.approx(inductor.inductance_nh(2, 8.0, 2.1, 150.0) / 2, rel=1e-4)
+
+
+def test_spiral_model_refuses_a_geometry_the_pcell_would_not_draw():
+    with pytest.raises(inductor.InductorError):
+        inductor.spice_model(2, 8.0, 2.1, 10.0)
