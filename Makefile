@@ -8,7 +8,7 @@ SOURCES := $(shell find routedtank -name '*.py') $(PARAMS)
 CHAR := build/char/varactor_card.rst build/char/varactor_cv.csv build/char/pmos_bias.csv
 SIZING := build/sizing/qvco_sizes.toml
 
-.PHONY: all setup test signoff check views char sizing clean
+.PHONY: all setup test signoff check views char sizing study clean
 
 all: build/views.stamp $(CHAR) $(SIZING)
 	@cat build/sizing/sizing.txt
@@ -36,6 +36,12 @@ sizing: $(SIZING)
 
 $(SIZING): $(SOURCES) $(wildcard benches/char/*.sp) build/char/pmos_bias.csv
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.sizing --params $(PARAMS) --char build/char --out build/sizing > /dev/null
+
+# the lock and coupling studies of the schematic, outside CI (about 40 minutes
+# on 3 cores); the coupling study fails while a variant it runs does not oscillate
+study: build/views.stamp
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.lock --out build/study/lock
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.coupling --out build/study/coupling
 
 setup: $(VENV)/installed.stamp
 

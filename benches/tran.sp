@@ -13,7 +13,7 @@ Cqn QN 0 {cload}
 Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
 
 .control
-tran 10p 50n
+tran 10p 80n
 let idd = -i(Vdd)
 let en = v(EN)
 let vtune = v(VTUNE)

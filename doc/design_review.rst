@@ -487,3 +487,167 @@ start-up figures are optimistic.
      - Not fixed here. The run budget is set from the first timed run of the
        extracted QVCO, as the plan requires.
      - ``cell:qvco`` and design review case 10.
+
+Found in the first schematic
+----------------------------
+
+Cases that the first schematic of the whole QVCO showed (*QVCO schematic*).
+Their figures come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With the enable switch below the tail source, the tail's source
+       floats up to 0.43 V while EN is low. At the EN edge it falls to 0 V
+       and the tail's gate-source capacitance pulls the mirror gate from
+       0.33 to 0.14 V. Only the 50 uA reference recharges the 4 pF of the
+       two tails, so the gate takes about 20 ns to recover and the core
+       starts 28 ns after EN at tt and VTUNE 1.2 V.
+     - blocks start-up
+     - The enable switch sits above the tail source, between the centre tap
+       and the tail's drain, so the tail's gate charge hardly moves at the
+       edge. The core then starts 5 to 8 ns after EN. The change was
+       reviewed (*Review of the schematic*).
+     - ``startup_time`` in every signoff run, and
+       ``tests/test_qvco_schematic.py::test_enable_switch_sits_between_the_centre_tap_and_the_tail_source``.
+   * - F2
+     - The lock time constant of the coupled pair is 4 to 21 ns at tt and
+       ff_cold, 13 and 37 ns at ss_hot and VTUNE 0 and 0.6 V, and about 80 ns
+       at ss_hot and 1.2 V, against the sizing's target of 3 ns. The coupling factor
+       of the drawn assignment is 0.07 at VTUNE 0 and 0.6 V and 0.026 at
+       1.2 V, with Av of 1.45. A window of the tran bench is refused wherever
+       the phase has not settled, and the Monte Carlo spread is far beyond
+       the 2 deg limit.
+     - blocks quadrature
+     - None yet. Three attempts to raise the coupling through Av are
+       recorded: C1 : C2' of 1 : 2 (Av near 3) and 1 : 3 (Av near 4) with
+       the series capacitance kept, and the swapped assignment. With 1 : 2
+       the core does not start at VTUNE 1.2 V, with 1 : 3 it does not start
+       at 0.6 or 1.2 V, and the swapped one does not oscillate, because the
+       swing at x, which drives the switches, falls with Av. Raising Av needs
+       more switch transconductance, which the sizing must find.
+     - The lock study and the coupling study (``make study``), and the
+       quadrature rows of every signoff run.
+   * - F3
+     - The schematic runs 7 to 9 % above the sizing's band (5.25 to
+       6.22 GHz at tt against 4.89 to 5.69 GHz). The schematic has no spiral
+       or wiring capacitance (85 fF per output in the sizing), and in
+       oscillation the centre tap sits at 0.40 to 0.61 V, not at the DC
+       level of 0.2 to 0.27 V that the sizing's varactor curve assumes.
+     - degrades the band (stretch rows)
+     - None yet. The sizing must take the varactor bias from the oscillating
+       operating point. The extracted netlist will carry the spiral and
+       wiring capacitance.
+     - ``band_low_edge`` and ``band_high_edge`` in every signoff run, and
+       ``tests/test_sizing.py::test_the_estimates_match_the_first_schematic_run``.
+   * - F4
+     - The phase order changes across the tuning range: Q leads I at VTUNE
+       0 and 0.6 V and lags it at 1.2 V, from both start phases, at tt and
+       ff_cold.
+     - fails phase_order (stretch)
+     - None yet. The lead paper's order holds only where the varactor
+       channel does not shield its well.
+     - ``phase_order`` in every signoff run, and the lock study.
+   * - F5
+     - One 80 ns tran run takes about 2.5 minutes of one core, because the
+       60 varactor instances on the RF card set the cost of each time step.
+       Merging each array into one instance runs 3.6 times faster but moves
+       the frequency by 3 % and the phase by 12 deg, because the card's well
+       and gate resistances are per instance. The CI run holds about 120 tran
+       runs.
+     - blocks the CI budget on two cores
+     - None within the design. The instances stay as drawn. The run length is
+       80 ns, enough for a lock time constant near 10 ns but not for the
+       slowest points, whose windows are refused.
+     - The wall time of the spec group in every signoff run.
+   * - F6
+     - signoff voids every figure of a run whose post script exits non-zero
+       or prints an error line, so a refused quadrature figure also dropped
+       the swing, current and start-up of the same run.
+     - hides figures
+     - The post script leaves out a figure that it cannot decide, prints the
+       reason as a refused line and exits non-zero only where it decides no
+       figure. A left-out figure fails its row as not measured.
+     - ``tests/test_measure.py::test_cli_refused_phase_leaves_out_only_the_phase_figures``.
+
+Review of the schematic
+-----------------------
+
+The changes of the first schematic (the enable switch above the tail source,
+the sizes of the bias and enable parts, the devices on the RF card, the
+spiral model and the benches) were reviewed once by a reviewer who saw only
+the specification, the plan, the lead paper and a description of the two
+changes. The reviewer rebuilt the schematic in small ngspice runs, which gave
+the same frequency, swing and current as the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7
+     - The lock time constant is 11 ns at tt and VTUNE 0 V, 18 ns at 0.6 V
+       and about 250 ns at ss_hot and 1.2 V. A tank offset of only 0.1 fF
+       leaves 4.2 deg of static error at tt and 1.2 V.
+     - blocks quadrature Monte Carlo
+     - As F2. The reviewer proposes to keep part of the varactor's bulk
+       coupling out of inversion at the top of the range and to buy start-up
+       with transconductance rather than with C2.
+     - As F2.
+   * - R8
+     - At ss_hot and VTUNE 1.2 V the phase settles with two time constants,
+       4 deg within 14 ns and then about 250 ns. A time constant fitted over
+       the whole track of the run sees only the first, so a window 3.8 deg
+       from its final phase was accepted. On a synthetic track of this shape
+       the measurement accepted 1.36 deg, which would have met the limit.
+     - false figures
+     - The lock time constant is now fitted over the latter half of the
+       moving part of the track, which the slow mode dominates, and that
+       window is refused.
+     - ``tests/test_measure.py::test_a_lock_with_a_slow_second_mode_is_refused``.
+   * - R9
+     - The RF card depends on how fingers are grouped into instances: one
+       varactor instance of 60 fingers reads 113 to 372 fF at Q 4.5 to 2.2,
+       15 of 4 read 168 to 448 fF at Q 17 to 6.3, and with one instance the
+       core does not start at tt and 1.2 V.
+     - blocks start-up and tuning after extraction
+     - The extraction must keep every RF device as its drawn instances, with
+       no merging of parallel devices (``cell:qvco`` in the pending list).
+     - A comparison of each device group's admittance between the schematic
+       and the extracted netlist, with the project's extraction.
+   * - R10
+     - By the plan's rule (start-up, five lock time constants and the window)
+       the run would need 75 ns at tt and VTUNE 0 V, 110 ns at 0.6 V and
+       over a microsecond at ss_hot and 1.2 V, while one run costs about
+       28 s per 50 ns.
+     - blocks the CI budget
+     - As F5. The run length stays at 80 ns and the windows of slower points
+       are refused. Starting the Monte Carlo runs from the settled nominal
+       state is not done.
+     - As F5.
+   * - R11
+     - In the first tune step of 15 ns at VTUNE 0 V, I and Q differ by
+       0.075 % (tt), 0.089 % (ss_hot) and 0.058 % (ff_cold) against the
+       0.1 % limit, because the phase is still pulling in.
+     - threatens tuning_range
+     - The first step lasts 30 ns.
+     - ``tuning_range`` in every signoff run.
+   * - R12
+     - At the cold crossing the centre tap sits at 0.041 V, the tail carries
+       0.52 mA (1.07 mA at tt), the core reaches 90 % of its envelope 33 ns
+       after EN, and Q lags I.
+     - blocks start-up at the cold crossing
+     - None yet. The cold crossing is not a corner of the locked
+       specification. It is case S4 seen in the schematic.
+     - ``make crossings`` (``study:crossings`` in the pending list).

@@ -380,9 +380,9 @@ def lock_time_constant(times, phases, span=None):
 
     The track is cut into blocks of BLOCK_CYCLES points, and the rate between
     the means of neighbouring blocks is kept where it stands MOVING_SIGMAS
-    times above its noise. ln|rate| is fitted over the longest run of such
-    rates of one sign, and tau is minus the inverse of its slope (infinite
-    where the rate does not fall).
+    times above its noise. ln|rate| is fitted over the latter half of the
+    longest run of such rates of one sign, and tau is minus the inverse of
+    its slope (infinite where the rate does not fall).
     """
     times = np.asarray(times, dtype=float)
     phases = np.asarray(phases, dtype=float)
@@ -412,7 +412,10 @@ def lock_time_constant(times, phases, span=None):
         # part of the run is taken as tau, which overstates the remaining
         # movement and so refuses rather than passes a doubtful window
         return float(span)
-    chosen = slice(*best)
+    # the latter half of the run only, because a fast first approach can hide
+    # a slow mode that sets the movement still to come
+    first = max(best[0], best[1] - max(MIN_MOVING_BLOCKS, (best[1] - best[0]) // 2))
+    chosen = slice(first, best[1])
     slope = np.polyfit(rate_times[chosen] - rate_times[chosen].mean(), np.log(np.abs(rates[chosen])), 1)[0]
     return -1.0 / slope if slope < 0 else math.inf
 

@@ -189,6 +189,20 @@ def test_a_slow_lock_whose_window_looks_still_is_refused(tmp_path):
     assert report.figures["remaining_deg"] == pytest.approx(drift * tau, rel=0.05)
 
 
+def test_a_lock_with_a_slow_second_mode_is_refused(tmp_path):
+    # the approach seen at ss_hot and VTUNE 1.2 V in the review of the first schematic: 20 deg
+    # settling with 4 ns and 4 deg with 250 ns
+    settled_from = 6e-9
+
+    def phase(time):
+        elapsed = np.clip(time - settled_from, 0, None)
+        return 92.0 - 20.0 * np.exp(-elapsed / 4e-9) - 4.0 * np.exp(-elapsed / 250e-9)
+
+    report = tran_of(tmp_path, record(grid(300.25), phase=phase))
+    assert phase(300 * PERIOD) < 92.0 - 3.0
+    assert "quadrature_error_deg" not in report.figures
+
+
 def test_a_fast_lock_is_measured_and_accepted(tmp_path):
     report = tran_of(tmp_path, record(grid(200.25), phase=settling_phase(10.0, 3e-9)))
     assert report.problems == {}

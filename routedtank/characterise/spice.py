@@ -27,12 +27,13 @@ def spiceinit():
     return path
 
 
-def run(deck, folder, files=None):
+def run(deck, folder, files=None, timeout_s=TIMEOUT_S):
     """Run deck in a fresh folder with the kit's .spiceinit beside it and return what ngspice printed.
 
     files maps names in the folder to their text, for netlists that the deck
     includes. The run has one thread, and PDK names the kit, because the
-    .spiceinit builds its model paths from it.
+    .spiceinit builds its model paths from it. timeout_s only guards against
+    a hung simulator.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -49,9 +50,9 @@ def run(deck, folder, files=None):
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
+                                capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck}: ngspice did not finish in {TIMEOUT_S} s") from None
+        raise SpiceError(f"{deck}: ngspice did not finish in {timeout_s:g} s") from None
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]

@@ -54,16 +54,18 @@ and fault that is not met or not built yet.
 | Path | Content |
 |---|---|
 | `routedtank/primitives/` | guard ring, PMOS pair, varactor array |
-| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair` and `varactor_pair` |
+| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair` and `varactor_pair`, and the schematic of the whole QVCO |
 | `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell |
 | `routedtank/characterise/` | ngspice characterisation runs of the kit's devices |
 | `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit) and `inductor.py` (spiral model) |
-| `routedtank/analysis/` | the sympy solution of the lead paper's equation 5 |
-| `benches/char/` | the ngspice decks of the characterisation and the sizing |
+| `routedtank/measure.py` | the post script of the tran and tune benches |
+| `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, and the coupling and lock studies of the schematic |
+| `benches/` | the signoff benches `tran.sp` and `tune.sp` |
+| `benches/char/`, `benches/study/` | the ngspice decks of the characterisation, the sizing and the studies |
 | `params/qvco.toml` | inputs of the sizing and layout settings of the QVCO |
 | `params/qvco_sizes.toml` | sizes derived by the sizing, read by the generators |
 | `views/schematic/` | schematic netlists written by `make views`, compared with the build by `signoff` |
 | `views/char/` | characterisation tables written by `make views`, compared the same way |
 | `signoff/` | `lo.toml`, the locked `lo.limits.toml` and `pending` |
-| `tests/` | tests, with inputs in `tests/cases/` |
+| `tests/` | tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design description, design review, and the generated tables `varactor_card.rst` and `sizing.txt` |
