@@ -536,10 +536,12 @@ Their figures come from the runs named there.
      - The lock study and the coupling study (``make study``), and the
        quadrature rows of every signoff run.
    * - F3
-     - The schematic runs 7 to 9 % above the sizing's band (5.25 to
-       6.22 GHz at tt against 4.89 to 5.69 GHz). The schematic has no spiral
-       or wiring capacitance (85 fF per output in the sizing), and in
-       oscillation the centre tap sits at 0.40 to 0.61 V, not at the DC
+     - The schematic runs 7 to 9 % above the sizing's band (5.23 to
+       6.21 GHz at tt against 4.89 to 5.69 GHz), so the low band edge
+       (stretch) is missed. The schematic has no spiral or wiring capacitance
+       (85 fF per output in the sizing). With them taken out of the sizing's
+       model, its frequencies lie 2 to 3 % under the schematic's. The review
+       found the centre tap at 0.40 to 0.61 V in oscillation, not at the DC
        level of 0.2 to 0.27 V that the sizing's varactor curve assumes.
      - degrades the band (stretch rows)
      - None yet. The sizing must take the varactor bias from the oscillating
@@ -548,12 +550,14 @@ Their figures come from the runs named there.
      - ``band_low_edge`` and ``band_high_edge`` in every signoff run, and
        ``tests/test_sizing.py::test_the_estimates_match_the_first_schematic_run``.
    * - F4
-     - The phase order changes across the tuning range: Q leads I at VTUNE
-       0 and 0.6 V and lags it at 1.2 V, from both start phases, at tt and
-       ff_cold.
+     - At VTUNE 1.2 V both phase orders are stable. The lock study's two
+       starts end with Q lagging I at tt and ff_cold, the tran bench's single
+       kick into the I tank ends with Q leading at ff_cold, and the five
+       Monte Carlo samples measured at tt end with Q lagging. At VTUNE 0 and
+       0.6 V every run ends with Q leading.
      - fails phase_order (stretch)
-     - None yet. The lead paper's order holds only where the varactor
-       channel does not shield its well.
+     - None yet. The equations of the lead paper allow both 90 and 270 deg,
+       and nothing in the design selects one where the coupling is weak.
      - ``phase_order`` in every signoff run, and the lock study.
    * - F5
      - One 80 ns tran run takes about 2.5 minutes of one core, because the

@@ -83,8 +83,8 @@ Cells
 
 Two cells are drawn, each with its layout, schematic netlist and manifest.
 Both pass DRC, LVS and extraction in the signoff run of ``make check``. The
-only circuit simulation run on them so far is the characterisation of the
-varactor array under *Device models at 5 GHz*.
+whole QVCO exists as a schematic only, which instantiates both cells and is
+described, with its benches and runs, in *QVCO schematic*.
 
 switch_pair
 ~~~~~~~~~~~
@@ -477,12 +477,12 @@ budget, because the tank fixes their size. Layout of the QVCO starts only
 when the whole mismatch budget closes, with varactor and transistor mismatch
 included, or when three recorded attempts show that it cannot. The hand
 sizing records three attempts, and none closes at 3 ns (see *Hand sizing*,
-*Result*). The schematic has to measure the lock time constant and show
-whether the coupling reaches the 1 ns or less that the budget needs.
+*Result*). The schematic's lock study measures 4 to 83 ns, far from the
+1 ns or less that the budget needs (*QVCO schematic*, *Lock*).
 
-Tran measurement (case 16). The lock time constant is measured at each VTUNE
-and corner, and the length of the tran run is set from it. The measurement
-extrapolates the remaining phase movement from the drift across the window
-and the measured time constant, and refuses a window where it exceeds
-0.2 deg. A check of the two halves of the window alone can pass a phase that
-is still settling towards a failing value.
+Tran measurement (case 16). The measurement extrapolates the remaining phase
+movement from the drift across the window and the lock time constant of the
+same run, and refuses a window where it exceeds 0.2 deg (*QVCO schematic*,
+*Benches*). The run length is fixed at 80 ns, not set from the time constant
+at each VTUNE and corner, because the slowest points would need over a
+microsecond. Their windows are refused.

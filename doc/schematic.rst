@@ -129,5 +129,285 @@ the cores cannot be read from one core alone.
 
 The zero-crossing phase was compared with a hand calculation on synthetic
 sines with a known lead of 87 deg, with I and Q swapped and with Q negated
-(``tests/test_measure.py``, in every CI run). The lock study's end phases
-agree with the phase of the fundamentals within 0.0003 deg at tt.
+(``tests/test_measure.py``, in every CI run). In three runs of the lock
+study (tt at VTUNE 0 and 1.2 V, ff_cold at 1.2 V) the end phase agreed with
+the phase of the fundamentals within 0.0003 deg, with the right sign.
+
+Lock
+----
+
+The lock study (``routedtank/analysis/lock.py``, ``make study``) runs the
+schematic for 150 ns at each corner and VTUNE from two opposite start
+phases: a kick into the Q tank at the instant of the I kick, of the same sign
+(Q starts in phase) or the opposite sign (Q starts in anti-phase). It prints
+the phase every 20 ns and the lock time constant of each run. The table below
+is ``doc/lock.txt``, from ``make study`` on the schematic of commit 20ee972
+(unchanged since), measured again with ``--reread`` after the fit of the time
+constant was changed to its latter half (case R8).
+
+.. include:: lock.txt
+   :literal:
+
+Both starts lock to the same phase wherever the pair locks within 150 ns, so
+the lock does not depend on the start. The time constant is 4 to 21 ns at tt
+and ff_cold, 13 and 37 ns at ss_hot and VTUNE 0 and 0.6 V, and about 80 ns at
+ss_hot and 1.2 V, where the phase is still 14 deg away after 150 ns. The
+sizing's target was 3 ns at every point. Q leads I at VTUNE 0 and 0.6 V and
+lags it at 1.2 V. At 1.2 V the other order is stable too: the tran bench,
+whose only kick goes into the I tank, ends with Q leading at ff_cold (case
+F4 of *Design review*).
+
+Coupling gain
+-------------
+
+The coupling study (``routedtank/analysis/coupling.py``, ``make study``) runs
+the schematic for 60 ns at tt and reads the fundamentals over the last 20 ns.
+Av is the differential output over the differential source of M1 to M4, Avar
+the swing of a coupling well over that of the varactor gate on it, and the
+coupling factor K_c = Av Avar g_mb / g_m of the lead paper, with the
+small-signal g_mb / g_m of a switch half at the mean levels of x standing in
+for the paper's large-signal ratio. The swapped assignment exchanges the
+sizes of C1 and C2 in a copy of the netlist. The table is
+``doc/coupling.txt``, from ``make study`` on the schematic of commit 20ee972.
+
+.. include:: coupling.txt
+   :literal:
+
+Av is 1.45, against 8 in the lead paper. The capacitive divider
+(C1 + C2 + C_x) / C1 with the 506 fF at x from the sizing gives 1.51, which
+``tests/test_coupling.py`` holds within 20 % of the run's figure. Avar is 0.3
+at VTUNE 0 and 0.6 V and 0.11 at 1.2 V, against the paper's 0.1, because the
+inverted channel shields the well at the top of the range. K_c is 0.07 and
+0.026. The swapped assignment does not oscillate at any VTUNE: its Av near
+14 leaves too little swing at x to drive the switches. Raising the coupling
+through Av therefore needs more switch transconductance, which the sizing
+has not found (case F2 of *Design review*).
+
+Runs
+----
+
+The figures below come from the signoff run of commit 963c4ee (``signoff run
+signoff/lo.toml``, 8 cores, 30 minutes), which simulated every spec row on
+the schematic at the three corners of the locked specification. The
+quadrature figures are read from the post script's output of each run
+folder, because a refused window leaves them out of signoff's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 12 12 12 12 12
+
+   * - Corner
+     - VTUNE (V)
+     - f (GHz)
+     - start-up (ns)
+     - swing (mVpp)
+     - current at 1.2 V (mA)
+     - lock time constant (ns)
+     - quadrature error (deg)
+   * - tt
+     - 0
+     - 6.21
+     - 4.8
+     - 2132
+     - 2.54
+     - 10.0
+     - 0.19
+   * - tt
+     - 0.6
+     - 6.09
+     - 5.2
+     - 1949
+     - 2.53
+     - 16.6
+     - refused, 0.58 deg still to come
+   * - tt
+     - 1.2
+     - 5.23
+     - 7.9
+     - 1624
+     - 2.49
+     - 51.8
+     - refused, 1.7 deg still to come
+   * - ss_hot
+     - 0
+     - 6.19
+     - 6.3
+     - 2020
+     - 2.49
+     - 13.3
+     - refused, 0.28 deg still to come
+   * - ss_hot
+     - 0.6
+     - 6.02
+     - 11.1
+     - 1712
+     - 2.49
+     - 19.5
+     - refused, 2.4 deg still to come
+   * - ss_hot
+     - 1.2
+     - 5.19
+     - 11.1
+     - 1484
+     - 2.44
+     - no decay
+     - refused, I and Q 0.018 % apart
+   * - ff_cold
+     - 0
+     - 6.23
+     - 3.8
+     - 2212
+     - 2.63
+     - 8.6
+     - 0.02
+   * - ff_cold
+     - 0.6
+     - 6.12
+     - 3.8
+     - 2103
+     - 2.63
+     - 8.9
+     - 0.02
+   * - ff_cold
+     - 1.2
+     - 5.31
+     - 6.2
+     - 1779
+     - 2.60
+     - 9.3
+     - 0.03
+
+The tuning range is 17.1 % at tt, 17.3 % at ss_hot and 15.9 % at ff_cold,
+over 5.21 to 6.23 GHz. The largest gate voltage of a thin-oxide device is
+1.26 V, and the amplitude mismatch of the nominal runs at most 0.11 dB (ss_hot,
+VTUNE 1.2 V). Start-up, current, swing, amplitude mismatch and tuning range
+meet their rows at every corner. Where the window is measured, Q leads I.
+
+The measured windows lie within 0.2 deg of 90 deg, because the nominal
+schematic has identical tanks. At the other five points the phase is still
+moving at the end of the 80 ns run, and the quadrature row has no figure
+there, which fails it. By the lock study, the pair settles to 90 deg at all
+of those points except ss_hot at 1.2 V, given 5 lock time constants.
+
+One tran run at tt and VTUNE 0.6 V takes about 115 s of one core:
+``signoff sim signoff/lo.toml tran --corner tt --schematic --at vtune=0.6
+--samples 0`` ran its two runs of that point one after the other in 3 min
+50 s. The plan's CI budget assumed about 6 s per run, so the about 120 tran
+runs of a signoff run fit in CI only on a machine with 8 cores (case F5 of
+*Design review*).
+
+Monte Carlo
+~~~~~~~~~~~
+
+The 30 fixed seeds of the locked Monte Carlo rows ran at tt at VTUNE 0, 0.6
+and 1.2 V in the same signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - VTUNE (V)
+     - windows measured
+     - worst quadrature error (deg)
+     - median (deg)
+     - lock time constants (ns)
+   * - 0
+     - 24 of 30
+     - 26.7
+     - 9.3
+     - 5.8 to 24.4
+   * - 0.6
+     - 1 of 30
+     - 13.8
+     - 13.8
+     - 14.7 to 47.8
+   * - 1.2
+     - 5 of 30
+     - 13.1
+     - 8.0
+     - 7.7 to 307
+
+The sizing's budget gives a worst of 30 of 11.7, 14.4 and 9.4 deg at a lock
+time constant of 3 ns (*QVCO*, *Hand sizing*). The static error grows with
+the time constant, so at the 10 ns of the nominal run at VTUNE 0 the budget
+predicts a worst near 39 deg, against 26.7 deg in the 24 measured samples.
+The budget is linear in the frequency offset and sits above the run by about
+a factor of 1.5, which is within what the small-angle model and six refused
+samples allow. At VTUNE 0.6 and 1.2 V too few windows settle for a
+comparison. The amplitude mismatch of the measured samples is at most
+0.23 dB, but nine runs give no figure because their amplitude still changes
+by more than 1 % across the window while the phase settles, so the row
+fails as not measured. Five of the five samples measured at VTUNE 1.2 V have
+Q lagging I.
+
+Fault
+-----
+
+``tests/faults/in_phase_coupling.patch`` wires the wells a and b to the Q+
+and Q- varactors in the order of c and d, in the generator, so that both
+couplings are in phase. In a run of the patched schematic at tt and VTUNE
+0.6 V (50 ns, made while writing the patch) the cores lock in phase, 0.1 deg
+from it at 45 ns, a quadrature error of 90 deg. The ``[[fault]]`` entry asks signoff to show that
+``spec:quadrature_error`` fails with the patch, but the row already fails
+without it, because five of its nine windows are refused. signoff therefore
+reports that the fault can catch nothing, and it stays on the pending list
+until the clean schematic passes the row.
+
+Against the specification
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
+
+   * - Row
+     - Limit
+     - Schematic
+   * - tuning_range
+     - 10 % or more
+     - met, 15.9 % at least
+   * - quadrature_error
+     - 2 deg or less
+     - not measured at five of nine points (tt at 0.6 and 1.2 V, ss_hot at
+       every VTUNE), 0.19 deg or less at the others
+   * - quadrature_error_mc
+     - 2 deg or less
+     - missed, worst 26.7 deg at VTUNE 0, 60 of 90 windows refused
+   * - supply_current
+     - 6 mA or less
+     - met, 2.63 mA at most
+   * - output_swing
+     - 300 mVpp or more
+     - met, 1484 mVpp at least
+   * - amplitude_mismatch
+     - 0.5 dB or less
+     - met, 0.11 dB at most
+   * - amplitude_mismatch_mc
+     - 0.5 dB or less
+     - not measured in 9 of 90 runs, 0.23 dB at most in the others
+   * - startup_time
+     - 20 ns or less
+     - met, 11.1 ns at most (ss_hot)
+   * - phase_order (stretch)
+     - Q+ leads I+
+     - met where measured; Q lags I in the Monte Carlo samples at 1.2 V
+   * - band_low_edge (stretch)
+     - 5.0 GHz or less
+     - missed, 5.21 to 5.31 GHz
+   * - band_high_edge (stretch)
+     - 5.0 GHz or more
+     - met, 6.19 GHz at least
+   * - device_voltage (stretch)
+     - 1.65 V or less
+     - met, 1.26 V at most
+
+The single-ended peak is 0.37 to 0.55 V, above the design target of 0.25 to
+0.45 V at VTUNE 0 and 0.6 V, and the band sits 7 to 9 % above the sizing's,
+because the schematic has no spiral or wiring capacitance and the outputs
+sit higher in oscillation than at the DC operating point. The sizing's
+estimates were compared with these runs in ``tests/test_sizing.py``: the
+frequencies within 3 % (model without the spiral and wiring capacitance),
+the tuning range within 2 %, the supply current within 8 % (2.34 mA against
+2.54 mA), while the peak at VTUNE 0 and 0.6 V (0.76 and 0.69 V against
+0.53 and 0.49 V) and the lock time constant (3 ns against 10 to 52 ns) are
+listed misses.

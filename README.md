@@ -19,7 +19,8 @@ the kit's devices (`make char`, from the decks in `benches/char/`) and the
 hand sizing of the QVCO (`make sizing`), and prints the sizing table. `make
 views` copies what the build derived into the committed files that signoff
 compares (`views/`, `doc/sizing.txt`, `doc/varactor_card.rst` and
-`params/qvco_sizes.toml`). `make check` ends with
+`params/qvco_sizes.toml`). `make study` runs the lock and coupling studies
+of the QVCO schematic, outside CI. `make check` ends with
 `signoff run signoff/lo.toml`, whose last line is the verdict. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `.ci/run` prints first.
