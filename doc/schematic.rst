@@ -89,8 +89,11 @@ Benches
 Both benches feed the block from ``{vdd}``, ``{vtune}`` and ``{cload}`` with
 50 fF on each output, an ideal 50 uA into IBIAS and EN rising at 1 ns. A
 differential charge of 0.1 fC is injected into the I tank at 2 ns. Both run
-with ``klu`` and Gear integration, set in ``signoff/lo.toml``, and write
-their waveforms with ``wrdata``. ``python3 -m routedtank.measure`` reads them.
+with ``klu``, Gear integration and a reltol of 3e-3, set in
+``signoff/lo.toml``, and write their waveforms with ``wrdata``. The looser
+reltol took a quarter off a 30 ns run at tt and VTUNE 0 V and moved its phase
+by 0.1 deg and its frequency by 0.15 %. The studies below run at the default
+reltol. ``python3 -m routedtank.measure`` reads them.
 
 .. list-table::
    :header-rows: 1
