@@ -3,7 +3,6 @@
     python3 -m routedtank.analysis.lock --out build/study/lock [--corners tt,ss_hot,ff_cold] [--stop-ns 150]
 """
 
-import argparse
 import math
 import re
 import sys
@@ -273,14 +272,8 @@ def table(rows, stop_ns=STOP_NS):
 
 # command line
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(f"error: {message}", file=sys.stderr)
-        raise SystemExit(1)
-
-
 def main(argv=None, runner=run):
-    parser = Parser(description=__doc__.splitlines()[0])
+    parser = measure.Parser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", required=True)
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--stop-ns", type=float, default=STOP_NS)
