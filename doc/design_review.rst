@@ -509,12 +509,13 @@ Their figures come from the runs named there.
        and the tail's gate-source capacitance pulls the mirror gate from
        0.33 to 0.14 V. Only the 50 uA reference recharges the 4 pF of the
        two tails, so the gate takes about 20 ns to recover and the core
-       starts 28 ns after EN at tt and VTUNE 1.2 V.
+       starts 28 ns after EN at tt and VTUNE 1.2 V (an 80 ns ngspice run of
+       the first schematic, made while writing the netlist).
      - blocks start-up
      - The enable switch sits above the tail source, between the centre tap
        and the tail's drain, so the tail's gate charge hardly moves at the
-       edge. The core then starts 5 to 8 ns after EN. The change was
-       reviewed (*Review of the schematic*).
+       edge. The core then starts 3.8 to 11.1 ns after EN (signoff run of
+       963c4ee). The change was reviewed (*Review of the schematic*).
      - ``startup_time`` in every signoff run, and
        ``tests/test_qvco_schematic.py::test_enable_switch_sits_between_the_centre_tap_and_the_tail_source``.
    * - F2
@@ -530,7 +531,8 @@ Their figures come from the runs named there.
        recorded: C1 : C2' of 1 : 2 (Av near 3) and 1 : 3 (Av near 4) with
        the series capacitance kept, and the swapped assignment. With 1 : 2
        the core does not start at VTUNE 1.2 V, with 1 : 3 it does not start
-       at 0.6 or 1.2 V, and the swapped one does not oscillate, because the
+       at 0.6 or 1.2 V (50 ns runs at tt, made while writing the schematic),
+       and the swapped one does not oscillate (coupling study), because the
        swing at x, which drives the switches, falls with Av. Raising Av needs
        more switch transconductance, which the sizing must find.
      - The lock study and the coupling study (``make study``), and the
@@ -560,11 +562,12 @@ Their figures come from the runs named there.
        and nothing in the design selects one where the coupling is weak.
      - ``phase_order`` in every signoff run, and the lock study.
    * - F5
-     - One 80 ns tran run takes about 2.5 minutes of one core, because the
-       60 varactor instances on the RF card set the cost of each time step.
-       Merging each array into one instance runs 3.6 times faster but moves
-       the frequency by 3 % and the phase by 12 deg, because the card's well
-       and gate resistances are per instance. The CI run holds about 120 tran
+     - One 80 ns tran run takes about 115 s of one core (*QVCO schematic*,
+       *Runs*), because the 60 varactor instances on the RF card set the
+       cost of each time step. Merging each array into one instance ran 3.6
+       times faster but moved the frequency by 3 % and the phase by 12 deg
+       (two 30 ns runs at tt and VTUNE 0 V, made while writing the benches),
+       because the card's well and gate resistances are per instance. The CI run holds about 120 tran
        runs.
      - blocks the CI budget on two cores
      - None within the design. The instances stay as drawn. The run length is

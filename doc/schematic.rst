@@ -60,7 +60,8 @@ no subcircuit of the project takes a multiplier.
 The enable switch sits above the tail source, not below it as the plan's
 device table has it. Below the tail, the tail's source floats up while EN is
 low, and at the EN edge its gate-source capacitance pulls the mirror gate
-down, which only the 50 uA reference recharges (case F1 of *Design review*).
+down, which only the 50 uA reference recharges, so the core started 28 ns
+after EN at tt and VTUNE 1.2 V (case F1 of *Design review*).
 
 Every MOS with a terminal on an output, x or y, a coupling well, a centre tap
 or VB is on the kit's RF card (rfmode=1): the switches, M1 to M4, the
