@@ -37,7 +37,7 @@ sizing: $(SIZING)
 $(SIZING): $(SOURCES) $(wildcard benches/char/*.sp) build/char/pmos_bias.csv
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.sizing --params $(PARAMS) --char build/char --out build/sizing > /dev/null
 
-# the lock and coupling studies of the schematic, outside CI (about 40 minutes
+# the lock and coupling studies of the schematic, outside CI (about 2.5 hours
 # on 3 cores); the coupling study fails while a variant it runs does not oscillate
 study: build/views.stamp
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.lock --out build/study/lock

@@ -1,4 +1,4 @@
-* tran: QVCO from the EN edge to steady oscillation, with a 0.1 fC kick into the I tank 1 ns after EN
+* tran: QVCO from the EN edge to steady oscillation, the I tank kicked 1 ns after EN and the Q tank seeded 80 deg ahead
 Xdut VDD 0 EN IBIAS VTUNE IP IN QP QN qvco
 Vdd VDD 0 {vdd}
 Ven EN 0 pulse(0 {vdd} 1n 50p 50p 1 2)
@@ -9,11 +9,16 @@ Cin IN 0 {cload}
 Cqp QP 0 {cload}
 Cqn QN 0 {cload}
 
-* differential kick, current into IP and out of IN
+* Q starts qlead deg ahead of I: an inverted kick (180 - qlead) / 360 of a period after the I kick;
+* the period comes from a fit of the frequency over VTUNE at tt
+.param qlead=80
+.param fseed={6.149e9 - 0.12e9 * vtune - 0.519e9 * vtune * vtune}
+.param qdelay={(180 - qlead) / 360 / fseed}
 Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
+Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
 
 .control
-tran 10p 80n
+tran 10p 25n
 let idd = -i(Vdd)
 let en = v(EN)
 let vtune = v(VTUNE)
@@ -23,6 +28,8 @@ let in = v(IN)
 let qp = v(QP)
 let qn = v(QN)
 let ibias = v(IBIAS)
+let nb = v(xdut.nb)
+let dref = v(xdut.dref)
 let well_a = v(xdut.a)
 let well_b = v(xdut.b)
 let well_c = v(xdut.c)
@@ -42,6 +49,6 @@ let enn = v(xdut.enn)
 set wr_singlescale
 set numdgt=15
 set wr_vecnames
-wrdata tran.txt en vtune vdd idd ip in qp qn ibias well_a well_b well_c well_d x1p x1n x2p x2n t1 t2 s1 s2 vb1 vb2 enb enn
+wrdata tran.txt en vtune vdd idd ip in qp qn ibias nb dref well_a well_b well_c well_d x1p x1n x2p x2n t1 t2 s1 s2 vb1 vb2 enb enn
 .endc
 .end

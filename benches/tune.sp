@@ -7,13 +7,20 @@ Cip IP 0 {cload}
 Cin IN 0 {cload}
 Cqp QP 0 {cload}
 Cqn QN 0 {cload}
-Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
 
-* 30 ns at 0 V for start-up and the first lock, then 8 ns at each step
-Vtune VTUNE 0 pwl(0 0 30n 0 30.1n 0.2 38n 0.2 38.1n 0.4 46n 0.4 46.1n 0.6 54n 0.6 54.1n 0.8 62n 0.8 62.1n 1 70n 1 70.1n 1.2)
+* Q seeded 80 deg ahead of I, as in the tran bench, with the period at VTUNE 0
+.param qlead=80
+.param fseed=6.149e9
+.param qdelay={(180 - qlead) / 360 / fseed}
+Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
+Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
+
+* 16 ns at 0 V for start-up and the first lock, then 5 ns at each step; the
+* frequency settled within 2 ns of a step in a scratch run at tt
+Vtune VTUNE 0 pwl(0 0 16n 0 16.1n 0.2 21n 0.2 21.1n 0.4 26n 0.4 26.1n 0.6 31n 0.6 31.1n 0.8 36n 0.8 36.1n 1 41n 1 41.1n 1.2)
 
 .control
-tran 10p 78n
+tran 10p 46n
 let vtune = v(VTUNE)
 let ip = v(IP)
 let in = v(IN)

@@ -177,14 +177,14 @@ the committed sizes.
      - Value
      - Meaning
    * - ``switch.w``
-     - 144 um
-     - width of each of Msw1 and Msw2, derived, drawn as two halves of 72 um
+     - 128 um
+     - width of each of Msw1 and Msw2, derived, drawn as two halves of 64 um
    * - ``switch.l``
      - 0.13 um
      - switch length
    * - ``switch.finger_w``
      - 4 um
-     - finger width, giving 18 fingers per half
+     - finger width, giving 16 fingers per half
    * - ``switch.dummy_fingers``
      - 2
      - fingers of each dummy (8 um)
@@ -214,7 +214,8 @@ the committed sizes.
      - width of the Metal2 tracks
 
 The sizing also writes the sizes of parts not drawn yet: M1 to M4, C1, C2,
-the side current, the level shift and the spiral's inner diameter.
+the side current, the level shift, the spiral's inner diameter and the
+resistor from each coupling well to VTUNE.
 
 Device models at 5 GHz
 ----------------------
@@ -360,12 +361,15 @@ Steps
 #. The varactor length is the characterised length whose tank resistance
    varies least over VTUNE, because one tail current has to keep the peak
    within 0.25 to 0.45 V across the whole range.
-#. The tail current is first pi V / (2 R), with V = 0.335 V, the geometric
-   middle of the target, and R the geometric middle of the least and largest
-   tank resistance over VTUNE. Where the start-up estimate at ss_hot exceeds
-   12 ns at some VTUNE, the current is raised in steps until it does not,
-   but never past the current at which the varactor's gate voltage reaches
-   1.63 V at tt or ff_cold.
+#. The tail current comes from the supply budget of ``[core]``. Each tail
+   takes half of what the budget leaves after the follower (40 fingers of
+   10 uA), the 50 uA reference and the two VB sinks, rounded down to whole
+   fingers of 10 uA, which gives 221 fingers and 2.21 mA at 4.9 mA. The
+   single-ended peak and the varactor's gate voltage are then checked, not
+   set. The resistor from each coupling well to VTUNE is
+   R_v (VDD - d) / d, with R_v the resistor to VDD and d the wells' drop
+   below VDD at VTUNE 0, and the two in parallel must stay at 10 kOhm or
+   more.
 #. The quadrature budget draws 30 pairs of tanks, the same pairs at every
    VTUNE. Each tank's effective capacitance moves by its varactor arrays, C1
    and C2 (through the series pair) and its core. The core's spread comes
@@ -382,8 +386,9 @@ Steps
    peak. Both are checked at every VTUNE point, because the varactor's Q dip
    lies between the points of the locked start-up row.
 
-The step 2 to 5 loop runs four times, so that the current, the widths and the
-output level settle. The whole sizing takes about two and a half minutes.
+The step 2 to 4 loop runs four times at the budget's current, so that the
+widths, the level shift and the output level settle. The whole sizing took
+75 s on two cores (``make sizing``).
 
 Result
 ~~~~~~
@@ -394,22 +399,24 @@ The table below is ``doc/sizing.txt``, written by ``make sizing``.
    :literal:
 
 The tuning range at every corner, the half-varactor case, the frequency, C2,
-the least peak, the device voltage, the headroom at ss_hot and the start-up
-estimate meet their checks. The sizing leaves these checks unmet, and
-``tests/test_sizing.py`` lists each as a miss:
+the least peak, the tail room at ss_hot, the start-up estimate and the wells'
+resistance in parallel meet their checks. The sizing leaves these checks
+unmet, and ``tests/test_sizing.py`` lists each as a miss:
 
+- At ss_hot the level shift of 0.225 V that leaves 0.2 V for the tail puts
+  VB at -0.025 V, which a sink to VSS cannot hold.
 - At the cold crossing the stack does not fit. The source-gate voltages of
-  Msw and M1 need VB at -0.07 V, and widening them adds capacitance at x
+  Msw and M1 need VB at -0.18 V, and widening them adds capacitance at x
   that the tank cannot take. The cold crossing is not a corner of the locked
   specification.
-- The largest single-ended peak is 0.70 V, at VTUNE 0. The varactor's Q
-  dips where its C-V turns, so the tank resistance varies 2.5 times over
-  VTUNE, and the current that starts the core within 12 ns at the dip
-  overdrives the ends. The gate voltage stays at 1.63 V.
-- The least loop gain at ss_hot is 1.6 against 3, at VTUNE 0.7 V.
+- The largest single-ended peak is 1.31 V at tt and 1.29 V at ff_cold, at
+  VTUNE 0, and the varactor's gate voltage reaches 2.22 V and 2.14 V. The
+  estimate is the one of the budget's 2.21 mA per tail into the tank
+  resistance, and the tank and the headroom limit the swing well below it.
+- The least loop gain at ss_hot is 2.4 against 3, at VTUNE 0.7 V.
 - The quadrature budget does not close. At the planned lock time constant of
-  3 ns the worst of 30 samples is 9 to 15 deg at VTUNE 0, 0.6 and 1.2 V, and
-  17.5 deg at 0.7 V, where the tuning is steepest. The kit draws a length
+  3 ns the worst of 30 samples is 9 to 14 deg at VTUNE 0, 0.6 and 1.2 V, and
+  20.6 deg at 0.7 V, where the tuning is steepest. The kit draws a length
   offset of 2 nm once per instance, which moves the capacitance at x by
   about 0.4 % when Msw and M1 are drawn as two instances each, and this term
   dominates. The budget table records three attempts: the design as sized,

@@ -12,9 +12,12 @@ Netlist
 -------
 
 The two cores instantiate the cells ``switch_pair`` and ``varactor_pair`` and
-add M1 to M4, C1, C2, the spiral, the tail and the VB network. The coupling
-nets follow the coupling table of *QVCO*. Every device is a kit device, and
-no subcircuit of the project takes a multiplier.
+add M1 to M4, C1, C2, the spiral, the tail and the VB network. The block
+adds the mirror with its follower, the EN buffer and the resistors of the
+coupling wells. The coupling nets follow the coupling table of *QVCO*. Every
+device is a kit device, and no subcircuit of the project takes a
+multiplier. The sizes below are those of ``params/qvco_sizes.toml`` and
+``params/qvco.toml`` as ``make`` netlists them.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +28,10 @@ no subcircuit of the project takes a multiplier.
      - Size
    * - M1 to M4
      - drain on the output, gate on VB1 or VB2, source and well on x or y
-     - 144 um, L 0.13 um, two instances of 18 fingers
+     - 128 um, L 0.13 um, two instances of 16 fingers
    * - C1, C2
      - output to x, and x to VSS
-     - cap_cmim 27.9 um and 7.77 um square (1172 fF and 92 fF)
+     - cap_cmim 28.01 um and 9.34 um square (1181 fF and 132 fF)
    * - L1, L2
      - inductor3, LA and LB on the outputs, LC on the centre tap T1 or T2
      - 2 turns of 8 um at 2.1 um, inner diameter 204.61 um
@@ -36,23 +39,39 @@ no subcircuit of the project takes a multiplier.
      - drain on the centre tap, gate on ENB, source on S1 or S2
      - sg13_lv_nmos 40 um, L 0.13 um, 10 fingers
    * - Mt
-     - drain on S1 or S2, gate on IBIAS, source on VSS
-     - sg13_lv_nmos 116 fingers of 4.8 um, L 0.5 um (23.2 times IBIAS)
+     - drain on S1 or S2, gate on NB, source on VSS
+     - sg13_lv_nmos 221 fingers of 4.8 um, L 0.5 um (2.21 mA, 44.2 times
+       IBIAS)
    * - Mref
-     - IBIAS diode-connected
+     - drain on DREF, gate on NB, source on VSS
      - sg13_lv_nmos 5 fingers of 4.8 um, L 0.5 um
+   * - RREF
+     - IBIAS to DREF
+     - rppd 0.5 um by 13.845 um (7.2 kOhm)
+   * - MF
+     - follower, drain on VDD, gate on IBIAS, source on NB
+     - sg13_lv_nmos 40 um, L 0.13 um, 10 fingers
+   * - MSF
+     - NB diode-connected, the follower's load
+     - sg13_lv_nmos 40 fingers of 4.8 um, L 0.5 um (400 uA)
+   * - CIB
+     - IBIAS to VSS
+     - cap_cmim 36 um square (about 2 pF)
    * - VB sink
-     - VB1 or VB2 to VSS, gate on IBIAS
+     - VB1 or VB2 to VSS, gate on NB
      - 1 finger of 4.8 um, L 0.5 um (10 uA)
    * - level-shift resistor
      - centre tap to VB1 or VB2
-     - rppd 0.5 um by 13.655 um (7.1 kOhm, 0.071 V at 10 uA)
+     - rppd 0.5 um by 43.27 um (22.5 kOhm, 0.225 V at 10 uA)
    * - level-shift capacitor
      - VB1 or VB2 to the centre tap
      - cap_cmim 36.5 um square (about 2 pF)
-   * - well resistors
+   * - well resistors RWA to RWD
      - a, b, c and d to VDD
      - rppd 0.5 um by 38.46 um (20 kOhm)
+   * - tracking resistors RTA to RTD
+     - a, b, c and d to VTUNE
+     - rppd 0.5 um by 115.385 um (60 kOhm)
    * - EN buffer
      - EN to ENN to ENB, two inverters
      - PMOS 2 um and NMOS 1 um, then PMOS 8 um and NMOS 4 um, L 0.13 um
@@ -63,10 +82,45 @@ low, and at the EN edge its gate-source capacitance pulls the mirror gate
 down, which only the 50 uA reference recharges, so the core started 28 ns
 after EN at tt and VTUNE 1.2 V (case F1 of *Design review*).
 
+The gate line NB of the tails, the VB sinks and the reference is driven by
+the source follower MF from IBIAS, not by the reference alone. At the EN edge
+the tails' drains step up by about 0.3 V, and their gate-drain capacitance
+kicks the gate line up by about 30 mV. With the reference alone the line
+settled with a time constant of 10 to 20 ns, and the supply current fell
+from 7.3 to 5.1 mA over 40 ns at tt, so every amplitude figure was still
+moving at 30 ns. The follower runs at 400 uA into MSF, and with it the
+supply current held within about 2 % from 14 ns on. CIB makes IBIAS the
+dominant pole of the follower loop, because with a 12 um capacitor the loop
+rang with a period of about 8 ns. RREF puts the reference's drain near the
+tails' drain level of about 0.35 to 0.45 V. Without it the reference's drain
+sat at 0.89 V and the tails carried 24 % less than their finger ratio. IBIAS
+sat at 0.81 to 0.84 V at tt, ss_hot and ff_cold. These figures come from
+scratch runs made while planning the change, not committed.
+
+Each coupling well has a second resistor, to VTUNE, three times the one to
+VDD, so that the well's DC level tracks VTUNE from 0.9 V at VTUNE 0 to 1.2 V
+at VTUNE 1.2 V. The sizing derives it from the wells' drop below VDD at
+VTUNE 0 (``[wells] drop_v``). In scratch runs of the lock study made while
+planning the change, not committed, wells that track VTUNE moved the null of
+the bulk coupling upward and gave the widest VTUNE span over which the pair
+locks with one phase order. The two resistors in parallel give 15 kOhm from
+each well to the supplies. Note that VTUNE now sinks the wells' current,
+15 uA per well and 60 uA in all at VTUNE 0 (``make sizing``,
+``doc/sizing.txt``), and sources it where VTUNE exceeds VDD, as at ss_hot
+with VDD at 1.14 V. The source that drives VTUNE must carry that load.
+
+The tails take 2.21 mA each from a supply budget of 4.9 mA, after the
+follower, the reference and the two VB sinks (``[core] supply_budget_ma``),
+and the amplitude is an outcome of that current. In a tank solve of the
+sizing at 144 um and this current (a scratch run, not committed), C2 came
+out at 73 fF, under the 75 fF floor of ``[tank]``, so ``make sizing``
+narrows the switches and M1 to M4 to 128 um.
+
 Every MOS with a terminal on an output, x or y, a coupling well, a centre tap
 or VB is on the kit's RF card (rfmode=1): the switches, M1 to M4, the
-varactors, Men and the VB sinks. ``tests/test_rf_card.py`` reads the
-schematic for it.
+varactors, Men and the VB sinks. The tails, the reference, the follower and
+its load carry no RF and stay on the default card. ``tests/test_rf_card.py``
+reads the schematic for it.
 
 Spiral model
 ~~~~~~~~~~~~

@@ -29,7 +29,7 @@ TUNE_COLUMNS = ("vtune", "ip", "in", "qp", "qn")
 MIN_ROWS = 100
 
 # oscillation and start-up
-WINDOW_CYCLES = 100
+WINDOW_CYCLES = 32
 MIN_AMPLITUDE_V = 10e-3
 SETTLED_SHARE = 0.9
 # mean cycle peak of the window's last quarter against its first quarter
@@ -45,12 +45,26 @@ RESAMPLE_POINTS = 64
 
 # settled window
 FFT_AGREEMENT_DEG = 0.5
-HALVES_LIMIT_DEG = 0.2
 FREQUENCY_LIMIT = 1e-4
-REMAINING_LIMIT_DEG = 0.2
 
 # lock time constant
 BLOCK_CYCLES = 8
+MIN_FIT_BLOCKS = 12
+FIT_BLOCK_CYCLES = 4
+# tau in spans of the fitted stretch; past a few spans an exponential is a line,
+# whose slope a fit would read from the crossings' noise and extrapolate
+FIT_TAU_RANGE = (0.01, 3.0)
+FIT_TAU_POINTS = 121
+FIT_REFINE_POINTS = 41
+PROFILE_F = 4.0
+FIT_FLOOR_DEG = 1e-3
+FIT_RESIDUAL_DEG = 0.2
+FIT_UNCERTAINTY_DEG = 0.2
+# a phase that overshoots quadrature a little is still settling
+LEAVING_LIMIT_DEG = 1.0
+# share of the extrapolated movement taken as the model's error; against 150 ns
+# runs, fits stopped at 30 and 40 ns missed the settled phase by up to 0.9 of it
+FIT_EXTRAPOLATION_SHARE = 1.0
 MOVING_SIGMAS = 10.0
 MIN_MOVING_BLOCKS = 3
 PHASE_FLOOR_DEG = 1e-6
@@ -85,7 +99,7 @@ class Line:
 
 @dataclass(frozen=True)
 class Output:
-    """One differential output over the record and the window."""
+    """One differential output over the record and the window at its end."""
     name: str
     crossings: np.ndarray
     # largest |v| of cycle k, between crossings k and k + 1 (V)
@@ -95,6 +109,12 @@ class Output:
     settled_from: float
     window: np.ndarray
     line: Line
+    # mean cycle peak of the window's last quarter over its first quarter, less one
+    change: float
+
+    @property
+    def settled(self):
+        return abs(self.change) <= GROWTH_LIMIT and self.settled_from <= self.window[0]
 
 
 # reading
@@ -311,8 +331,9 @@ def cycle_peaks(time, signal, crossings):
 def output(name, time, signal, span=None):
     """One output's crossings, cycle peaks, settling and window fit.
 
-    span is the window (s). Without it the window is the last 100 cycles of
-    this output.
+    span is the window (s). Without it the window is the last WINDOW_CYCLES
+    cycles of this output. An envelope that still moves is recorded in the
+    Output's change, not refused here, so that the phase can still be read.
     """
     crossings = rising_crossings(time, signal, late_hysteresis(time, signal))
     if span is None:
@@ -331,25 +352,30 @@ def output(name, time, signal, span=None):
         raise MeasureError(f"{name} does not oscillate: settled peak {1e3 * settled:.3g} mV, "
                            f"under {1e3 * MIN_AMPLITUDE_V:g} mV")
     quarter = len(window_peaks) // 4
-    first, last = window_peaks[:quarter].mean(), window_peaks[-quarter:].mean()
-    change = last / first - 1
-    if abs(change) > GROWTH_LIMIT:
-        raise MeasureError(f"{name} has not settled: its cycle peak changes by {100 * change:+.3g} % "
-                           f"across the window, over {100 * GROWTH_LIMIT:g} %")
+    change = float(window_peaks[-quarter:].mean() / window_peaks[:quarter].mean() - 1)
 
     low = np.flatnonzero(peaks < SETTLED_SHARE * settled)
     first_settled = int(low[-1]) + 1 if low.size else 0
-    if first_settled > inside[0]:
-        raise MeasureError(f"{name}: start-up ends inside the window, at {1e9 * crossings[first_settled]:.4g} ns")
     return Output(name, crossings, peaks, settled, float(crossings[first_settled]), crossings[inside],
-                  fit_line(crossings[inside], name))
+                  fit_line(crossings[inside], name), change)
 
 
 def oscillation(time, i_diff, q_diff):
-    """The I and Q outputs over the window of the last 100 I cycles."""
+    """The I and Q outputs over the window of the last WINDOW_CYCLES I cycles."""
     i_output = output("I", time, i_diff)
     q_output = output("Q", time, q_diff, (i_output.window[0], i_output.window[-1]))
     return i_output, q_output
+
+
+def envelope_problem(outputs):
+    """Why the window is not yet in steady oscillation, or an empty string."""
+    for item in outputs:
+        if abs(item.change) > GROWTH_LIMIT:
+            return (f"{item.name} has not settled: its cycle peak changes by {100 * item.change:+.3g} % "
+                    f"across the window, over {100 * GROWTH_LIMIT:g} %")
+        if item.settled_from > item.window[0]:
+            return f"{item.name}: start-up ends inside the window, at {1e9 * item.settled_from:.4g} ns"
+    return ""
 
 
 # phase track and lock
@@ -420,33 +446,162 @@ def lock_time_constant(times, phases, span=None):
     return -1.0 / slope if slope < 0 else math.inf
 
 
-def settling(phase_first, phase_second, centre_gap, frequency_i, frequency_q, tau):
-    """(problems by check, remaining movement in deg) of a window.
+@dataclass(frozen=True)
+class Settling:
+    """Exponential fit phi(t) = settled + amplitude exp(-(t - start_time) / tau) of a phase track (deg, s)."""
+    settled: float
+    amplitude: float
+    tau: float
+    # rms of the latter half's block means about its fit
+    residual: float
+    # half the spread of the settled phase over every tau that the blocks allow
+    uncertainty: float
+    start_time: float
+    end_time: float
+    start: float
+    end: float
 
-    phase_first and phase_second are the phases (deg) of its halves, whose
-    centres lie centre_gap (s) apart, the frequencies are in Hz and tau in s.
+    def at(self, time):
+        return self.settled + self.amplitude * math.exp(-(time - self.start_time) / self.tau)
+
+    @property
+    def remaining(self):
+        """Movement (deg) still to come after the end of the track."""
+        return abs(self.at(self.end_time) - self.settled)
+
+
+def block_means(times, phases, size=FIT_BLOCK_CYCLES):
+    blocks = len(times) // size
+    if blocks < MIN_FIT_BLOCKS:
+        raise MeasureError(f"a phase track of {len(times)} points gives {blocks} blocks of {size}, "
+                           f"at least {MIN_FIT_BLOCKS} needed for a settling fit")
+    # the blocks end at the last point, so that the end of the track is never dropped
+    cut = len(times) - blocks * size
+    return (np.asarray(times[cut:], dtype=float).reshape(blocks, size).mean(axis=1),
+            np.asarray(phases[cut:], dtype=float).reshape(blocks, size).mean(axis=1))
+
+
+def exponential_fits(block_times, block_phases, taus):
+    """(squared residual, settled, amplitude, tau) of the linear fit at each tau."""
+    start_time = block_times[0]
+    fits = []
+    for tau in taus:
+        basis = np.column_stack((np.ones_like(block_times), np.exp(-(block_times - start_time) / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, block_phases, rcond=None)
+        squared = float(np.sum((basis @ coefficients - block_phases) ** 2))
+        fits.append((squared, float(coefficients[0]), float(coefficients[1]), float(tau)))
+    return fits
+
+
+def fit_blocks(block_times, block_phases, noise):
+    """(best fit, half the spread of the settled phase within the profile bound) over one stretch of blocks."""
+    span = float(block_times[-1] - block_times[0])
+    taus = span * np.logspace(math.log10(FIT_TAU_RANGE[0]), math.log10(FIT_TAU_RANGE[1]), FIT_TAU_POINTS)
+    fits = exponential_fits(block_times, block_phases, taus)
+    index = min(range(len(fits)), key=lambda k: fits[k][0])
+    # refine tau between the neighbouring grid points
+    low, high = taus[max(index - 1, 0)], taus[min(index + 1, len(taus) - 1)]
+    fits += exponential_fits(block_times, block_phases, np.geomspace(low, high, FIT_REFINE_POINTS))
+    best = min(fits)
+    # profile bound for one parameter at about 95 %, with the track's own
+    # noise as a floor so that a fit at the simulator's rounding is not overtrusted
+    count = len(block_times)
+    bound = best[0] * (1 + PROFILE_F / (count - 3)) + PROFILE_F * noise ** 2
+    allowed = [fit[1] for fit in fits if fit[0] <= bound]
+    return best, (max(allowed) - min(allowed)) / 2
+
+
+def settling_fit(times, phases):
+    """The Settling of a phase track, fitted to its means over blocks of FIT_BLOCK_CYCLES points.
+
+    For each tau on a logarithmic grid the settled phase and the amplitude
+    are a linear least-squares fit. The settled phase is that of the latter
+    half of the track, because a fast first approach can hide a slow mode.
+    Its uncertainty is the largest of three: half the spread of the settled
+    phase over the taus whose residual lies within the profile bound, half
+    its largest distance from the fits of the whole track and of its last
+    third, and a share of the movement that the fit extrapolates beyond the
+    end of the track.
     """
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if times.shape != phases.shape or times.ndim != 1:
+        raise MeasureError("a phase track needs as many times as phases")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phases))):
+        raise MeasureError("a phase track holds a value that is not a finite number")
+    block_times, block_phases = block_means(times, phases)
+    if np.any(np.diff(block_times) <= 0):
+        raise MeasureError("the times of a phase track do not rise")
+    # noise of one block mean, from the track's second differences
+    noise = max(1.4826 * float(np.median(np.abs(np.diff(phases, 2)))) / math.sqrt(6 * FIT_BLOCK_CYCLES),
+                FIT_FLOOR_DEG)
+
+    whole, _ = fit_blocks(block_times, block_phases, noise)
+    half = len(block_times) // 2
+    latter, latter_spread = fit_blocks(block_times[half:], block_phases[half:], noise)
+    third = len(block_times) - max(len(block_times) // 3, MIN_FIT_BLOCKS // 2)
+    last, _ = fit_blocks(block_times[third:], block_phases[third:], noise)
+    squared, settled, amplitude, tau = latter
+    start_time, end_time = float(block_times[half]), float(block_times[-1])
+    remaining = abs(amplitude) * math.exp(-(end_time - start_time) / tau)
+    spread = max(abs(settled - whole[1]), abs(settled - last[1]))
+    uncertainty = max(latter_spread, spread / 2, FIT_EXTRAPOLATION_SHARE * remaining)
+    return Settling(settled=settled, amplitude=amplitude, tau=tau,
+                    residual=math.sqrt(squared / (len(block_times) - half)),
+                    uncertainty=uncertainty, start_time=start_time, end_time=end_time,
+                    start=float(block_phases[0]), end=float(block_phases[-1]))
+
+
+def undecided(settling):
+    """The reasons (by check) why a settling fit decides no settled phase, empty where it does."""
     problems = {}
-    step = wrap(phase_second - phase_first)
-    if abs(step) > HALVES_LIMIT_DEG:
-        problems["halves"] = (f"the phase moves by {step:+.3g} deg between the halves of the window, "
-                              f"over {HALVES_LIMIT_DEG:g} deg")
-    offset = (frequency_q - frequency_i) / ((frequency_i + frequency_q) / 2)
-    if abs(offset) > FREQUENCY_LIMIT:
-        problems["frequency"] = (f"the Q frequency is {100 * offset:+.3g} % off the I frequency, "
-                                 f"over {100 * FREQUENCY_LIMIT:g} %; the cores have not locked")
-    remaining = abs(step) / centre_gap * tau
-    if not remaining <= REMAINING_LIMIT_DEG:
-        problems["remaining"] = (f"the phase may still move by {remaining:.3g} deg "
-                                 f"({abs(step) / centre_gap * 1e-9:.3g} deg/ns over tau {1e9 * tau:.4g} ns), "
-                                 f"over {REMAINING_LIMIT_DEG:g} deg")
-    return problems, remaining
+    if not settling.residual <= FIT_RESIDUAL_DEG:
+        problems["residual"] = (f"the phase track lies {settling.residual:.3g} deg rms off its settling fit, "
+                                f"over {FIT_RESIDUAL_DEG:g} deg")
+    if not settling.uncertainty <= FIT_UNCERTAINTY_DEG:
+        problems["uncertainty"] = (f"the settled phase {wrap(settling.settled):.4g} deg is uncertain by "
+                                   f"{settling.uncertainty:.3g} deg, over {FIT_UNCERTAINTY_DEG:g} deg")
+    start_error = abs(abs(wrap(settling.start)) - 90.0)
+    end_error = abs(abs(wrap(settling.end)) - 90.0)
+    if end_error > start_error + LEAVING_LIMIT_DEG:
+        problems["leaving"] = (f"the phase moves away from quadrature, from {settling.start:.4g} to "
+                               f"{settling.end:.4g} deg")
+    return problems
 
 
 # benches
 
+def settled_phase(time, i_diff, q_diff, settled_from, line_i, line_q, centre):
+    """(Settling or None, problems by check) of the phase after start-up.
+
+    The I and Q frequencies of the window must differ by no more than the
+    rate of the fitted approach accounts for, so that a window whose phase
+    moves other than the fit says is refused.
+    """
+    after = time >= settled_from
+    try:
+        fit = settling_fit(*phase_track(time[after], i_diff[after], q_diff[after]))
+    except MeasureError as error:
+        return None, {"track": f"the phase after start-up cannot be fitted: {error}"}
+    problems = undecided(fit)
+    frequency_i, frequency_q = 1 / line_i.period, 1 / line_q.period
+    rate_hz = -fit.amplitude / fit.tau * math.exp(-(centre - fit.start_time) / fit.tau) / 360.0
+    offset = (frequency_q - frequency_i - rate_hz) / ((frequency_i + frequency_q) / 2)
+    if abs(offset) > FREQUENCY_LIMIT:
+        problems["frequency"] = (f"the Q frequency is {100 * offset:+.3g} % off the I frequency beyond the fitted "
+                                 f"approach, over {100 * FREQUENCY_LIMIT:g} %; the cores have not locked")
+    return fit, problems
+
+
 def tran(waveforms, manifest):
-    """Figures of the tran bench from its waveforms and the QVCO's manifest."""
+    """Figures of the tran bench from its waveforms and the QVCO's manifest.
+
+    The quadrature error is that of the settled phase of the fit. Where the
+    fit cannot decide it, the error is printed as 90 deg, the largest
+    possible, and the phase order as 0, with the reasons, so that the run
+    can never pass its row and a Monte Carlo row stays measured. A waveform
+    that cannot be read at all prints nothing.
+    """
     require(waveforms, TRAN_COLUMNS)
     columns = {net.lower(): name for net, name in manifest.get("columns", {}).items()}
     gates = [(voltage(waveforms, entry["gate"], columns),
@@ -467,8 +622,39 @@ def tran(waveforms, manifest):
     report = Report()
     figures, problems = report.figures, report.problems
 
-    # start-up
+    # phase by crossings against the fundamental, over the window
+    centre = (start + stop) / 2
+    phase = phase_between(i_output.line, q_output.line, centre)
+    i_fundamental = fundamental(time, i_diff, start, stop, i_output.line.period, centre)
+    q_fundamental = fundamental(time, q_diff, start, stop, q_output.line.period, centre)
+    phase_fft = wrap(math.degrees(np.angle(q_fundamental) - np.angle(i_fundamental)))
+    if abs(wrap(phase - phase_fft)) > FFT_AGREEMENT_DEG:
+        raise MeasureError(f"the phase is {phase:.4g} deg by crossings and {phase_fft:.4g} deg by the fundamental, "
+                           f"over {FFT_AGREEMENT_DEG:g} deg apart")
+
+    # settled phase
     settled_from = max(i_output.settled_from, q_output.settled_from)
+    fit, found = settled_phase(time, i_diff, q_diff, settled_from, i_output.line, q_output.line, centre)
+    problems.update(found)
+    if found:
+        figures["quadrature_error_deg"] = 90.0
+        figures["q_leads_i"] = 0
+    else:
+        figures["quadrature_error_deg"] = abs(abs(wrap(fit.settled)) - 90.0)
+        figures["q_leads_i"] = 1 if 0 < wrap(fit.settled) < 180 else 0
+    if fit is not None:
+        figures["settled_phase_deg"] = wrap(fit.settled)
+        figures["phase_uncertainty_deg"] = fit.uncertainty
+        figures["lock_tau_ns"] = 1e9 * fit.tau
+        figures["remaining_deg"] = fit.remaining
+    figures["window_phase_deg"] = phase
+    figures["frequency_ghz"] = 1e-9 / i_output.line.period
+
+    # start-up, amplitude, current and device voltages, from a settled window only
+    problem = envelope_problem((i_output, q_output))
+    if problem:
+        problems["envelope"] = problem
+        return report
     enable = rising_crossings(time, waveforms["en"] - waveforms["vdd"] / 2)
     if not enable.size:
         problems["startup"] = "EN never rises through VDD/2"
@@ -476,43 +662,9 @@ def tran(waveforms, manifest):
         problems["startup"] = "the outputs oscillate before EN rises"
     else:
         figures["startup_ns"] = 1e9 * (settled_from - enable[0])
-
-    # phase by crossings and by the fundamental
-    centre = (start + stop) / 2
-    phase = phase_between(i_output.line, q_output.line, centre)
-    i_fundamental = fundamental(time, i_diff, start, stop, i_output.line.period, centre)
-    q_fundamental = fundamental(time, q_diff, start, stop, q_output.line.period, centre)
-    phase_fft = wrap(math.degrees(np.angle(q_fundamental) - np.angle(i_fundamental)))
-    disagreement = wrap(phase - phase_fft)
-    if abs(disagreement) > FFT_AGREEMENT_DEG:
-        problems["fft"] = (f"the phase is {phase:.4g} deg by crossings and {phase_fft:.4g} deg by the fundamental, "
-                           f"over {FFT_AGREEMENT_DEG:g} deg apart")
-
-    # settled window
-    middle = i_output.window[len(i_output.window) // 2]
-    halves = []
-    for first, last in ((start, middle), (middle, stop)):
-        line_i = fit_line(between(i_output.crossings, first, last), "I")
-        line_q = fit_line(between(q_output.crossings, first, last), "Q")
-        halves.append(phase_between(line_i, line_q, (first + last) / 2))
-    after = time >= settled_from
-    tau = lock_time_constant(*phase_track(time[after], i_diff[after], q_diff[after]), span=time[-1] - settled_from)
-    found, remaining = settling(halves[0], halves[1], (stop - start) / 2, 1 / i_output.line.period,
-                                1 / q_output.line.period, tau)
-    problems.update(found)
-    if not {"fft", "halves", "frequency", "remaining"} & problems.keys():
-        figures["quadrature_error_deg"] = abs(abs(phase) - 90.0)
-        figures["q_leads_i"] = 1 if 0 < phase < 180 else 0
-    if math.isfinite(tau):
-        figures["lock_tau_ns"] = 1e9 * tau
-        figures["remaining_deg"] = remaining
-
-    # amplitude and current
     figures["swing_mvpp"] = 1e3 * min(np.ptp(i_diff[window]), np.ptp(q_diff[window]))
     figures["iq_mismatch_db"] = abs(20 * math.log10(abs(i_fundamental) / abs(q_fundamental)))
     figures["supply_current_ma"] = 1e3 * mean_between(time, waveforms["idd"], start, stop)
-
-    # device voltages and wells
     figures["max_device_v"] = max(float(np.max(np.abs(gate[window] - other[window])))
                                   for gate, others in gates for other in others)
     for net, level in wells:
@@ -521,7 +673,6 @@ def tran(waveforms, manifest):
         figures[f"well_{net}_below_vdd_v"] = float(np.max(waveforms["vdd"][window] - level[window]))
         figures[f"well_{net}_below_vtune_v"] = float(np.max(waveforms["vtune"][window] - level[window]))
     figures["drain_above_well_v"] = max(float(np.max(drain[window] - well[window])) for drain, well in drains)
-    figures["frequency_ghz"] = 1e-9 / i_output.line.period
     return report
 
 
@@ -589,7 +740,7 @@ def tune(waveforms):
 
 
 def phase_study(waveforms, step_s):
-    """(rows of time in s and phase in deg every step_s from the end of start-up, tau in s, final phase in deg)."""
+    """(rows of time in s and phase in deg every step_s from the end of start-up, Settling of the track)."""
     require(waveforms, ("ip", "in", "qp", "qn"))
     time = waveforms["time"]
     i_diff = waveforms["ip"] - waveforms["in"]
@@ -598,11 +749,9 @@ def phase_study(waveforms, step_s):
     settled_from = max(i_output.settled_from, q_output.settled_from)
     after = time >= settled_from
     times, phases = phase_track(time[after], i_diff[after], q_diff[after])
-    tau = lock_time_constant(times, phases, span=time[-1] - settled_from)
     samples = np.arange(settled_from, times[-1], step_s)
     rows = list(zip(samples.tolist(), np.interp(samples, times, phases).tolist()))
-    centre = (i_output.window[0] + i_output.window[-1]) / 2
-    return rows, tau, phase_between(i_output.line, q_output.line, centre)
+    return rows, settling_fit(times, phases)
 
 
 # command line
@@ -659,7 +808,7 @@ def main(argv=None):
         elif args.bench == "tune":
             report = tune(read_waveforms(waveform_path(args.waveforms, "tune.txt"), TUNE_COLUMNS))
         else:
-            rows, tau, final = phase_study(read_waveforms(args.file, ("ip", "in", "qp", "qn")), 1e-9 * args.step_ns)
+            rows, fit = phase_study(read_waveforms(args.file, ("ip", "in", "qp", "qn")), 1e-9 * args.step_ns)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -669,12 +818,9 @@ def main(argv=None):
     print("time_ns phase_deg")
     for time, phase in rows:
         print(f"{1e9 * time:9.3f} {phase:9.3f}")
-    report = Report()
-    if math.isfinite(tau):
-        report.figures["lock_tau_ns"] = 1e9 * tau
-    else:
-        report.problems["lock"] = "the phase movement does not decay, so it has no lock time constant"
-    report.figures["phase_final_deg"] = final
+    report = Report(problems=undecided(fit))
+    report.figures.update({"settled_phase_deg": wrap(fit.settled), "phase_uncertainty_deg": fit.uncertainty,
+                           "lock_tau_ns": 1e9 * fit.tau, "remaining_deg": fit.remaining})
     return print_report(report)
 
 

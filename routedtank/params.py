@@ -42,10 +42,9 @@ INPUTS = {
     "core": {
         "gate_to_switch": (float, 0.25, 4.0),
         "gate_instances": (int, 1, 64),
-        "peak_v": (float, 0.05, 1.0),
         "tail_room_v": (float, 0.0, 1.0),
         "widest_switch_um": (float, 16.0, 2000.0),
-        "first_side_current_ma": (float, 0.01, 10.0),
+        "supply_budget_ma": (float, 0.5, 20.0),
     },
     "mirror": {
         "ibias_ua": (float, 1.0, 1000.0),
@@ -53,6 +52,13 @@ INPUTS = {
         "finger_w": (float, 0.15, 10.0),
         "reference_fingers": (int, 1, 64),
         "sink_fingers": (int, 1, 64),
+        "reference_resistor_kohm": (float, 0.1, 100.0),
+        "resistor_w": (float, 0.5, 10.0),
+        "follower_w": (float, 0.15, 1000.0),
+        "follower_l": (float, 0.13, 10.0),
+        "follower_fingers": (int, 1, 256),
+        "load_fingers": (int, 1, 256),
+        "bypass_side_um": (float, 7.0, 100.0),
     },
     "enable": {
         "switch_w": (float, 0.15, 1000.0),
@@ -67,6 +73,7 @@ INPUTS = {
     "wells": {
         "resistor_kohm": (float, 10.0, 1000.0),
         "resistor_w": (float, 0.5, 10.0),
+        "drop_v": (float, 0.05, 0.6),
     },
     "budget": {
         "lock_time_ns": (float, 0.01, 1000.0),
@@ -85,6 +92,7 @@ SIZES = {
             "c1_side_um": (float, 1.0, 500.0), "c2_side_um": (float, 1.0, 500.0)},
     "bias": {"side_current_ma": (float, 0.001, 10.0), "level_shift_v": (float, -1.0, 1.0)},
     "spiral": {"inner_um": (float, 1.0, 1000.0)},
+    "wells": {"tracking_kohm": (float, 1.0, 100000.0)},
 }
 
 # the candidate varactor lengths of the sizing, those of the characterisation

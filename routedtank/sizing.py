@@ -45,9 +45,7 @@ SWITCH_STEP_UM = 16.0
 SWITCH_HALVES = 2
 ITERATIONS = 4
 BISECTION_STEPS = 50
-CURRENT_STEPS = 8
-STARTUP_TARGET_S = 12e-9
-GATE_MARGIN_V = 0.02
+WELL_FLOOR_KOHM = 10.0
 
 
 class SizingError(ValueError):
@@ -250,6 +248,7 @@ class Sized:
     lengths: list
     values: dict
     table_vb: dict
+    wells: dict
 
 
 def resistance_spread(design, run):
@@ -274,12 +273,14 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
 
     tank_in, core_in, varactor_in = values["tank"], values["core"], values["varactor"]
     coil = spiral(values)
+    tail = tail_from_budget(values)
+    wells = well_bias(values)
     f0 = tank_in["frequency_ghz"] * 1e9
     ratio = PAPER["c1_pf"] / PAPER["c2_pf"]
     design = Design(
         switch_w=core_in["widest_switch_um"], switch_instances=SWITCH_HALVES,
         gate_w=core_in["widest_switch_um"] * core_in["gate_to_switch"], gate_instances=core_in["gate_instances"],
-        side_current_ma=core_in["first_side_current_ma"], varactor_l=parameters.VARACTOR_LENGTHS[1],
+        side_current_ma=tail["side_ma"], varactor_l=parameters.VARACTOR_LENGTHS[1],
         varactor_w=100.0, varactor_finger_w=varactor_in["finger_w"], varactor_fingers=varactor_in["fingers"],
         c1=1e-12, c2=0.5e-12, inductance=coil["inductance"], series_r=coil["series_r"],
         c_spiral=coil["c_terminal"], c_extra=(tank_in["load_ff"] + tank_in["wiring_ff"]) * 1e-15,
@@ -305,13 +306,6 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
         # the drawn array is a whole number of instances, and C1 and C2 are centred on it
         design.varactor_w = design.varactor_instances * design.varactor_finger_w * design.varactor_fingers
         design = centre(design, run, f0, ratio)
-        _, smallest, largest = resistance_spread(design, run)
-        middle = math.sqrt(smallest * largest)
-        tail = math.pi * core_in["peak_v"] / (2 * middle)
-        centred = round(tail / 2 * 1e3, 3)
-        design.side_current_ma = centred
-        if iteration >= ITERATIONS - 2:
-            design.side_current_ma, reason = side_current(design, centred, here / "current")
 
     runs = corner_runs(design, ["tt", "ss_hot", "ff_cold", "ss_cold"], folder / "final")
     run = runs["tt"]
@@ -346,52 +340,71 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
     note("C2 (drawn)", f"{design.c2 * 1e15:.0f} fF, {mim_side_um(design.c2):.2f} um square", "C2 = C2' - C(x)")
     note("C1 (drawn)", f"{design.c1 * 1e15:.0f} fF, {mim_side_um(design.c1):.2f} um square",
          f"C1 = {ratio:g} C2' - C(x to output)")
-    note("side current for the peak", f"{centred:.3f} mA",
-         f"I(tail) / 2, I(tail) = pi V / (2 R), V = {core_in['peak_v']:g} V, R = {middle:.0f} Ohm")
-    note("side current", f"{design.side_current_ma:.3f} mA", reason)
-    note("tail current per core", f"{design.tail_current_ma:.3f} mA", "")
+    note("tail fingers from the budget", f"{tail['fingers']} of {tail['finger_ua']:g} uA",
+         f"({core_in['supply_budget_ma']:g} mA - {tail['follower_ma']:g} mA follower - {tail['reference_ma']:g} mA "
+         f"reference - {tail['sinks_ma']:g} mA VB sinks) / 2, rounded down")
+    note("tail current per core", f"{design.tail_current_ma:.3f} mA", "fingers x finger current")
+    note("side current", f"{design.side_current_ma:.3f} mA", "I(tail) / 2")
+    note("well tracking resistor R_t", f"{wells['tracking_kohm']:g} kOhm",
+         f"R_v (VDD - drop) / drop, R_v = {wells['vdd_kohm']:g} kOhm, drop = {wells['drop_v']:g} V at VTUNE 0")
+    for vtune, level in wells["levels"].items():
+        note(f"well level at VTUNE {vtune:g} V", f"{level:.3f} V",
+             f"(VDD R_t + VTUNE R_v) / (R_v + R_t), VDD = {wells['vdd_v']:g} V")
+    note("well resistors in parallel", f"{wells['parallel_kohm']:.1f} kOhm",
+         f"R_v R_t / (R_v + R_t), at least {WELL_FLOOR_KOHM:g} kOhm")
+    note("VTUNE current per well at 0 V", f"{wells['vtune_ua']:.1f} uA", "VDD / (R_v + R_t), into VTUNE")
     table_vb = stack_from_table(design, pmos_bias.read_csv(Path(characterised) / "pmos_bias.csv"))
-    return Sized(design, coil, runs, steps, lengths, values, table_vb)
+    return Sized(design, coil, runs, steps, lengths, values, table_vb, wells)
 
 
-def side_current(design, centred, folder, longest=STARTUP_TARGET_S, gate_limit=GATE_LIMIT_V - GATE_MARGIN_V):
-    """The side current: the one that centres the peak, raised where the start-up at ss_hot needs it.
+def tail_from_budget(values):
+    """Tail fingers per core from the supply budget, after the follower, the reference and both VB sinks.
 
-    The start-up estimate at ss_hot must stay under longest at every VTUNE.
-    Where it does not at the centred current, the current is raised by
-    bisection in a fixed number of steps, but never past the current at which
-    the varactor's gate voltage at tt or ff_cold reaches gate_limit.
+    The count is rounded down to whole fingers of the mirror, so that the
+    supply stays within the budget.
     """
-    def figures(current, name):
-        trial = replace(design, side_current_ma=current)
-        runs = corner_runs(trial, ["tt", "ss_hot", "ff_cold"], Path(folder) / name)
-        slow = max(startup(trial, runs["ss_hot"], vtune, gain=False)["startup"] for vtune in VTUNES)
-        gate = max(check.value for corner in ("tt", "ff_cold") for check in amplitude(trial, runs[corner])
-                   if check.name == "varactor gate voltage")
-        return slow, gate
+    mirror, budget_ma = values["mirror"], values["core"]["supply_budget_ma"]
+    finger_ua = mirror["ibias_ua"] / mirror["reference_fingers"]
+    follower_ma = finger_ua * mirror["load_fingers"] / 1000
+    reference_ma = mirror["ibias_ua"] / 1000
+    sinks_ma = 2 * finger_ua * mirror["sink_fingers"] / 1000
+    spare_ma = (budget_ma - follower_ma - reference_ma - sinks_ma) / 2
+    fingers = math.floor(spare_ma * 1000 / finger_ua + 1e-9)
+    if fingers < 1:
+        raise SizingError(f"a supply budget of {budget_ma:g} mA leaves {spare_ma:.3f} mA per tail, "
+                          f"not one finger of {finger_ua:g} uA")
+    tail_ma = round(fingers * finger_ua / 1000, 6)
+    return {"fingers": fingers, "finger_ua": finger_ua, "tail_ma": tail_ma, "side_ma": round(tail_ma / 2, 6),
+            "follower_ma": round(follower_ma, 6), "reference_ma": round(reference_ma, 6),
+            "sinks_ma": round(sinks_ma, 6)}
 
-    slow, _ = figures(centred, "centred")
-    if slow < longest:
-        return centred, "centres the peak; the start-up at ss_hot needs no more"
-    low, high = centred, centred
-    while figures(high, f"cap{high:g}")[1] < gate_limit:
-        low, high = high, high * 1.25
-        if high > 4 * centred:
-            raise SizingError("the varactor's gate voltage never reaches its limit as the current rises")
-    for step in range(CURRENT_STEPS):
-        middle = (low + high) / 2
-        if figures(middle, f"step{step}")[1] < gate_limit:
-            low = middle
-        else:
-            high = middle
-    capped = round(low, 3)
-    for step in range(CURRENT_STEPS):
-        if figures(centred + (capped - centred) * step / (CURRENT_STEPS - 1), f"up{step}")[0] < longest:
-            return (round(centred + (capped - centred) * step / (CURRENT_STEPS - 1), 3),
-                    f"least of {CURRENT_STEPS} steps up to the gate-voltage bound that starts "
-                    f"within {longest * 1e9:g} ns at ss_hot")
-    return capped, (f"bounded by the varactor's gate voltage of {gate_limit:g} V; the start-up at ss_hot "
-                    f"stays above {longest * 1e9:g} ns")
+
+def well_bias(values):
+    """The resistor from each coupling well to VTUNE, from the wells' drop below VDD at VTUNE 0.
+
+    With R_v to VDD and R_t to VTUNE the well sits at
+    (VDD R_t + VTUNE R_v) / (R_v + R_t), so a drop d at VTUNE 0 needs
+    R_t = R_v (VDD - d) / d.
+    """
+    vdd = corners.named("tt").vdd
+    wells = values["wells"]
+    r_vdd, drop = wells["resistor_kohm"], wells["drop_v"]
+    if not 0 < drop < vdd:
+        raise SizingError(f"a well drop of {drop:g} V at VTUNE 0 does not lie between 0 and VDD = {vdd:g} V")
+    r_tune = round(r_vdd * (vdd - drop) / drop, 2)
+    return {
+        "vdd_v": vdd, "vdd_kohm": r_vdd, "drop_v": drop, "tracking_kohm": r_tune,
+        "levels": {vtune: (vdd * r_tune + vtune * r_vdd) / (r_vdd + r_tune) for vtune in (VTUNES[0], VTUNES[-1])},
+        "parallel_kohm": r_vdd * r_tune / (r_vdd + r_tune),
+        "vtune_ua": vdd / (r_vdd + r_tune) * 1000,
+    }
+
+
+def well_floor(wells):
+    """R_v and R_t in parallel, which load each well at RF, no lower than the floor."""
+    value = wells["parallel_kohm"]
+    return [Check("well resistors in parallel", value, f">= {WELL_FLOOR_KOHM:g} kOhm", value >= WELL_FLOOR_KOHM,
+                  "tt", "tt")]
 
 
 def widest_fitting(design, values, folder, ratio, f0):
@@ -659,6 +672,7 @@ def derived(sized):
                 "c1_side_um": round(mim_side_um(design.c1), 2), "c2_side_um": round(mim_side_um(design.c2), 2)},
         "bias": {"side_current_ma": design.side_current_ma, "level_shift_v": design.bias.shift_v},
         "spiral": {"inner_um": sized.spiral["inner_um"]},
+        "wells": {"tracking_kohm": sized.wells["tracking_kohm"]},
     }
 
 
@@ -703,7 +717,8 @@ def evaluate(sized, folder):
     limit = budget_in["phase_limit_deg"]
     checks = (headroom(runs) + amplitude(design, runs["tt"]) + amplitude(design, runs["ff_cold"]) + tuning(design, runs)
               + tank_checks(design, runs["tt"], values["tank"]["frequency_ghz"] * 1e9)
-              + quadrature(budgets, limit) + quadrature_sweep(sweep, limit) + dynamics(design, runs["ss_hot"]))
+              + quadrature(budgets, limit) + quadrature_sweep(sweep, limit) + dynamics(design, runs["ss_hot"])
+              + well_floor(sized.wells))
     return checks, tried + [("every VTUNE point, as sized", sweep)], spread
 
 

@@ -118,8 +118,8 @@ def test_a_clearance_just_under_the_well_spacing_fails(tmp_path):
 
 def test_an_odd_finger_count_fails(tmp_path):
     with pytest.raises(params.ParameterError, match="even whole number"):
-        params.load(edited_sizes(tmp_path, "w = 144.0\n", "w = 136.0\n"))
-    assert params.load(edited_sizes(tmp_path, "w = 144.0\n", "w = 128.0\n"))["switch"]["w"] == 128.0
+        params.load(edited_sizes(tmp_path, "w = 128.0\n", "w = 136.0\n"))
+    assert params.load(edited_sizes(tmp_path, "w = 128.0\n", "w = 144.0\n"))["switch"]["w"] == 144.0
 
 
 def test_the_kit_nokit_fails(tmp_path):
@@ -138,3 +138,60 @@ def test_the_build_stops_with_a_clear_error_on_nokit(tmp_path):
     assert result.returncode != 0
     assert "kit 'nokit' is not supported" in result.stderr
     assert not (tmp_path / "out" / "gds").exists()
+
+
+# the inputs of the buffered mirror, the tracking wells and the supply budget
+
+def edited_in_table(tmp_path, table, key, value):
+    """The project's file with key of [table] set to value, or removed where value is None."""
+    text = GOOD.read_text()
+    start = text.index(f"[{table}]\n")
+    line_start = text.index(f"\n{key} = ", start) + 1
+    line_end = text.index("\n", line_start) + 1
+    line = "" if value is None else f"{key} = {value}\n"
+    return write(tmp_path, text[:line_start] + line + text[line_end:])
+
+
+NEW_INPUTS = [
+    ("core", "supply_budget_ma", "0.5", "20.0", "0.49", "20.01"),
+    ("mirror", "reference_resistor_kohm", "0.1", "100.0", "0.09", "100.1"),
+    ("mirror", "resistor_w", "0.5", "10.0", "0.495", "10.005"),
+    ("mirror", "follower_w", "0.15", "1000.0", "0.145", "1000.005"),
+    ("mirror", "follower_l", "0.13", "10.0", "0.125", "10.005"),
+    ("mirror", "follower_fingers", "1", "256", "0", "257"),
+    ("mirror", "load_fingers", "1", "256", "0", "257"),
+    ("mirror", "bypass_side_um", "7.0", "100.0", "6.995", "100.005"),
+    ("wells", "drop_v", "0.05", "0.6", "0.045", "0.605"),
+]
+
+
+@pytest.mark.parametrize("table,key,low,high,under,over", NEW_INPUTS)
+def test_a_new_input_loads_at_its_limits_and_fails_just_past_them(tmp_path, table, key, low, high, under, over):
+    for value in (low, high):
+        loaded = params.load(edited_in_table(tmp_path, table, key, value), sized=False)
+        assert loaded[table][key] == pytest.approx(float(value))
+    for value in (under, over):
+        with pytest.raises(params.ParameterError, match="outside"):
+            params.load(edited_in_table(tmp_path, table, key, value), sized=False)
+
+
+@pytest.mark.parametrize("table,key", [entry[:2] for entry in NEW_INPUTS])
+def test_a_new_input_that_is_missing_or_garbled_fails(tmp_path, table, key):
+    with pytest.raises(params.ParameterError, match=f"{key} is missing"):
+        params.load(edited_in_table(tmp_path, table, key, None), sized=False)
+    with pytest.raises(params.ParameterError, match="must be a number"):
+        params.load(edited_in_table(tmp_path, table, key, '"many"'), sized=False)
+    with pytest.raises(params.ParameterError, match="not valid TOML"):
+        params.load(edited_in_table(tmp_path, table, key, "4.9 mA"), sized=False)
+
+
+def test_a_fraction_of_a_follower_finger_fails(tmp_path):
+    with pytest.raises(params.ParameterError, match="whole number"):
+        params.load(edited_in_table(tmp_path, "mirror", "follower_fingers", "10.5"), sized=False)
+
+
+def test_a_missing_tracking_resistor_in_the_sizes_fails(tmp_path):
+    with pytest.raises(params.ParameterError, match=r"\[wells\] is missing"):
+        params.load(edited_sizes(tmp_path, "[wells]\ntracking_kohm = 60.0\n", ""))
+    assert params.load(edited_sizes(tmp_path, "tracking_kohm = 60.0\n", "tracking_kohm = 60.0\n"))[
+        "wells"]["tracking_kohm"] == 60.0

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from routedtank import inductor, params
+from routedtank import inductor, params, sizing
 from routedtank.blocks import qvco
 from routedtank.characterise import spice
 
@@ -108,7 +108,7 @@ def test_common_gate_devices_sit_in_wells_tied_to_their_sources(netlist):
 def test_enable_switch_sits_between_the_centre_tap_and_the_tail_source(netlist):
     for core in (1, 2):
         assert instance(netlist, f"MEN{core}")[1:5] == [f"T{core}", "ENB", f"S{core}", "VSS"]
-        assert instance(netlist, f"MT{core}")[1:5] == [f"S{core}", "IBIAS", "VSS", "VSS"]
+        assert instance(netlist, f"MT{core}")[1:5] == [f"S{core}", "NB", "VSS", "VSS"]
 
 
 def test_tail_mirror_ratio_gives_the_sized_current(manifest):
@@ -116,16 +116,120 @@ def test_tail_mirror_ratio_gives_the_sized_current(manifest):
     assert tail_ma == pytest.approx(2 * SIZED["bias"]["side_current_ma"], rel=0.01)
 
 
+def test_tail_fingers_are_those_of_the_supply_budget(netlist, manifest):
+    fingers = sizing.tail_from_budget(params.load(ROOT / "params" / "qvco.toml", sized=False))["fingers"]
+    assert manifest["bias"]["tail_fingers"] == fingers
+    for core in (1, 2):
+        assert parameters(instance(netlist, f"MT{core}"))["ng"] == str(fingers)
+
+
+def parameters(words):
+    return dict(word.split("=") for word in words if "=" in word)
+
+
 def rppd_ohm(words):
-    values = dict(word.split("=") for word in words if "=" in word)
+    values = parameters(words)
     return qvco.RPPD_OHM_PER_SQUARE * float(values["l"].rstrip("u")) / float(values["w"].rstrip("u"))
 
+
+# the gate line NB, its follower and the reference
+
+MIRROR = {
+    "RREF": ["IBIAS", "DREF", "VSS"],
+    "MREF": ["DREF", "NB", "VSS", "VSS"],
+    "MF": ["VDD", "IBIAS", "NB", "VSS"],
+    "MSF": ["NB", "NB", "VSS", "VSS"],
+    "CIB": ["IBIAS", "VSS"],
+}
+
+
+@pytest.mark.parametrize("name", MIRROR)
+def test_mirror_devices_sit_on_their_nets(netlist, name):
+    words = instance(netlist, name)
+    assert words[1:1 + len(MIRROR[name])] == MIRROR[name]
+
+
+def test_the_gate_line_reaches_the_tails_the_sinks_the_reference_and_the_follower(netlist):
+    on_line = {words[0][1:] for words in netlist["qvco"]["lines"] if "NB" in words[1:5]}
+    assert on_line == {"MT1", "MT2", "MS1", "MS2", "MREF", "MF", "MSF"}
+    for name in ("MT1", "MT2", "MS1", "MS2", "MREF", "MSF"):
+        assert instance(netlist, name)[2] == "NB", name
+    # IBIAS feeds only the follower's gate, the reference resistor and its capacitor
+    on_input = {words[0][1:] for words in netlist["qvco"]["lines"] if "IBIAS" in words[1:5]}
+    assert on_input == {"RREF", "MF", "CIB"}
+
+
+def test_mirror_sizes_follow_the_parameter_file(netlist, manifest):
+    mirror = SIZED["mirror"]
+    follower = parameters(instance(netlist, "MF"))
+    assert follower == {"w": "40u", "l": "0.13u", "ng": "10"}
+    load = parameters(instance(netlist, "MSF"))
+    assert load["ng"] == str(mirror["load_fingers"]) and load["l"] == "0.5u"
+    assert float(load["w"].rstrip("u")) == pytest.approx(mirror["load_fingers"] * mirror["finger_w"])
+    reference = parameters(instance(netlist, "MREF"))
+    assert reference == {"w": "24u", "l": "0.5u", "ng": "5"}
+    assert rppd_ohm(instance(netlist, "RREF")) == pytest.approx(mirror["reference_resistor_kohm"] * 1e3, rel=1e-3)
+    assert parameters(instance(netlist, "CIB")) == {"w": "36u", "l": "36u"}
+    assert manifest["bias"]["follower_ua"] == pytest.approx(400.0)
+
+
+# coupling wells: to VDD and to VTUNE
 
 def test_well_resistors_are_at_least_ten_kilohm(netlist):
     for well in COUPLING:
         words = instance(netlist, f"RW{well}")
         assert words[1:3] == [well, "VDD"]
         assert rppd_ohm(words) >= 10e3
+
+
+@pytest.mark.parametrize("well", COUPLING)
+def test_each_well_tracks_vtune_through_its_second_resistor(netlist, well):
+    to_vdd, to_tune = instance(netlist, f"RW{well}"), instance(netlist, f"RT{well}")
+    assert to_tune[1:3] == [well, "VTUNE"]
+    r_vdd, r_tune = rppd_ohm(to_vdd), rppd_ohm(to_tune)
+    drop = SIZED["wells"]["drop_v"]
+    # the well's level at VTUNE 0, with VDD at 1.2 V
+    assert 1.2 * r_tune / (r_vdd + r_tune) == pytest.approx(1.2 - drop, abs=1e-3)
+    assert r_vdd * r_tune / (r_vdd + r_tune) >= 10e3
+
+
+def loaded_with(tmp_path, old, new):
+    text = (ROOT / "params" / "qvco.toml").read_text()
+    assert old in text
+    path = tmp_path / "qvco.toml"
+    path.write_text(text.replace(old, new, 1))
+    (tmp_path / "qvco_sizes.toml").write_text((ROOT / "params" / "qvco_sizes.toml").read_text())
+    return params.load(path, sized=False)
+
+
+@pytest.mark.parametrize("drop,length", [(0.05, 884.615), (0.3, 115.385), (0.6, 38.46)])
+def test_the_tracking_resistor_length_follows_the_drop(tmp_path, drop, length):
+    # R_t = 20 kOhm (1.2 V - drop) / drop, drawn at 260 Ohm per square and 0.5 um wide
+    values = loaded_with(tmp_path, "drop_v = 0.3\n", f"drop_v = {drop}\n")
+    tracking = sizing.well_bias(values)["tracking_kohm"]
+    sized = dict(SIZED, wells=dict(SIZED["wells"], tracking_kohm=tracking))
+    assert qvco.bias_sizes(sized)["tracking_l"] == pytest.approx(length, abs=0.005)
+
+
+@pytest.mark.parametrize("drop,longer", [(0.25, True), (0.35, False)])
+def test_a_smaller_drop_draws_a_longer_tracking_resistor(tmp_path, drop, longer):
+    base = sizing.well_bias(SIZED)
+    other = sizing.well_bias(loaded_with(tmp_path, "drop_v = 0.3\n", f"drop_v = {drop}\n"))
+    assert (other["tracking_kohm"] > base["tracking_kohm"]) == longer
+    # R_t is given to 10 Ohm
+    assert other["levels"][0.0] == pytest.approx(1.2 - drop, abs=1e-4)
+
+
+@pytest.mark.parametrize("edit,reason", [
+    ("", "drop_v is missing"),
+    ('drop_v = "0.3 V"\n', "must be a number"),
+    ("drop_v = 0.3 V\n", "not valid TOML"),
+    ("drop_v = 0.045\n", "outside"),
+    ("drop_v = 0.605\n", "outside"),
+])
+def test_a_missing_garbled_or_out_of_range_drop_fails(tmp_path, edit, reason):
+    with pytest.raises(params.ParameterError, match=reason):
+        loaded_with(tmp_path, "drop_v = 0.3\n", edit)
 
 
 def test_level_shift_resistor_gives_the_sized_shift(netlist, manifest):

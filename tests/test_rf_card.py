@@ -2,6 +2,7 @@ import pytest
 
 from conftest import ROOT
 from routedtank import netlist
+from routedtank.blocks import qvco
 from routedtank.netlist import NetlistError, Subckt, off_rf_card
 
 # tank and coupling nets of each cell, from the QVCO's device and coupling tables
@@ -27,6 +28,15 @@ def test_the_dummies_stay_on_the_default_card(built):
     cards = {device.name: device.params.get("rfmode", "0") for device in devices}
     assert cards == {"dummy_left": "0", "A_left": "1", "B_left": "1", "B_right": "1", "A_right": "1",
                      "dummy_right": "0"}
+
+
+def test_the_mirror_and_its_follower_stay_on_the_default_card(built):
+    # the gate line and the reference carry no RF; the VB sinks take the card through VB1 and VB2
+    assert not {"NB", "DREF", "IBIAS"} & set(qvco.QVCO_RF_NETS)
+    devices = netlist.kit_mos((built / "schematic" / "qvco.spice").read_text())
+    cards = {device.name: device.params.get("rfmode", "0") for device in devices}
+    assert {name: cards[name] for name in ("MF", "MSF", "MREF", "MT1", "MT2", "MS1", "MS2")} == {
+        "MF": "0", "MSF": "0", "MREF": "0", "MT1": "0", "MT2": "0", "MS1": "1", "MS2": "1"}
 
 
 @pytest.mark.parametrize("cell,device,edit", [

@@ -14,15 +14,18 @@ GOOD = ROOT / "params" / "qvco.toml"
 
 # checks that the sized design does not meet, with the figure of the committed sizing
 LISTED_MISSES = {
-    ("tail room", "ss_cold"): "0.006 V for the tail at the cold crossing",
-    ("VB", "ss_cold"): "VB at -0.065 V at the cold crossing",
-    ("largest single-ended peak", "tt"): "0.70 V at VTUNE 0, from the current that starts the core at the Q dip",
-    ("largest single-ended peak", "ff_cold"): "0.69 V at VTUNE 0",
-    ("worst static phase error", "tt, VTUNE 0 V"): "11.7 deg at a lock time constant of 3 ns",
-    ("worst static phase error", "tt, VTUNE 0.6 V"): "14.4 deg at a lock time constant of 3 ns",
+    ("VB", "ss_hot"): "VB at -0.025 V at ss_hot, from the level shift of 0.225 V that the budget's current needs",
+    ("tail room", "ss_cold"): "0.047 V for the tail at the cold crossing",
+    ("VB", "ss_cold"): "VB at -0.178 V at the cold crossing",
+    ("largest single-ended peak", "tt"): "1.31 V at VTUNE 0, from the 2.21 mA per tail of the supply budget",
+    ("largest single-ended peak", "ff_cold"): "1.29 V at VTUNE 0",
+    ("varactor gate voltage", "tt"): "2.22 V at VTUNE 0, from the estimated peak of 1.31 V",
+    ("varactor gate voltage", "ff_cold"): "2.14 V at VTUNE 0",
+    ("worst static phase error", "tt, VTUNE 0 V"): "11.3 deg at a lock time constant of 3 ns",
+    ("worst static phase error", "tt, VTUNE 0.6 V"): "13.5 deg at a lock time constant of 3 ns",
     ("worst static phase error", "tt, VTUNE 1.2 V"): "9.4 deg at a lock time constant of 3 ns",
-    ("worst static phase error over VTUNE", "tt"): "17.5 deg at VTUNE 0.7 V",
-    ("least loop gain", "ss_hot"): "1.56 against 3 at VTUNE 0.7 V",
+    ("worst static phase error over VTUNE", "tt"): "20.6 deg at VTUNE 0.7 V",
+    ("least loop gain", "ss_hot"): "2.39 against 3 at VTUNE 0.7 V",
 }
 
 
@@ -49,7 +52,8 @@ CHECKS = [("tail room", "ss_hot"), ("VB", "ss_hot"), ("tail room", "ss_cold"), (
           ("tuning range, half varactors", "tt"), ("drawn C2", "tt"), ("centre frequency", "tt"),
           ("worst static phase error", "tt, VTUNE 0 V"), ("worst static phase error", "tt, VTUNE 0.6 V"),
           ("worst static phase error", "tt, VTUNE 1.2 V"), ("worst static phase error over VTUNE", "tt"),
-          ("least loop gain", "ss_hot"), ("longest start-up estimate", "ss_hot")]
+          ("least loop gain", "ss_hot"), ("longest start-up estimate", "ss_hot"),
+          ("well resistors in parallel", "tt")]
 
 
 @pytest.mark.parametrize("name,place", [
@@ -134,6 +138,87 @@ def test_one_varactor_instance_and_a_slow_lock_break_the_budget(sized):
     assert all(not check.passed for check in sizing.quadrature(budgets, 1.5))
 
 
+# the tail from the supply budget and the wells' second resistor
+
+def budget_inputs(budget_ma=4.9, load_fingers=40):
+    values = sizing.inputs(GOOD)
+    values["core"]["supply_budget_ma"] = budget_ma
+    values["mirror"]["load_fingers"] = load_fingers
+    return values
+
+
+def test_the_budget_gives_221_tail_fingers():
+    # (4.9 - 0.4 - 0.05 - 0.02) / 2 = 2.215 mA, 221.5 fingers of 10 uA, rounded down
+    tail = sizing.tail_from_budget(budget_inputs())
+    assert (tail["fingers"], tail["tail_ma"], tail["side_ma"]) == (221, 2.21, 1.105)
+
+
+@pytest.mark.parametrize("budget_ma,fingers", [(4.89, 221), (4.8899, 220), (4.91, 222), (4.9099, 221)])
+def test_the_tail_fingers_follow_the_budget_both_ways(budget_ma, fingers):
+    # each finger more per tail costs 20 uA of budget
+    assert sizing.tail_from_budget(budget_inputs(budget_ma))["fingers"] == fingers
+
+
+@pytest.mark.parametrize("load_fingers,fingers", [(39, 222), (41, 221), (42, 220), (50, 216), (30, 226)])
+def test_a_larger_follower_leaves_fewer_tail_fingers(load_fingers, fingers):
+    assert sizing.tail_from_budget(budget_inputs(load_fingers=load_fingers))["fingers"] == fingers
+
+
+def test_a_budget_that_leaves_no_tail_finger_fails():
+    # 0.47 mA go to the follower, the reference and the sinks
+    assert sizing.tail_from_budget(budget_inputs(0.49))["fingers"] == 1
+    with pytest.raises(sizing.SizingError, match="not one finger"):
+        sizing.tail_from_budget(budget_inputs(0.4899))
+
+
+def test_the_sized_design_runs_at_the_budget_current(sized):
+    assert sized.result.design.side_current_ma == sizing.tail_from_budget(sizing.inputs(GOOD))["side_ma"]
+
+
+@pytest.mark.parametrize("drop,tracking", [(0.3, 60.0), (0.05, 460.0), (0.6, 20.0), (0.4, 40.0), (0.2, 100.0)])
+def test_the_tracking_resistor_follows_the_drop(drop, tracking):
+    values = sizing.inputs(GOOD)
+    values["wells"]["drop_v"] = drop
+    wells = sizing.well_bias(values)
+    assert wells["tracking_kohm"] == pytest.approx(tracking)
+    assert wells["levels"][0.0] == pytest.approx(1.2 - drop, abs=1e-4)
+    assert wells["levels"][1.2] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("drop", [0.0, -0.1, 1.2, 1.5])
+def test_a_drop_outside_the_supply_fails(drop):
+    values = sizing.inputs(GOOD)
+    values["wells"]["drop_v"] = drop
+    with pytest.raises(sizing.SizingError, match="does not lie between"):
+        sizing.well_bias(values)
+
+
+@pytest.mark.parametrize("drop,passed", [(0.6, True), (0.61, False), (0.3, True)])
+def test_the_wells_in_parallel_meet_the_floor_only_up_to_its_limit(drop, passed):
+    # at 0.6 V R_t equals R_v, and the two give exactly 10 kOhm
+    values = sizing.inputs(GOOD)
+    values["wells"]["drop_v"] = drop
+    (check,) = sizing.well_floor(sizing.well_bias(values))
+    assert check.passed == passed
+
+
+def test_the_wells_in_parallel_miss_the_floor_with_a_low_resistor_to_vdd():
+    values = sizing.inputs(GOOD)
+    values["wells"]["resistor_kohm"] = 13.0
+    (check,) = sizing.well_floor(sizing.well_bias(values))
+    assert check.value == pytest.approx(13.0 * 39.0 / 52.0) and not check.passed
+
+
+def test_the_sizing_prints_the_budget_and_the_wells(sized):
+    printed = {name: value for name, value, _ in sized.result.steps}
+    assert printed["tail fingers from the budget"] == "221 of 10 uA"
+    assert printed["well tracking resistor R_t"] == "60 kOhm"
+    assert printed["well level at VTUNE 0 V"] == "0.900 V"
+    assert printed["well level at VTUNE 1.2 V"] == "1.200 V"
+    assert printed["well resistors in parallel"] == "15.0 kOhm"
+    assert printed["VTUNE current per well at 0 V"] == "15.0 uA"
+
+
 # second simulations and hand calculations
 
 def test_the_tank_frequency_matches_a_direct_ac_run(sized, tmp_path):
@@ -204,9 +289,15 @@ FIRST_RUN = ROOT / "tests" / "cases" / "first_schematic_run.toml"
 FIRST_RUN_VTUNES = (0.0, 0.6, 1.2)
 TUNE_STEPS = tuple(round(0.2 * k, 1) for k in range(7))
 # estimates that miss the first run by more than 10 %, with the figures of that run
+OLD_RECORD = ("the record is of the design before the buffered mirror and tracking wells; "
+              "a new record follows the new signoff run")
 FIRST_RUN_MISSES = {
-    ("single-ended peak", 0.0): "0.76 V estimated against 0.53 V in the run: the tank limits below the current's estimate",
-    ("single-ended peak", 0.6): "0.69 V estimated against 0.49 V in the run",
+    ("supply current", 0.0): OLD_RECORD,
+    ("supply current", 0.6): OLD_RECORD,
+    ("supply current", 1.2): OLD_RECORD,
+    ("single-ended peak", 0.0): OLD_RECORD,
+    ("single-ended peak", 0.6): OLD_RECORD,
+    ("single-ended peak", 1.2): OLD_RECORD,
     ("lock time", 0.0): "3 ns planned against 10.0 ns in the run",
     ("lock time", 0.6): "3 ns planned against 16.6 ns in the run",
     ("lock time", 1.2): "3 ns planned against 51.8 ns in the run",
@@ -226,9 +317,11 @@ def estimate(sized, quantity, vtune):
     if quantity == "tuning range":
         return tank.tuning_range([sizing.half_circuit(design, run, step).oscillation()[0] for step in TUNE_STEPS])
     if quantity == "supply current":
-        # both tails and both VB sinks; IBIAS comes from outside VDD
-        sink_ma = values["mirror"]["ibias_ua"] / values["mirror"]["reference_fingers"] * values["mirror"]["sink_fingers"]
-        return 2 * design.tail_current_ma + 2 * sink_ma / 1000
+        # both tails, both VB sinks, the follower and the wells into VTUNE; IBIAS comes from outside VDD
+        tail = sizing.tail_from_budget(values)
+        wells = sizing.well_bias(values)
+        into_vtune_ma = 4 * (1.2 - vtune) / (wells["vdd_kohm"] + wells["tracking_kohm"])
+        return 2 * design.tail_current_ma + tail["sinks_ma"] + tail["follower_ma"] + into_vtune_ma
     if quantity == "single-ended peak":
         frequency = sizing.half_circuit(design, run, vtune).oscillation()[0]
         return tank.single_ended_peak(design.tail_current_ma * 1e-3, sizing.tank_resistance(design, run, vtune, frequency))

@@ -1,11 +1,9 @@
-* lock: QVCO phase lock from two opposite start phases, kicks into both tanks 1 ns after EN
+* lock: QVCO phase lock from a set start phase of Q against I, kicks into both tanks 1 ns after EN
 .include corner.spice
 .include inductor3.spice
 .include qvco.spice
 
-* qsign +1 starts Q in phase with I, -1 in anti-phase
 .param vtune=0.6
-.param qsign=1
 .param stop=150n
 .param cload=50f
 .csparam stop={stop}
@@ -20,11 +18,15 @@ Cin IN 0 {cload}
 Cqp QP 0 {cload}
 Cqn QN 0 {cload}
 
-* 0.1 fC differential kicks, current into IP and out of IN, and into QP times qsign
+* Q starts qlead deg ahead of I: an inverted kick (180 - qlead) / 360 of a period after the I kick;
+* the period comes from a fit of the frequency over VTUNE at tt
+.param qlead=80
+.param fseed={6.149e9 - 0.12e9 * vtune - 0.519e9 * vtune * vtune}
+.param qdelay={(180 - qlead) / 360 / fseed}
 Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
-Ikickq QN QP pulse(0 {qsign * 1u} 2n 10p 10p 90p 1)
+Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
 
-.option klu method=gear
+.option klu method=gear reltol=3e-3
 
 .control
 tran 10p $&stop

@@ -148,13 +148,17 @@ def bias_sizes(params):
     tail_fingers = round(2 * params["bias"]["side_current_ma"] * 1000 / per_finger_ua)
     sink_ua = per_finger_ua * mirror["sink_fingers"]
     shift_ohm = params["bias"]["level_shift_v"] / (sink_ua * 1e-6)
+    wells = params["wells"]
     return {
         "tail_fingers": tail_fingers,
         "tail_ma": tail_fingers * per_finger_ua / 1000,
         "sink_ua": sink_ua,
+        "follower_ua": per_finger_ua * mirror["load_fingers"],
         "shift_ohm": shift_ohm,
         "shift_l": rppd_length(shift_ohm, params["level_shift"]["resistor_w"]),
-        "well_l": rppd_length(params["wells"]["resistor_kohm"] * 1000, params["wells"]["resistor_w"]),
+        "reference_l": rppd_length(mirror["reference_resistor_kohm"] * 1000, mirror["resistor_w"]),
+        "well_l": rppd_length(wells["resistor_kohm"] * 1000, wells["resistor_w"]),
+        "tracking_l": rppd_length(wells["tracking_kohm"] * 1000, wells["resistor_w"]),
     }
 
 
@@ -177,17 +181,17 @@ def core_devices(subckt, params, core, sizes):
                w=um(spiral["width_um"]), s=um(spiral["spacing_um"]), d=um(spiral["inner_um"]),
                nr_r=spiral["turns"])
 
-    # the enable switch sits above the tail source, so that the mirror's gate
-    # node, which IBIAS alone recharges, takes no kick from the EN edge
+    # the enable switch sits above the tail source, so that the source does not
+    # float up while EN is low and pull the gate line down at the EN edge
     mirror = params["mirror"]
     finger = mirror["finger_w"]
     enable = params["enable"]
     nmos(subckt, f"MEN{number}", core["tap"], "ENB", core["tail"], "VSS",
          enable["switch_w"], 0.13, enable["switch_fingers"])
-    nmos(subckt, f"MT{number}", core["tail"], "IBIAS", "VSS", "VSS",
+    nmos(subckt, f"MT{number}", core["tail"], "NB", "VSS", "VSS",
          finger * sizes["tail_fingers"], mirror["l"], sizes["tail_fingers"])
 
-    nmos(subckt, f"MS{number}", core["gate"], "IBIAS", "VSS", "VSS",
+    nmos(subckt, f"MS{number}", core["gate"], "NB", "VSS", "VSS",
          finger * mirror["sink_fingers"], mirror["l"], mirror["sink_fingers"])
     rppd(subckt, f"RS{number}", core["tap"], core["gate"], params["level_shift"]["resistor_w"], sizes["shift_l"])
     mim(subckt, f"CB{number}", core["gate"], core["tap"], params["level_shift"]["bypass_side_um"])
@@ -223,9 +227,18 @@ def schematic(layout, params):
                    "varactor_pair")
         core_devices(subckt, params, core, sizes)
 
+    # gate line NB driven by a source follower from IBIAS; the resistor puts the
+    # reference's drain near the tails' drain level, so that the ratio holds
     mirror = params["mirror"]
-    nmos(subckt, "MREF", "IBIAS", "IBIAS", "VSS", "VSS",
-         mirror["finger_w"] * mirror["reference_fingers"], mirror["l"], mirror["reference_fingers"])
+    finger = mirror["finger_w"]
+    rppd(subckt, "RREF", "IBIAS", "DREF", mirror["resistor_w"], sizes["reference_l"])
+    nmos(subckt, "MREF", "DREF", "NB", "VSS", "VSS",
+         finger * mirror["reference_fingers"], mirror["l"], mirror["reference_fingers"])
+    nmos(subckt, "MF", "VDD", "IBIAS", "NB", "VSS",
+         mirror["follower_w"], mirror["follower_l"], mirror["follower_fingers"])
+    nmos(subckt, "MSF", "NB", "NB", "VSS", "VSS",
+         finger * mirror["load_fingers"], mirror["l"], mirror["load_fingers"])
+    mim(subckt, "CIB", "IBIAS", "VSS", mirror["bypass_side_um"])
 
     enable = params["enable"]
     pmos(subckt, "MBP1", "ENN", "EN", "VDD", "VDD", enable["buffer_pmos_w"] / 4, 0.13, 1)
@@ -236,6 +249,7 @@ def schematic(layout, params):
     wells = params["wells"]
     for net in ("A", "B", "C", "D"):
         rppd(subckt, f"RW{net}", net, "VDD", wells["resistor_w"], sizes["well_l"])
+        rppd(subckt, f"RT{net}", net, "VTUNE", wells["resistor_w"], sizes["tracking_l"])
 
     use_rf_card(subckt, QVCO_RF_NETS)
     return [children["switch_pair"], children["varactor_pair"], subckt], manifest(subckt, children, sizes)
