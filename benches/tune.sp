@@ -10,17 +10,18 @@ Cqn QN 0 {cload}
 
 * Q seeded 80 deg ahead of I, as in the tran bench, with the period at VTUNE 0
 .param qlead=80
-.param fseed=6.149e9
+.param fseed=6.172e9
 .param qdelay={(180 - qlead) / 360 / fseed}
 Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
 Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
 
-* 16 ns at 0 V for start-up and the first lock, then 5 ns at each step; the
-* frequency settled within 2 ns of a step in a scratch run at tt
-Vtune VTUNE 0 pwl(0 0 16n 0 16.1n 0.2 21n 0.2 21.1n 0.4 26n 0.4 26.1n 0.6 31n 0.6 31.1n 0.8 36n 0.8 36.1n 1 41n 1 41.1n 1.2)
+* 16 ns at 0 V for start-up and the first lock, then 6 ns at each step, which
+* holds 20 cycles at 5 GHz after the 2 ns that the frequency took to settle in a
+* scratch run at tt
+Vtune VTUNE 0 pwl(0 0 16n 0 16.1n 0.2 22n 0.2 22.1n 0.4 28n 0.4 28.1n 0.6 34n 0.6 34.1n 0.8 40n 0.8 40.1n 1 46n 1 46.1n 1.2)
 
 .control
-tran 10p 46n
+tran 10p 52n
 let vtune = v(VTUNE)
 let ip = v(IP)
 let in = v(IN)

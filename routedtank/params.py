@@ -67,6 +67,7 @@ INPUTS = {
         "buffer_nmos_w": (float, 0.15, 100.0),
     },
     "level_shift": {
+        "shift_v": (float, 0.0, 0.5),
         "bypass_side_um": (float, 7.0, 100.0),
         "resistor_w": (float, 0.5, 10.0),
     },

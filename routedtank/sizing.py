@@ -324,8 +324,10 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
          f"widest on a {SWITCH_STEP_UM:g} um step that leaves C2 >= {tank_in['smallest_c2_ff']:g} fF")
     note("common-gate width (M1)", f"{design.gate_w:g} um in {design.gate_instances}",
          f"W(M1) = {core_in['gate_to_switch']:g} W(Msw)")
-    note("level shift below the centre tap", f"{design.bias.shift_v:.3f} V",
-         f"V(centre tap) = VB + shift = {core_in['tail_room_v']:g} V at ss_hot")
+    note("level shift by the headroom rule", f"{design.bias.shift_v:.3f} V",
+         f"V(centre tap) = VB + shift = {core_in['tail_room_v']:g} V at ss_hot, quiescent; the sizing's own runs")
+    note("level shift below the centre tap", f"{values['level_shift']['shift_v']:.3f} V",
+         "drawn, from the parameter file")
     note("node capacitance at x", f"{nodes.c_x * 1e15:.0f} fF", "AC at 5.3 GHz, tt, output held")
     note("node capacitance at the output", f"{nodes.c_out * 1e15:.0f} fF", "AC at 5.3 GHz, tt, x held")
     note("capacitance from x to the output", f"{nodes.bridge * 1e15:.0f} fF", "AC at 5.3 GHz, tt")
@@ -670,7 +672,8 @@ def derived(sized):
         "common_gate": {"w": design.gate_w, "instances": design.gate_instances},
         "mim": {"c1_ff": round(design.c1 * 1e15, 1), "c2_ff": round(design.c2 * 1e15, 1),
                 "c1_side_um": round(mim_side_um(design.c1), 2), "c2_side_um": round(mim_side_um(design.c2), 2)},
-        "bias": {"side_current_ma": design.side_current_ma, "level_shift_v": design.bias.shift_v},
+        "bias": {"side_current_ma": design.side_current_ma,
+                 "level_shift_v": sized.values["level_shift"]["shift_v"]},
         "spiral": {"inner_um": sized.spiral["inner_um"]},
         "wells": {"tracking_kohm": sized.wells["tracking_kohm"]},
     }

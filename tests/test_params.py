@@ -86,7 +86,7 @@ def test_a_missing_key_fails(tmp_path):
 
 def test_a_missing_size_fails(tmp_path):
     with pytest.raises(params.ParameterError, match="instances is missing"):
-        params.load(edited_sizes(tmp_path, "[varactor]\nl = 0.26\ninstances = 15\n", "[varactor]\nl = 0.26\n"))
+        params.load(edited_sizes(tmp_path, "l = 0.26\ninstances = 15\n", "l = 0.26\n"))
 
 
 def test_an_unknown_key_fails(tmp_path):

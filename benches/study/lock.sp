@@ -21,7 +21,7 @@ Cqn QN 0 {cload}
 * Q starts qlead deg ahead of I: an inverted kick (180 - qlead) / 360 of a period after the I kick;
 * the period comes from a fit of the frequency over VTUNE at tt
 .param qlead=80
-.param fseed={6.149e9 - 0.12e9 * vtune - 0.519e9 * vtune * vtune}
+.param fseed={6.172e9 - 0.135e9 * vtune - 0.503e9 * vtune * vtune}
 .param qdelay={(180 - qlead) / 360 / fseed}
 Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
 Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
