@@ -37,10 +37,12 @@ sizing: $(SIZING)
 $(SIZING): $(SOURCES) $(wildcard benches/char/*.sp) build/char/pmos_bias.csv
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.sizing --params $(PARAMS) --char build/char --out build/sizing > /dev/null
 
-# the lock and coupling studies of the schematic, outside CI (about 2.5 hours
-# on 3 cores); the coupling study fails while a variant it runs does not oscillate
+# the lock, offset and coupling studies of the schematic, outside CI (about an
+# hour on 3 cores with 50 ns lock runs); the coupling study fails while a variant
+# it runs does not oscillate
 study: build/views.stamp
-	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.lock --out build/study/lock
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.lock --out build/study/lock --stop-ns 50
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.offset --out build/study/offset
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.coupling --out build/study/coupling
 
 setup: $(VENV)/installed.stamp

@@ -613,7 +613,18 @@ def tran(waveforms, manifest):
     time = waveforms["time"]
     i_diff = waveforms["ip"] - waveforms["in"]
     q_diff = waveforms["qp"] - waveforms["qn"]
-    i_output, q_output = oscillation(time, i_diff, q_diff)
+    i_output = output("I", time, i_diff)
+    try:
+        q_output = output("Q", time, q_diff, (i_output.window[0], i_output.window[-1]))
+    except MeasureError as error:
+        # Q oscillates but its crossings wander off a line: a beat of cores that have not locked
+        if not str(error).startswith("Q: the rising crossings"):
+            raise
+        report = Report()
+        report.figures.update({"quadrature_error_deg": 90.0, "q_leads_i": 0,
+                               "frequency_ghz": 1e-9 / i_output.line.period})
+        report.problems["beat"] = f"{error}, so the cores have not locked"
+        return report
     start, stop = i_output.window[0], i_output.window[-1]
     window = (time >= start) & (time <= stop)
     points = np.count_nonzero(window) / (len(i_output.window) - 1)

@@ -998,3 +998,11 @@ def test_cli_phase_study_of_an_undecided_track_prints_its_reasons(tmp_path, caps
                                                     "remaining_deg"]
     assert printed("\n".join(lines[-4:]))["lock_tau_ns"] > 20.0
     assert captured.err.startswith("refused: the settled phase")
+
+
+def test_a_beat_whose_q_crossings_leave_a_line_prints_90_deg(tmp_path):
+    # review case R14: a strongly pulled beat puts the Q crossings up to 0.17 periods off a line
+    report = tran_of(tmp_path, record(grid(), phase=lambda time: 80.0 + 60.0 * np.sin(2 * np.pi * 3e8 * time)))
+    assert set(report.problems) == {"beat"}
+    assert refused_as_90_deg(report)
+    assert report.figures["frequency_ghz"] == pytest.approx(5.0, rel=1e-6)

@@ -19,8 +19,8 @@ the kit's devices (`make char`, from the decks in `benches/char/`) and the
 hand sizing of the QVCO (`make sizing`), and prints the sizing table. `make
 views` copies what the build derived into the committed files that signoff
 compares (`views/`, `doc/sizing.txt`, `doc/varactor_card.rst` and
-`params/qvco_sizes.toml`). `make study` runs the lock and coupling studies
-of the QVCO schematic, outside CI. `make check` ends with
+`params/qvco_sizes.toml`). `make study` runs the lock, offset and coupling
+studies of the QVCO schematic, outside CI. `make check` ends with
 `signoff run signoff/lo.toml`, whose last line is the verdict. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `.ci/run` prints first.
@@ -60,7 +60,7 @@ and fault that is not met or not built yet.
 | `routedtank/characterise/` | ngspice characterisation runs of the kit's devices |
 | `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit) and `inductor.py` (spiral model) |
 | `routedtank/measure.py` | the post script of the tran and tune benches |
-| `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, and the coupling and lock studies of the schematic |
+| `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, the coupling, lock and offset studies of the schematic, the split variant of the schematic, and the tables of the design attempts' runs |
 | `benches/` | the signoff benches `tran.sp` and `tune.sp` |
 | `benches/char/`, `benches/study/` | the ngspice decks of the characterisation, the sizing and the studies |
 | `params/qvco.toml` | inputs of the sizing and layout settings of the QVCO |
@@ -69,4 +69,4 @@ and fault that is not met or not built yet.
 | `views/char/` | characterisation tables written by `make views`, compared the same way |
 | `signoff/` | `lo.toml`, the locked `lo.limits.toml` and `pending` |
 | `tests/` | tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design description, design review, and the generated tables `varactor_card.rst` and `sizing.txt` |
+| `doc/` | design description, design review, the records of the design attempts in `doc/attempts/`, and the generated tables `varactor_card.rst` and `sizing.txt` |
