@@ -57,7 +57,7 @@ XL1 IP IN T1 inductor3 w=8u s=2.1u d=204.61u nr_r=2
 XMEN1 T1 ENB S1 VSS sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XMT1 S1 NB VSS VSS sg13_lv_nmos w=1060.8u l=0.5u ng=221
 XMS1 VB1 NB VSS VSS sg13_lv_nmos w=4.8u l=0.5u ng=1 rfmode=1
-XRS1 T1 VB1 VSS rppd w=0.5u l=43.27u
+XRS1 T1 VB1 VSS rppd w=0.5u l=13.655u
 XCB1 VB1 T1 cap_cmim w=36.5u l=36.5u
 XSW2 VDD VSS X2P X2N C D switch_pair
 XVAR2 VTUNE QP QN B A VSS varactor_pair
@@ -73,13 +73,13 @@ XL2 QP QN T2 inductor3 w=8u s=2.1u d=204.61u nr_r=2
 XMEN2 T2 ENB S2 VSS sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XMT2 S2 NB VSS VSS sg13_lv_nmos w=1060.8u l=0.5u ng=221
 XMS2 VB2 NB VSS VSS sg13_lv_nmos w=4.8u l=0.5u ng=1 rfmode=1
-XRS2 T2 VB2 VSS rppd w=0.5u l=43.27u
+XRS2 T2 VB2 VSS rppd w=0.5u l=13.655u
 XCB2 VB2 T2 cap_cmim w=36.5u l=36.5u
-XRREF IBIAS DREF VSS rppd w=0.5u l=13.845u
+XRREF IBIAS DREF VSS rppd w=0.5u l=19.23u
 XMREF DREF NB VSS VSS sg13_lv_nmos w=24u l=0.5u ng=5
 XMF VDD IBIAS NB VSS sg13_lv_nmos w=40u l=0.13u ng=10
 XMSF NB NB VSS VSS sg13_lv_nmos w=192u l=0.5u ng=40
-XCIB IBIAS VSS cap_cmim w=36u l=36u
+XCIB IBIAS VSS cap_cmim w=12u l=12u
 XMBP1 ENN EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMBN1 ENN EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMBP2 ENB ENN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
