@@ -63,7 +63,7 @@ def test_the_command_writes_the_table_and_fails_on_a_failed_point(tmp_path, monk
     assert offset.main(["--out", str(tmp_path / "out"), "--schematic", str(schematic), "--vtunes", "0,0.6"],
                        runner=runner) == 0
     text = (tmp_path / "out" / "offset.txt").read_text()
-    assert text.startswith(offset.GENERATED) and text.count("2.00") == 2
+    assert text.startswith(offset.GENERATED) and text.count(" 10.00") == 2
     runner, _ = fake_runner((None, 91.0))
     assert offset.main(["--out", str(tmp_path / "bad"), "--schematic", str(schematic), "--vtunes", "0"],
                        runner=runner) == 1

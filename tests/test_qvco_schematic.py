@@ -169,7 +169,8 @@ def test_mirror_sizes_follow_the_parameter_file(netlist, manifest):
     reference = parameters(instance(netlist, "MREF"))
     assert reference == {"w": "24u", "l": "0.5u", "ng": "5"}
     assert rppd_ohm(instance(netlist, "RREF")) == pytest.approx(mirror["reference_resistor_kohm"] * 1e3, rel=1e-3)
-    assert parameters(instance(netlist, "CIB")) == {"w": "36u", "l": "36u"}
+    side = f"{mirror['bypass_side_um']:g}u"
+    assert parameters(instance(netlist, "CIB")) == {"w": side, "l": side}
     assert manifest["bias"]["follower_ua"] == pytest.approx(400.0)
 
 
