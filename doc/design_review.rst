@@ -658,3 +658,213 @@ the same frequency, swing and current as the project's.
      - None yet. The cold crossing is not a corner of the locked
        specification. It is case S4 seen in the schematic.
      - ``make crossings`` (``study:crossings`` in the pending list).
+
+Review after the schematic
+--------------------------
+
+Cases 18 to 24 of *Design review of the QVCO plan* came from the review of
+the first schematic and of the revised plan. The runs named here are those of
+the three design attempts (``doc/attempts/``) and of the scratch runs made
+while changing the bias network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The bulk coupling passes through zero inside the tuning range, where
+       the lock time constant diverges and the pair is bistable or settles
+       off quadrature. Its static error is tens of degrees per percent of
+       tank offset, so the Monte Carlo quadrature row is out of reach.
+     - blocks quadrature Monte Carlo
+     - None within the topology. Three design attempts are recorded with
+       their full schematic runs, the best is kept, and the Monte Carlo row
+       stays unmet with its best figure.
+     - The lock study of each attempt and the records
+       ``doc/attempts/quadrature_1.rst`` to ``quadrature_3.rst``.
+   * - 19
+     - The CI run of 54957fe took about 140 minutes on two cores, with 80 ns
+       tran runs of about 115 s.
+     - blocks CI
+     - Runs of 25 ns with a seeded start and a settling fit, the bias network
+       that settles within start-up (Q1), and a tune run of 52 ns.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, recorded in
+       *QVCO schematic*, *CI*.
+   * - 20
+     - A Q kick a quarter period after I starts Q on the unstable point, and a
+       seed at exactly 90 deg passes a pair with no restoring force.
+     - corrupts quadrature
+     - The Q kick is inverted and delayed by (180 - 80) / 360 of a period,
+       from a fit of the frequency over VTUNE, so Q starts 80 deg ahead.
+     - ``tests/test_measure.py`` (a flat track at 80 deg reads 10 deg, one at
+       90.2 deg reads 0.2 deg, a track leaving its seed reads 90 deg) and the
+       kick tests of ``tests/test_lock.py``.
+   * - 21
+     - A 30 ns run ends before the amplitude settles, and a failed window
+       voided every figure of the run.
+     - voids figures
+     - The mirror settles within 16 ns (Q1), the amplitude figures come from
+       the last 32 cycles, and an unsettled envelope leaves out only those
+       figures.
+     - ``tests/test_measure.py`` envelope cases at 0.9 % and 1.1 %, and the
+       nominal runs of each attempt.
+   * - 22
+     - A refused Monte Carlo sample left an out-of-reach row unmeasured.
+     - voids a row
+     - A phase that cannot be decided from a readable waveform prints 90 deg
+       with its reason, and q_leads_i 0.
+     - ``tests/test_measure.py::test_cli_refused_phase_prints_90_deg_and_the_other_figures``.
+   * - 23
+     - The in_phase_coupling fault aims at the nominal quadrature row, which
+       the chosen point misses where it cannot be decided in 25 ns.
+     - fault not shown caught
+     - The fault stays pending with that reason until the row passes or the
+       locked specification names it out of reach.
+     - The faults check of every signoff run.
+   * - 24
+     - The CI tally missed the supply row's own points and the fault runs.
+     - blocks CI
+     - The tally is 15 nominal tran runs, 90 Monte Carlo runs, 9 runs of the
+       fault and 3 tune runs, timed on two cores.
+     - As 19.
+
+Found in the quadrature work
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - At the EN edge the tails' drains step up by about 0.3 V and their
+       gate-drain capacitance kicks the shared mirror gate up by about 30 mV,
+       which only the 50 uA reference pulls back, with a time constant of 10
+       to 20 ns. The supply current fell from 7.3 to 5.1 mA over 40 ns (a
+       scratch run at tt, VTUNE 0.6 V), so no amplitude figure settled in 30
+       ns.
+     - voids figures
+     - Source-follower-buffered mirror (MF, MSF, RREF, CIB). CIB is 12 um, so
+       IBIAS settles by 16 ns without ringing at tt, ss_hot and ff_cold
+       (scratch runs of 25 ns).
+     - The supply current and swing of every nominal run of the attempts.
+   * - Q2
+     - The sizing's headroom rule gives a level shift of 0.225 V at 1.1 mA
+       a side. With it 25 of 30 Monte Carlo runs at VTUNE 0 V and the
+       nominal runs at ff_cold stopped with "timestep too small" at reltol
+       3e-3. reltol 2e-3 finished them at 1.8 times the cost and still
+       stopped one tune run.
+     - voids runs
+     - The drawn shift is 0.071 V, given in the parameter file, with which 36
+       of 36 runs at VTUNE 0 V finished. The sizing prints the rule's value
+       beside it and runs its own quiescent checks at the rule's value,
+       because its quiescent core latches at 0.071 V.
+     - The runs of each attempt. The sizing's checks describing another shift
+       than the drawn one is R14.
+   * - Q3
+     - The RF card's capacitance and Q depend on the fingers of an instance:
+       120 um of varactor reads 169 fF as 15 instances of 4 fingers and
+       151 fF as 6 of 10 at VTUNE 0 V (AC at 5.5 GHz), and 6 of 10 have Q 13
+       against 21 by the hand formula at 1.2 V.
+     - degrades the tank
+     - The varactor stays at 15 instances of 4 fingers, although fewer
+       instances would have cut the run time by about half.
+     - ``tests/test_characterise.py::test_rf_q_at_the_top_of_the_range_follows_the_channel_resistance``.
+   * - Q4
+     - At tt and VTUNE 0.6 V the phase crosses 90 deg and then drifts 0.3 deg
+       in a slow mode. A fit stopped at 20 ns decides 89.92 deg with an
+       uncertainty of 0.18 deg, 0.40 deg from the end of a 150 ns run.
+     - false figure, within the limit
+     - None. At the bench's 25 ns the fit is refused at both points compared.
+     - ``tests/test_track.py``, with the 150 ns tracks at VTUNE 0.6 and 1.2 V
+       and the 20 ns case as a listed miss.
+   * - Q5
+     - A shunt of 1.5 kOhm across each tank, to halve Q and with it the
+       static error per percent, slowed the lock to 23 ns at tt and VTUNE 0 V
+       and doubled the error of two Monte Carlo samples (6.5 deg against
+       3 deg), because the bulk coupling falls with the swing.
+     - none, not used
+     - Not adopted.
+     - Scratch runs of the design before the final mirror sizes, not
+       committed.
+
+Review of the bias network and the benches
+------------------------------------------
+
+The buffered mirror, the wells that track VTUNE, the tail from the supply
+budget, the drawn level shift and the new benches were reviewed once, at
+commit a988b7f, by a reviewer who saw only the issue, the specification, the
+plan and its review, and the changed files. Its runs were scratch runs of
+the built schematic at the kit's corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The phase has a slow second mode that follows IBIAS as it settles
+       through the pole of a 36 um CIB, so the 25 ns run refuses points that
+       lock: tt at 0.6 V read 89.71 deg uncertain by 0.30 deg, and 90.33 deg
+       at 60 ns.
+     - blocks quadrature
+     - CIB is 12 um (Q1).
+     - The nominal runs of each attempt.
+   * - R14
+     - The level shift is drawn at 0.071 V while the sizing's checks run at
+       0.225 V. At the cold crossing the centre tap sits at 0.038 V, the tail
+       carries 0.71 mA and start-up at VTUNE 1.2 V takes 15.0 ns (8.2 ns at
+       0.225 V).
+     - degrades margin
+     - None yet (Q2). The cold crossing is not a corner of the locked
+       specification.
+     - ``make crossings`` (``study:crossings`` in the pending list).
+   * - R15
+     - At VTUNE 0 V the coupling wells swing down to 0.670 V at tt and 0.651 V
+       at ss_hot, about 0.5 V below VDD against the plan's 0.3 V, and each
+       switch's source forward-biases its well by 4.9 uA at 125 C. The
+       vertical PNP into the substrate is not modelled.
+     - degrades margin
+     - Attempt 3 holds the wells 0.15 V below VDD at VTUNE 0 V instead of
+       0.3 V. The kept point and its wells' extremes are in the records.
+     - ``well_*_below_vdd_v`` of the tran runs of each attempt.
+   * - R16
+     - The sizing's estimates were compared only with the record of the
+       design before the buffered mirror.
+     - corrupts a figure
+     - A new first-run record from attempt 1's runs.
+     - ``tests/test_sizing.py`` first-run comparison.
+   * - R17
+     - The tails carried 7.6 uA a finger at the quiescent point and about
+       8.8 uA in oscillation, not 10 uA, because RREF (7.2 kOhm) left the
+       reference's drain at 0.49 V against 0.34 V on the tails.
+     - corrupts the current
+     - RREF is 10 kOhm.
+     - The supply current of the nominal runs.
+   * - R18
+     - IBIAS sits at 0.85 V at tt and 1.03 V at the cold crossing, VTUNE sinks
+       61 uA at 0 V, and with EN low the block draws 0.43 mA, 0.35 mA of it
+       in the follower. The plan's port table does not say so.
+     - degrades the interface
+     - The port table of *QVCO schematic* states them.
+     - None; stated figures of the reviewer's operating points.
+   * - R19
+     - A strongly pulled beat puts the Q crossings 0.11 periods off a line,
+       and the post script then failed the run with no figure.
+     - voids a run
+     - A Q whose crossings leave a line, with a readable I, prints 90 deg as
+       a beat.
+     - ``tests/test_measure.py::test_a_beat_whose_q_crossings_leave_a_line_prints_90_deg``.

@@ -122,6 +122,32 @@ varactors, Men and the VB sinks. The tails, the reference, the follower and
 its load carry no RF and stay on the default card. ``tests/test_rf_card.py``
 reads the schematic for it.
 
+Ports and bias
+~~~~~~~~~~~~~~
+
+The bias network changes what the block asks of its neighbours. The
+figures come from scratch runs of the schematic (the reviewer's operating
+points at commit a988b7f, and 25 ns runs with the final mirror sizes), not
+from a committed bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Port
+     - Load
+   * - IBIAS
+     - 50 uA into the follower's gate, which sits at 0.83 to 0.86 V at tt,
+       ss_hot and ff_cold in oscillation and at 1.03 V at the cold crossing
+       (ss, -40 C, 1.14 V), so the bias generator's source must keep working
+       with 0.11 V across it there
+   * - VTUNE
+     - the four well resistors, about 15 kOhm each to a level of 0.9 V at
+       VTUNE 0 V, so VTUNE sinks about 60 uA at 0 V and none at 1.2 V
+   * - EN
+     - low: the tails are off, while the mirror and its follower stay biased
+       and draw about 0.43 mA from VDD
+
 Spiral model
 ~~~~~~~~~~~~
 
@@ -143,12 +169,14 @@ Benches
 
 Both benches feed the block from ``{vdd}``, ``{vtune}`` and ``{cload}`` with
 50 fF on each output, an ideal 50 uA into IBIAS and EN rising at 1 ns. A
-differential charge of 0.1 fC is injected into the I tank at 2 ns. Both run
-with ``klu``, Gear integration and a reltol of 3e-3, set in
-``signoff/lo.toml``, and write their waveforms with ``wrdata``. The looser
-reltol took a quarter off a 30 ns run at tt and VTUNE 0 V and moved its phase
-by 0.1 deg and its frequency by 0.15 %. The studies below run at the default
-reltol. ``python3 -m routedtank.measure`` reads them.
+differential charge of 0.1 fC is injected into the I tank at 2 ns, and the
+same charge, inverted, into the Q tank (180 - 80) / 360 of a period later, so
+that Q starts about 80 deg ahead of I. The period comes from a fit of the
+frequency over VTUNE at tt (6.172 - 0.135 VTUNE - 0.503 VTUNE^2 GHz, from
+the tune run of commit a988b7f), which is within 1.3 % at the other corners.
+Both benches run with ``klu``, Gear integration and a reltol of 3e-3, set in
+``signoff/lo.toml``, and write their waveforms with ``wrdata``.
+``python3 -m routedtank.measure`` reads them.
 
 .. list-table::
    :header-rows: 1
@@ -158,38 +186,69 @@ reltol. ``python3 -m routedtank.measure`` reads them.
      - Run
      - Figures
    * - tran
-     - 80 ns at a fixed VTUNE
-     - start-up, phase and its order, lock time constant, remaining
-       movement, swing, amplitude mismatch, supply current, largest device
+     - 25 ns at a fixed VTUNE
+     - start-up, settled phase, its order and uncertainty, lock time
+       constant, swing, amplitude mismatch, supply current, largest device
        voltage, the extremes of each coupling well, the outputs against the
        wells of M1 to M4, frequency
    * - tune
-     - VTUNE 0 V for 30 ns, then 0.2 V steps of 8 ns up to 1.2 V
+     - VTUNE 0 V for 16 ns, then 0.2 V steps of 6 ns up to 1.2 V (52 ns)
      - frequency at each step, tuning range, lowest and highest frequency
 
-The phase is found from straight lines fitted to the rising zero crossings
-of the differential I and Q outputs over the last 100 I cycles. It is checked
-against the phase of the fundamentals over the same window, resampled over a
-whole number of periods, and the two must agree within 0.5 deg. The window
-is refused where its halves differ by more than 0.2 deg, where the I and Q
-frequencies differ by more than 0.01 %, or where the movement still to come
-exceeds 0.2 deg. That movement is the drift between the halves times the
-lock time constant, which is fitted to the decay of the phase's rate over the
-latter half of the moving part of the run. A refused window leaves out the
-quadrature error and the phase order, and the other figures of the run still
-stand. The start-up time runs from the 50 % point of EN to the first cycle
-after which both envelopes stay above 90 % of their settled value, and a
-waveform that does not oscillate or is still growing gives no figure.
+The phase of Q against I is read at every Q crossing after start-up, from
+the I crossings on either side. Its means over blocks of four cycles are
+fitted with a settling exponential, phi(t) = phi_inf + A exp(-t / tau), with
+tau on a logarithmic grid up to three spans of the fitted stretch, and phi_inf
+and A by least squares at each tau. The settled phase is that of the latter
+half of the track. Its uncertainty is the largest of three terms: half the
+spread of phi_inf over the taus whose residual lies within the profile bound
+of the best fit, half its largest distance from the fits of the whole track
+and of its last third, and the movement that the fit extrapolates beyond the
+end of the track. The quadrature error is the distance of the magnitude of
+the settled phase from 90 deg, and q_leads_i is 1 where it lies between 0
+and 180 deg.
+
+The phase cannot be decided, and the run prints a quadrature error of 90 deg
+and q_leads_i 0 with its reasons, where any of these holds:
+
+- the latter half lies more than 0.2 deg rms off its fit
+- the settled phase is uncertain by more than 0.2 deg
+- the phase ends more than 1 deg farther from quadrature than it started
+- the track after start-up is shorter than twelve blocks
+- the I and Q frequencies of the window differ by more than 0.01 % beyond
+  what the fitted approach accounts for
+- the Q crossings leave a straight line while I is readable (a beat)
+
+A waveform that cannot be read, does not oscillate, or whose window phase by
+crossings and by the fundamentals (an FFT over whole periods) differs by more
+than 0.5 deg prints nothing, and the run fails. So every readable run gives
+a quadrature figure, and none that cannot be decided passes.
+
+Start-up, swing, amplitude mismatch, supply current, device voltages and the
+wells' extremes are read over the last 32 I cycles. They are left out, with
+their reason, where either envelope changes by more than 1 % across that
+window or start-up ends inside it. The start-up time runs from the 50 % point
+of EN to the first cycle after which both envelopes stay above 90 % of their
+settled value.
 
 The tune bench fits the I and Q frequencies over the last 20 cycles of each
 step and fails where they differ by more than 0.1 %, so a fault that unlocks
 the cores cannot be read from one core alone.
 
-The zero-crossing phase was compared with a hand calculation on synthetic
+The zero-crossing phase is compared with a hand calculation on synthetic
 sines with a known lead of 87 deg, with I and Q swapped and with Q negated
-(``tests/test_measure.py``, in every CI run). In three runs of the lock
-study (tt at VTUNE 0 and 1.2 V, ff_cold at 1.2 V) the end phase agreed with
-the phase of the fundamentals within 0.0003 deg, with the right sign.
+(``tests/test_measure.py``, in every CI run). The settling fit was compared
+with two runs of 150 ns at tt (``routedtank.analysis.track`` on the
+schematic of commit a988b7f, whose tracks are ``tests/cases/track_tt_0v6.txt``
+and ``track_tt_1v2.txt``). At 25 ns both are refused, at 60 ns both are
+decided within 0.2 deg of the phase at 150 ns, and at VTUNE 0.6 V a fit
+stopped at 20 ns decides 89.92 deg against 90.33 deg at 150 ns, because the
+track crosses 90 deg and then drifts 0.3 deg in a slow mode. That case is a
+listed miss of ``tests/test_track.py``, as are two synthetic tracks in which
+a slow mode of 1 deg hides behind a fast one (``tests/test_measure.py``).
+Fits stopped at 30 and 40 ns of an earlier scratch netlist missed the phase
+at 150 ns by up to 0.9 of the movement they extrapolated, which is why that
+movement counts whole in the uncertainty.
 
 Lock
 ----

@@ -1001,7 +1001,7 @@ def test_cli_phase_study_of_an_undecided_track_prints_its_reasons(tmp_path, caps
 
 
 def test_a_beat_whose_q_crossings_leave_a_line_prints_90_deg(tmp_path):
-    # review case R14: a strongly pulled beat puts the Q crossings up to 0.17 periods off a line
+    # review case R19: a strongly pulled beat puts the Q crossings up to 0.17 periods off a line
     report = tran_of(tmp_path, record(grid(), phase=lambda time: 80.0 + 60.0 * np.sin(2 * np.pi * 3e8 * time)))
     assert set(report.problems) == {"beat"}
     assert refused_as_90_deg(report)
