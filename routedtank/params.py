@@ -76,8 +76,10 @@ INPUTS = {
         "resistor_w": (float, 0.5, 10.0),
         "drop_v": (float, 0.05, 0.6),
     },
+    # static phase error per percent of tank offset, measured at VTUNE 0, 0.6, 0.9 and 1.2 V
     "budget": {
-        "lock_time_ns": (float, 0.01, 1000.0),
+        "deg_per_pct_0v0": (float, 1.0, 10000.0),
+        "deg_per_pct_0v6": (float, 1.0, 10000.0),
         "phase_limit_deg": (float, 0.01, 90.0),
         "samples": (int, 30, 1000),
         "seed": (int, 1, 2 ** 31),

@@ -10,6 +10,7 @@ the steps are printed with the equation behind each.
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -37,6 +38,10 @@ TOPMETAL2_AREA_AF = 3.233
 TOPMETAL2_EDGE_AF = 31.175
 VTUNES = varactor_cv.VTUNES
 BUDGET_VTUNES = (0.0, 0.6, 1.2)
+# [budget] keys of the offset study's figures, deg_per_pct_0v6 for VTUNE 0.6 V
+SENSITIVITY_KEY = re.compile(r"deg_per_pct_(\d+)v(\d+)")
+SENSITIVITY_RUN = ("routedtank.analysis.offset on the schematic of commit 1682c99 "
+                   "(tt, 60 ns runs, 0.1 % on IP and IN)")
 GATE_LIMIT_V = 1.65
 PEAK_RANGE_V = (0.25, 0.45)
 TAIL_ROOM_V = 0.15
@@ -438,6 +443,7 @@ class Budget:
     sigma_tank: float
     terms: dict
     phases_deg: list
+    deg_per_pct: float
 
     @property
     def worst_deg(self):
@@ -489,14 +495,34 @@ def spreads_varactor(design, folder, samples):
     return {vtune: mismatch.relative_sigma(spread) for vtune, spread in result.varactor_c.items()}
 
 
-def budget(design, run, spread, lock_time, samples, seed, vtunes=BUDGET_VTUNES, varactor_instances=None):
+def sensitivity(budget_in):
+    """(VTUNE, degrees per percent of tank offset) of every measured point in [budget], in order of VTUNE."""
+    points = []
+    for key, value in budget_in.items():
+        found = SENSITIVITY_KEY.fullmatch(key)
+        if found:
+            points.append((float(f"{found[1]}.{found[2]}"), value))
+    if not points:
+        raise SizingError("[budget] gives no degrees per percent of tank offset (deg_per_pct_0v0 and so on)")
+    return sorted(points)
+
+
+def degrees_per_percent(points, vtune):
+    """The measured figure at vtune, linear between the points and held at the end values beyond them."""
+    vtunes, figures = zip(*sorted(points))
+    return float(np.interp(vtune, vtunes, figures))
+
+
+def budget(design, run, spread, points, samples, seed, vtunes=BUDGET_VTUNES, varactor_instances=None):
     """The static phase error of samples draws of the two tanks at each VTUNE.
 
     Each tank's effective capacitance moves by the varactor arrays, C1 and C2
     of both sides (each side carries half the weight of the tank) and by the
     core, which the core run already measures for the whole tank. A MIM in
     C1 or C2 moves the effective capacitance through the series pair by the
-    square of the other capacitor's share.
+    square of the other capacitor's share. The phase of a pair is the
+    measured degrees per percent (points, see sensitivity) times the
+    percent by which the I tank exceeds the Q tank.
     """
     instances = varactor_instances or design.varactor_instances
     nodes = run.nodes
@@ -527,9 +553,9 @@ def budget(design, run, spread, lock_time, samples, seed, vtunes=BUDGET_VTUNES, 
         terms["core"] = 2 * c_eff * float(np.std(shifted, ddof=1)) / frequency
         sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
         offsets = rng.normal(0.0, sigma, size=(samples, 2))
-        phases = [tank.static_phase_error_deg(frequency, lock_time, (i_tank - q_tank) / (2 * c_eff))
-                  for i_tank, q_tank in offsets]
-        result.append(Budget(vtune, frequency, c_eff, sigma, terms, phases))
+        figure = degrees_per_percent(points, vtune)
+        phases = [figure * 100 * (i_tank - q_tank) / c_eff for i_tank, q_tank in offsets]
+        result.append(Budget(vtune, frequency, c_eff, sigma, terms, phases, figure))
     return result
 
 
@@ -691,7 +717,7 @@ def toml_text(tables):
 def attempts(sized, folder, spread):
     """The budget of the design and of two splits into more instances, each against the same tank."""
     design, run, budget_in = sized.design, sized.runs["tt"], sized.values["budget"]
-    lock, samples, seed = budget_in["lock_time_ns"] * 1e-9, budget_in["samples"], budget_in["seed"]
+    points, samples, seed = sensitivity(budget_in), budget_in["samples"], budget_in["seed"]
     split = replace(design, switch_instances=round(design.switch_w / (2 * design.finger_w)),
                     gate_instances=round(design.gate_w / (2 * design.finger_w)))
     split_spread = spreads(split, Path(folder) / "split", samples)
@@ -700,11 +726,11 @@ def attempts(sized, folder, spread):
     return [
         (f"as sized: Msw in {design.switch_instances}, M1 in {design.gate_instances}, "
          f"varactor in {design.varactor_instances} per output",
-         budget(design, run, spread, lock, samples, seed)),
+         budget(design, run, spread, points, samples, seed)),
         (f"Msw in {split.switch_instances} and M1 in {split.gate_instances} instances of 2 fingers",
-         budget(design, run, split_spread, lock, samples, seed)),
+         budget(design, run, split_spread, points, samples, seed)),
         (f"and the varactor in {single.varactor_instances} single fingers",
-         budget(design, run, single_spread, lock, samples, seed, varactor_instances=single.varactor_instances)),
+         budget(design, run, single_spread, points, samples, seed, varactor_instances=single.varactor_instances)),
     ]
 
 
@@ -715,8 +741,8 @@ def evaluate(sized, folder):
     tried = attempts(sized, Path(folder) / "mismatch", spread)
     budgets = tried[0][1]
     budget_in = values["budget"]
-    sweep = budget(design, runs["tt"], spread, budget_in["lock_time_ns"] * 1e-9, budget_in["samples"],
-                   budget_in["seed"], vtunes=VTUNES)
+    sweep = budget(design, runs["tt"], spread, sensitivity(budget_in), budget_in["samples"], budget_in["seed"],
+                   vtunes=VTUNES)
     limit = budget_in["phase_limit_deg"]
     checks = (headroom(runs) + amplitude(design, runs["tt"]) + amplitude(design, runs["ff_cold"]) + tuning(design, runs)
               + tank_checks(design, runs["tt"], values["tank"]["frequency_ghz"] * 1e9)
@@ -733,9 +759,17 @@ def rows(header, body):
     return lines
 
 
+def closing(entries, limit):
+    """Degrees per percent at which the worst of entries would reach limit, scaled at its own VTUNE."""
+    worst = max(entries, key=lambda entry: entry.worst_deg)
+    if worst.worst_deg == 0:
+        return math.inf
+    return limit / worst.worst_deg * worst.deg_per_pct
+
+
 def report(sized, checks, tried, spread):
     design, values = sized.design, sized.values
-    lock = values["budget"]["lock_time_ns"]
+    points = sensitivity(values["budget"])
     limit = values["budget"]["phase_limit_deg"]
     budgets = tried[0][1]
     lines = ["QVCO hand sizing (routedtank.sizing)", ""]
@@ -754,19 +788,23 @@ def report(sized, checks, tried, spread):
                      f"{tank.tuning_range(spread_f):.1f}"])
     lines += rows(["Corner", "x (V)", "output (V)", "VB (V)", "VB from the table (V)", "f at 1.2 V (GHz)",
                    "f at 0 V (GHz)", "range (%)"], body)
-    lines += ["", f"Quadrature budget of the sized design at a lock time constant of {lock:g} ns, "
-              f"worst of {values['budget']['samples']} samples"]
-    lines += rows(["VTUNE (V)", "varactor (fF)", "C1 (fF)", "C2 (fF)", "core (fF)", "sigma (fF)", "worst (deg)"],
+    lines += ["", f"Quadrature budget of the sized design, worst of {values['budget']['samples']} samples, "
+              f"at the degrees per percent of tank offset measured by {SENSITIVITY_RUN}"]
+    lines += rows(["VTUNE (V)", "varactor (fF)", "C1 (fF)", "C2 (fF)", "core (fF)", "sigma (fF)", "deg per %",
+                   "worst (deg)"],
                   [[f"{entry.vtune:g}"] + [f"{entry.terms[name] * 1e15:.3f}" for name in
                                            ("varactor", "c1", "c2", "core")]
-                   + [f"{entry.sigma_tank * 1e15:.3f}", f"{entry.worst_deg:.2f}"] for entry in budgets])
+                   + [f"{entry.sigma_tank * 1e15:.3f}", f"{entry.deg_per_pct:.1f}", f"{entry.worst_deg:.2f}"]
+                   for entry in budgets])
+    lines += ["Measured: " + ", ".join(f"{figure:g} deg per % at {vtune:g} V" for vtune, figure in points)
+              + ", linear in VTUNE between the points and held beyond them."]
     lines += [f"One varactor instance: {', '.join(f'{100 * v:.3f} % at {k:g} V' for k, v in spread['varactor'].items())}."
               f" C1 {100 * spread['c1']:.3f} %, C2 {100 * spread['c2']:.3f} %."]
-    lines += ["", "Attempts at the budget (worst phase error in deg at VTUNE 0, 0.6 and 1.2 V, and the lock "
-              f"time constant in ns at which the worst reaches {limit:g} deg)"]
-    lines += rows(["Attempt", "Worst (deg)", "Closes at tau (ns)"],
-                  [[label, " / ".join(f"{entry.worst_deg:.2f}" for entry in entries),
-                    f"{lock * limit / max(entry.worst_deg for entry in entries):.2f}"]
+    lines += ["", "Attempts at the budget (worst phase error in deg at VTUNE 0, 0.6 and 1.2 V, and the degrees "
+              f"per percent at which the worst reaches {limit:g} deg, the figure at the worst VTUNE times "
+              f"{limit:g} deg over the worst)"]
+    lines += rows(["Attempt", "Worst (deg)", "Closes at (deg per %)"],
+                  [[label, " / ".join(f"{entry.worst_deg:.2f}" for entry in entries), f"{closing(entries, limit):.2f}"]
                    for label, entries in tried[:3]])
     sweep = tried[3][1]
     lines += ["", "Worst phase error of the sized design at every VTUNE point (V: deg)",

@@ -122,3 +122,12 @@ def startup_time(growth, tank_capacitance, peak, temperature_c=27.0, tail_on=1e-
 def static_phase_error_deg(frequency, lock_time, relative_offset):
     """The coupled pair's static phase error: omega0 tau times the relative frequency offset of its tanks."""
     return math.degrees(2 * math.pi * frequency * lock_time * relative_offset)
+
+
+def lock_time(deg_per_percent, frequency):
+    """The lock time constant implied by a static phase error per percent of tank capacitance offset.
+
+    One percent of tank capacitance moves the frequency by half a percent, so
+    the error is 360 f tau times 0.005, or 1.8 f tau degrees per percent.
+    """
+    return deg_per_percent / (1.8 * frequency)

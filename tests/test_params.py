@@ -140,7 +140,8 @@ def test_the_build_stops_with_a_clear_error_on_nokit(tmp_path):
     assert not (tmp_path / "out" / "gds").exists()
 
 
-# the inputs of the buffered mirror, the tracking wells and the supply budget
+# the inputs of the buffered mirror, the tracking wells, the supply budget and the measured
+# degrees per percent
 
 def edited_in_table(tmp_path, table, key, value):
     """The project's file with key of [table] set to value, or removed where value is None."""
@@ -162,6 +163,8 @@ NEW_INPUTS = [
     ("mirror", "load_fingers", "1", "256", "0", "257"),
     ("mirror", "bypass_side_um", "7.0", "100.0", "6.995", "100.005"),
     ("wells", "drop_v", "0.05", "0.6", "0.045", "0.605"),
+    ("budget", "deg_per_pct_0v0", "1.0", "10000.0", "0.99", "10000.5"),
+    ("budget", "deg_per_pct_0v6", "1.0", "10000.0", "0.99", "10000.5"),
 ]
 
 

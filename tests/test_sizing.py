@@ -132,8 +132,10 @@ def test_eight_times_the_paper_widths_leave_no_room_for_c2(sized, tmp_path):
 
 
 def test_one_varactor_instance_and_a_slow_lock_break_the_budget(sized):
-    # case 6: the plan's lock time constant of 10 ns and one varactor per output
-    budgets = sizing.budget(sized.result.design, sized.result.runs["tt"], sized.spread, 10e-9, 30, 1,
+    # case 6: the plan's lock time constant of 10 ns, 1.8 f tau = 95.4 deg per % at 5.3 GHz, and one
+    # varactor per output
+    points = [(0.0, 1.8 * 5.3e9 * 10e-9)]
+    budgets = sizing.budget(sized.result.design, sized.result.runs["tt"], sized.spread, points, 30, 1,
                             varactor_instances=1)
     assert all(not check.passed for check in sizing.quadrature(budgets, 1.5))
 
@@ -248,12 +250,71 @@ def test_the_budget_of_c1_alone_follows_the_hand_formula(sized):
     design, run = sized.result.design, sized.result.runs["tt"]
     nominal = run.nodes
     spread = {"varactor": {0.0: 0.0}, "c1": 0.01, "c2": 0.0, "cores": [nominal, nominal]}
-    (entry,) = sizing.budget(design, run, spread, 3e-9, 30, 1, vtunes=(0.0,))
+    (entry,) = sizing.budget(design, run, spread, [(0.0, 30.0)], 30, 1, vtunes=(0.0,))
     first, second = design.c1 + nominal.bridge, design.c2 + nominal.c_x
     hand = (second / (first + second)) ** 2 * 0.01 * design.c1 / math.sqrt(2)
     assert entry.sigma_tank == pytest.approx(hand, rel=1e-6)
-    phase_sigma = math.degrees(2 * math.pi * entry.frequency * 3e-9 * math.sqrt(2) * hand / (2 * entry.c_eff))
+    phase_sigma = 30.0 * 100 * math.sqrt(2) * hand / entry.c_eff
     assert 1.0 * phase_sigma < entry.worst_deg < 4.5 * phase_sigma
+
+
+def c1_spread(run):
+    return {"varactor": {0.0: 0.0}, "c1": 0.01, "c2": 0.0, "cores": [run.nodes, run.nodes]}
+
+
+def test_the_budget_scales_with_the_measured_figure(sized):
+    design, run = sized.result.design, sized.result.runs["tt"]
+    single = sizing.budget(design, run, c1_spread(run), [(0.0, 20.0), (1.2, 60.0)], 30, 1)
+    double = sizing.budget(design, run, c1_spread(run), [(0.0, 40.0), (1.2, 120.0)], 30, 1)
+    for one, two in zip(single, double):
+        assert two.deg_per_pct == pytest.approx(2 * one.deg_per_pct)
+        assert two.phases_deg == pytest.approx([2 * phase for phase in one.phases_deg])
+        assert two.worst_deg == pytest.approx(2 * one.worst_deg)
+
+
+def test_the_budget_reads_the_figure_at_its_own_vtune(sized):
+    # 20 deg per % at 0 V and 60 at 1.2 V give 40 at 0.6 V
+    design, run = sized.result.design, sized.result.runs["tt"]
+    found = sizing.budget(design, run, c1_spread(run), [(0.0, 20.0), (1.2, 60.0)], 30, 1)
+    assert [entry.deg_per_pct for entry in found] == pytest.approx([20.0, 40.0, 60.0])
+
+
+# the measured degrees per percent
+
+POINTS = [(0.0, 10.0), (0.6, 40.0), (0.9, 100.0)]
+# the points of the offset study that the parameter file holds
+MEASURED_VTUNES = (0.0, 0.6)
+
+
+@pytest.mark.parametrize("vtune,figure", [(0.0, 10.0), (0.3, 25.0), (0.6, 40.0), (0.75, 70.0), (0.9, 100.0),
+                                          (-0.1, 10.0), (-1.0, 10.0), (1.0, 100.0), (1.2, 100.0)])
+def test_the_figure_is_linear_between_the_points_and_held_beyond_them(vtune, figure):
+    assert sizing.degrees_per_percent(POINTS, vtune) == pytest.approx(figure)
+    assert sizing.degrees_per_percent(POINTS[::-1], vtune) == pytest.approx(figure)
+
+
+def test_the_figures_are_read_from_their_keys_in_order_of_vtune():
+    budget_in = {"deg_per_pct_1v2": 30.0, "deg_per_pct_0v0": 10.0, "phase_limit_deg": 1.5,
+                 "deg_per_pct_0v6": 20.0, "samples": 30}
+    assert sizing.sensitivity(budget_in) == [(0.0, 10.0), (0.6, 20.0), (1.2, 30.0)]
+
+
+def test_a_budget_without_figures_fails():
+    with pytest.raises(sizing.SizingError, match="no degrees per percent"):
+        sizing.sensitivity({"phase_limit_deg": 1.5, "samples": 30, "seed": 1})
+
+
+def test_the_project_figures_load_and_name_their_run():
+    points = sizing.sensitivity(sizing.inputs(GOOD)["budget"])
+    assert [vtune for vtune, _ in points] == list(MEASURED_VTUNES)
+    assert f"# {sizing.SENSITIVITY_RUN}" in GOOD.read_text()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_closing_figure_scales_the_worst_vtune(order):
+    # 3 deg at 50 deg per % and 6 deg at 30 deg per %: the second is worse, so 1.5 / 6 x 30
+    entries = [SimpleNamespace(worst_deg=3.0, deg_per_pct=50.0), SimpleNamespace(worst_deg=6.0, deg_per_pct=30.0)]
+    assert sizing.closing([entries[k] for k in order], 1.5) == pytest.approx(7.5)
 
 
 def test_the_mim_side_gives_its_capacitance():
@@ -326,7 +387,9 @@ def estimate(sized, quantity, vtune):
         frequency = sizing.half_circuit(design, run, vtune).oscillation()[0]
         return tank.single_ended_peak(design.tail_current_ma * 1e-3, sizing.tank_resistance(design, run, vtune, frequency))
     if quantity == "lock time":
-        return values["budget"]["lock_time_ns"]
+        frequency = sizing.half_circuit(design, run, vtune).oscillation()[0]
+        figure = sizing.degrees_per_percent(sizing.sensitivity(values["budget"]), vtune)
+        return tank.lock_time(figure, frequency) * 1e9
     raise ValueError(quantity)
 
 

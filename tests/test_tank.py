@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from routedtank.tank import (HalfCircuit, TankError, series, single_ended_peak, startup_time,
+from routedtank.tank import (HalfCircuit, TankError, lock_time, series, single_ended_peak, startup_time,
                              static_phase_error_deg, tuning_range)
 
 INDUCTANCE = 1e-9
@@ -141,6 +141,13 @@ def test_static_phase_error_is_omega_tau_times_the_offset():
     expected = math.degrees(2 * math.pi * 5e9 * 3e-9 * 1e-4)
     assert static_phase_error_deg(5e9, 3e-9, 1e-4) == pytest.approx(expected)
     assert expected == pytest.approx(0.54)
+
+
+def test_lock_time_of_a_figure_is_the_inverse_of_the_static_phase_error():
+    # 1 % of tank capacitance is 0.5 % of frequency: 90 deg per % at 5 GHz is 10 ns
+    assert lock_time(90.0, 5e9) == pytest.approx(10e-9)
+    for figure, frequency in ((90.0, 5e9), (12.0, 6.2e9)):
+        assert static_phase_error_deg(frequency, lock_time(figure, frequency), 0.005) == pytest.approx(figure)
 
 
 def test_series_capacitance_of_unequal_values():
