@@ -77,3 +77,10 @@ def test_a_table_of_another_study_fails(tmp_path):
     lock.write_text("corner vtune\n")
     assert attempt_runs.main(["--tran", str(tran), "--tune", str(tune), "--lock", str(lock), "--run", "x",
                               "--out", str(tmp_path / "out.txt")]) == 1
+
+
+def test_paths_of_failed_lock_runs_are_cut_to_their_file_names(tmp_path):
+    lock = tmp_path / "lock.txt"
+    lock.write_text(LOCK + "ff_cold 0.45 -45 failed: /tmp/tmpe58zpzh5/lock.sp: ngspice failed; see /work/a/b/ngspice.out\n")
+    lines = attempt_runs.lock_summary(lock)
+    assert lines[-1] == "ff_cold 0.45 -45 failed: lock.sp: ngspice failed; see ngspice.out"

@@ -13,7 +13,9 @@ the limit at the cost of weaker tracking.
 Runs
 ----
 
-As attempt 1, with the lock study at all three corners.
+As attempt 1, with the lock study at all three corners. Four of its ff_cold
+runs stopped with an ngspice error (listed as failed in the table), so its
+summary is left out.
 
 .. include:: quadrature_3_runs.txt
    :literal:
