@@ -34,7 +34,7 @@ Every binding row but quadrature is met at the three corners on the
 schematic: tuning range 15.2 % at least, supply current 4.79 mA at most,
 swing 2483 mVpp at least, start-up 9.2 ns at most, amplitude mismatch
 0.10 dB at most in the Monte Carlo runs. Where the nominal phase is decided
-it lies within 0.25 deg of quadrature with Q leading. It is refused (90 deg)
-at VTUNE 1.2 V at every corner and at some points at 0.6 V, where the lock
+it lies within 0.1 deg of quadrature with Q leading. It is refused (90 deg)
+at VTUNE 1.2 V at every corner and at ss_hot at 0.6 V, where the lock
 is too slow for 25 ns. Of the Monte Carlo samples, 22 of 30 are decided at
 VTUNE 0 V, worst 9.3 deg and median 2.7 deg, 2 at 0.6 V, and none at 1.2 V.
