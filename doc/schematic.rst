@@ -250,6 +250,42 @@ Fits stopped at 30 and 40 ns of an earlier scratch netlist missed the phase
 at 150 ns by up to 0.9 of the movement they extrapolated, which is why that
 movement counts whole in the uncertainty.
 
+Design attempts
+---------------
+
+Three design attempts at the quadrature rows were run in full on the
+schematic and are recorded in ``doc/attempts/``. The figures below come from
+their run tables (``quadrature_1_runs.txt`` to ``quadrature_3_runs.txt``,
+made by ``routedtank.analysis.attempt_runs`` from ``signoff sim`` and the
+lock study). Attempt 1 is the design. The sections below it that name the
+signoff run of 963c4ee describe the design before these attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 20 20 20
+
+   * - No.
+     - Design point
+     - Nominal quadrature
+     - Monte Carlo at VTUNE 0 V
+     - Other rows
+   * - 1
+     - wells tracking VTUNE (0.3 V drop), buffered mirror, 4.9 mA budget
+     - within 0.1 deg where decided, 90 deg at 1.2 V and ss_hot 0.6 V
+     - 22 of 30 decided, worst 9.3 deg, median 2.7 deg
+     - met, tuning 15.2 % at least
+   * - 2
+     - attempt 1 split into instances of 2 fingers and single varactor
+       fingers
+     - decided at 3 of 18 points
+     - none decided
+     - band 4.80 to 5.60 GHz, tuning 14.1 %, four times the run time
+   * - 3
+     - attempt 1 with a 0.15 V drop
+     - within 0.25 deg where decided, 90 deg at 1.2 V
+     - 6 of 30 decided, worst 5.8 deg
+     - met
+
 Lock
 ----
 
