@@ -286,6 +286,18 @@ signoff run of 963c4ee describe the design before these attempts.
      - 6 of 30 decided, worst 5.8 deg
      - met
 
+CI
+--
+
+``.ci/run`` on a fresh clone of commit 282aef9, with an empty HOME and
+``taskset -c 0,1`` on an otherwise idle machine, passed in 2858 s (47.6
+minutes), ending ``SIGNOFF OPEN``, with 965 tests passed and 29 listed
+misses. Its spec check took 2476 s for 117 bench runs: 15 nominal tran runs,
+90 Monte Carlo runs and 3 tune runs, and the fault then simulated the nominal
+quadrature row again in 160 s. That is about 42 s of one core for a 25 ns
+tran run. The run ends within the 60 minutes that CI allows on two cores,
+but not within the issue's 45.
+
 Lock
 ----
 
