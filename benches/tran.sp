@@ -18,9 +18,9 @@ Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
 Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
 
 .control
-* the run length follows the corner (schematic report, Benches): at 125 C the
+* the run length follows the corner (QVCO schematic, Benches): at 125 C the
 * envelope is within 1 % of its end only from 14.3 ns (ss_hot, VTUNE 0.6 V,
-* signoff run of 282aef9), and the amplitude window of 32 cycles must follow it;
+* the timed CI run of 282aef9), and the amplitude window of 32 cycles must follow it;
 * at 27 and -40 C from 11.6 ns at the latest, so the tt runs, the Monte Carlo
 * samples among them, are the shortest
 if $temp > 100

@@ -692,7 +692,10 @@ while changing the bias network.
        tran runs of about 115 s.
      - blocks CI
      - Runs of 25 ns with a seeded start and a settling fit, the bias network
-       that settles within start-up (Q1), and a tune run of 52 ns.
+       that settles within start-up (Q1), and a tune run of 52 ns. The
+       timed run of 282aef9 took 47.6 minutes, so the tran runs were cut to
+       22 ns at ss_hot and 20 ns elsewhere, from the envelope's settling
+       (*QVCO schematic*, *Benches*).
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, recorded in
        *QVCO schematic*, *CI*.
    * - 20
@@ -721,7 +724,8 @@ while changing the bias network.
      - ``tests/test_measure.py::test_cli_refused_phase_prints_90_deg_and_the_other_figures``.
    * - 23
      - The in_phase_coupling fault aims at the nominal quadrature row, which
-       the chosen point misses where it cannot be decided in 25 ns.
+       the chosen point misses where it cannot be decided in the run (20 ns,
+       22 ns at ss_hot).
      - fault not shown caught
      - The fault stays pending with that reason until the row passes or the
        locked specification names it out of reach.
@@ -784,9 +788,12 @@ Found in the quadrature work
        in a slow mode. A fit stopped at 20 ns decides 89.92 deg with an
        uncertainty of 0.18 deg, 0.40 deg from the end of a 150 ns run.
      - false figure, within the limit
-     - None. At the bench's 25 ns the fit is refused at both points compared.
+     - None. The bench now stops at 20 ns at tt, where this track's fit is
+       decided wrongly. The slow mode came from the 36 um CIB (R13); the
+       150 ns tracks of the kept design (12 um CIB) show none, and its 20 ns
+       fit holds the end at 0.6 V and is refused at 1.2 V.
      - ``tests/test_track.py``, with the 150 ns tracks at VTUNE 0.6 and 1.2 V
-       and the 20 ns case as a listed miss.
+       of both designs and this 20 ns case as a listed miss.
    * - Q5
      - A shunt of 1.5 kOhm across each tank, to halve Q and with it the
        static error per percent, slowed the lock to 23 ns at tt and VTUNE 0 V

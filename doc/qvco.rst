@@ -375,8 +375,11 @@ Steps
    and C2 (through the series pair) and its core. The core's spread comes
    from 30 seeds of the core run, each of which moves the tank through its
    admittances and through the outputs' DC level, which the varactor reads
-   as a shift of VTUNE. The static phase error of a pair is omega0 tau times
-   the relative frequency offset, with tau from ``[budget]``. The worst of
+   as a shift of VTUNE. The static phase error of a pair is its relative
+   tank offset times the degrees per percent of offset that the offset
+   study measured on the schematic (``[budget]``: 38.07 and 48.09 deg per %
+   at VTUNE 0 and 0.6 V, ``routedtank.analysis.offset`` on commit 1682c99),
+   linear in VTUNE between the points and held beyond them. The worst of
    the 30 is checked at VTUNE 0, 0.6 and 1.2 V, the points of the locked
    Monte Carlo rows, and over every VTUNE point.
 #. The small-signal half circuit (``routedtank/tank.py``) gives the
@@ -414,16 +417,19 @@ unmet, and ``tests/test_sizing.py`` lists each as a miss:
   estimate is the one of the budget's 2.21 mA per tail into the tank
   resistance, and the tank and the headroom limit the swing well below it.
 - The least loop gain at ss_hot is 2.4 against 3, at VTUNE 0.7 V.
-- The quadrature budget does not close. At the planned lock time constant of
-  3 ns the worst of 30 samples is 9 to 14 deg at VTUNE 0, 0.6 and 1.2 V, and
-  20.6 deg at 0.7 V, where the tuning is steepest. The kit draws a length
-  offset of 2 nm once per instance, which moves the capacitance at x by
-  about 0.4 % when Msw and M1 are drawn as two instances each, and this term
-  dominates. The budget table records three attempts: the design as sized,
-  Msw and M1 in instances of 2 fingers, and also the varactor in single
-  fingers. The best closes only at a lock time constant near 1.1 ns. The
-  split devices carry more diffusion capacitance in the kit's pre-layout
-  model, which those two attempts do not solve back into the tank.
+- The quadrature budget does not close. At the measured degrees per percent
+  the worst of 30 samples is 14.1, 21.5 and 17.1 deg at VTUNE 0, 0.6 and
+  1.2 V, and 33.3 deg at 0.7 V, where the tuning is steepest. The kit draws
+  a length offset of 2 nm once per instance, which moves the capacitance at
+  x by about 0.4 % when Msw and M1 are drawn as two instances each, and this
+  term dominates. The budget table records three variants: the design as
+  sized, Msw and M1 in instances of 2 fingers (worst 11.3 deg), and also the
+  varactor in single fingers (worst 6.7 deg). They close only at 3.4, 6.4
+  and 10.9 deg per %, against the 38 to 48 measured. The split devices carry
+  more diffusion capacitance in the kit's pre-layout model, which those
+  variants do not solve back into the tank. The second recorded design
+  attempt ran the split on the schematic (*QVCO schematic*, *Design
+  attempts*).
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~
@@ -487,9 +493,13 @@ sizing records three attempts, and none closes at 3 ns (see *Hand sizing*,
 *Result*). The schematic's lock study measures 4 to 83 ns, far from the
 1 ns or less that the budget needs (*QVCO schematic*, *Lock*).
 
-Tran measurement (case 16). The measurement extrapolates the remaining phase
-movement from the drift across the window and the lock time constant of the
-same run, and refuses a window where it exceeds 0.2 deg (*QVCO schematic*,
-*Benches*). The run length is fixed at 80 ns, not set from the time constant
-at each VTUNE and corner, because the slowest points would need over a
-microsecond. Their windows are refused.
+Tran measurement (case 16). The measurement fits a settling exponential to
+the phase after start-up and counts the movement that the fit extrapolates
+beyond the end of the run in the settled phase's uncertainty. Where that
+uncertainty or the fit's residual exceeds 0.2 deg, the run prints 90 deg,
+the largest possible error, with its reason (*QVCO schematic*, *Benches*).
+The run length is fixed by the corner, 22 ns at ss_hot and 20 ns at the
+others, from the envelope's settling and the CI time on two cores, not from
+the lock time constant at each VTUNE, because the slowest points, with time
+constants near 21 ns (ss_hot at VTUNE 0.6 and 1.2 V in the timed CI run of
+282aef9), would need about 100 ns. Those points print 90 deg.

@@ -186,7 +186,8 @@ Both benches run with ``klu``, Gear integration and a reltol of 3e-3, set in
      - Run
      - Figures
    * - tran
-     - 25 ns at a fixed VTUNE
+     - 22 ns at 125 C (ss_hot), 20 ns at the other corners, at a fixed
+       VTUNE
      - start-up, settled phase, its order and uncertainty, lock time
        constant, swing, amplitude mismatch, supply current, largest device
        voltage, the extremes of each coupling well, the outputs against the
@@ -194,6 +195,23 @@ Both benches run with ``klu``, Gear integration and a reltol of 3e-3, set in
    * - tune
      - VTUNE 0 V for 16 ns, then 0.2 V steps of 6 ns up to 1.2 V (52 ns)
      - frequency at each step, tuning range, lowest and highest frequency
+
+The run length was chosen from the envelope's settling, timed on the 25 ns
+runs of the timed CI run of 282aef9 (section *CI*) with a scratch script, not committed,
+that took the I envelope cycle by cycle and found the last cycle more than
+1 % away from the mean of the last 40 cycles. At ss_hot the envelope settles
+last: at 6.7, 14.3 and 13.8 ns at VTUNE 0, 0.6 and 1.2 V. At tt it settles
+by 11.6 ns (nominal) and 11.0 ns (the 90 Monte Carlo samples), and at
+ff_cold by 10.5 ns. The amplitude window of 32 cycles (about 5.5 ns) has to
+follow the settled envelope, so ss_hot needs about 20 ns and the others
+about 17 ns. The same waveforms cut at 18, 20 and 22 ns and measured again
+gave no amplitude figure at ss_hot and VTUNE 0.6 and 1.2 V at 18 ns, and
+every figure at 20 ns. The bench therefore runs 22 ns where the temperature
+is over 100 C, which leaves about 2 ns of margin at ss_hot, and 20 ns
+elsewhere, so the Monte Carlo samples (at tt) are among the shortest runs.
+Cut at 20 ns, the nominal tt and ff_cold runs decide the quadrature at the
+same points as at 25 ns. The Monte Carlo samples at VTUNE 0 decide 6 of 30
+instead of 22, and print 90 deg for the others.
 
 The phase of Q against I is read at every Q crossing after start-up, from
 the I crossings on either side. Its means over blocks of four cycles are
@@ -249,6 +267,17 @@ a slow mode of 1 deg hides behind a fast one (``tests/test_measure.py``).
 Fits stopped at 30 and 40 ns of an earlier scratch netlist missed the phase
 at 150 ns by up to 0.9 of the movement they extrapolated, which is why that
 movement counts whole in the uncertainty.
+
+Two more runs of 150 ns at tt, of the kept design (the schematic of
+1682c99, unchanged since; ``tests/cases/track_a1_tt_0v6.txt`` and
+``track_a1_tt_1v2.txt``), end at 90.03 and 89.28 deg. Stopped at the
+bench's 20 ns, the fit decides 90.03 deg, uncertain by 0.12 deg, at
+VTUNE 0.6 V, and refuses 1.2 V, uncertain by 2.1 deg. At 60 ns both are
+decided within 0.05 deg of the end. The slow mode of the a988b7f track
+does not show in the kept design, whose 12 um CIB settles IBIAS within
+start-up (case R13 of *Design review*). At tt and 1.2 V the kept design
+settles 0.72 deg from quadrature, within the limit, but only after about
+60 ns.
 
 Design attempts
 ---------------

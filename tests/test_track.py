@@ -8,8 +8,14 @@ from routedtank.analysis import track
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-# the tran bench's run length
-BENCH_STOP_S = 25e-9
+# the tran bench's run length at tt
+BENCH_STOP_S = 20e-9
+# 150 ns tracks at tt: of the schematic of a988b7f (before the 12 um CIB) and of attempt 1, the kept design
+TRACKS = ["track_tt_0v6.txt", "track_tt_1v2.txt", "track_a1_tt_0v6.txt", "track_a1_tt_1v2.txt"]
+SLOW_MODE = (
+    "at tt and VTUNE 0.6 V a fit stopped at 20 ns decides 89.92 deg with an uncertainty of 0.18 deg, 0.40 deg "
+    "from the end of the 150 ns run, because the track crosses 90 deg and then drifts 0.3 deg in a slow mode "
+    "that moves too little within 20 ns for the fits to disagree (schematic of a988b7f)")
 
 
 def long_run(name):
@@ -17,16 +23,17 @@ def long_run(name):
     return settled_from, times, phases, float(np.mean(phases[-40:]))
 
 
-@pytest.mark.parametrize("name", ["track_tt_0v6.txt", "track_tt_1v2.txt"])
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=SLOW_MODE)) if name == "track_tt_0v6.txt"
+    else name for name in TRACKS])
 def test_the_bench_length_fit_is_refused_or_holds_the_end_of_the_150_ns_run(name):
     _, times, phases, end = long_run(name)
     shown = times <= BENCH_STOP_S
     fit = measure.settling_fit(times[shown], phases[shown])
-    if not measure.undecided(fit):
-        assert abs(measure.wrap(fit.settled) - end) <= fit.uncertainty
+    assert measure.undecided(fit) or abs(measure.wrap(fit.settled) - end) <= fit.uncertainty
 
 
-@pytest.mark.parametrize("name", ["track_tt_0v6.txt", "track_tt_1v2.txt"])
+@pytest.mark.parametrize("name", TRACKS)
 def test_a_fit_of_the_first_60_ns_decides_the_end_of_the_150_ns_run(name):
     _, times, phases, end = long_run(name)
     shown = times <= 60e-9
@@ -35,15 +42,11 @@ def test_a_fit_of_the_first_60_ns_decides_the_end_of_the_150_ns_run(name):
     assert abs(measure.wrap(fit.settled) - end) <= measure.FIT_UNCERTAINTY_DEG
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "at tt and VTUNE 0.6 V a fit stopped at 20 ns decides 89.92 deg with an uncertainty of 0.18 deg, 0.40 deg "
-    "from the end of the 150 ns run, because the track crosses 90 deg and then drifts 0.3 deg in a slow mode "
-    "that moves too little within 20 ns for the fits to disagree"))
-def test_a_fit_of_the_first_20_ns_holds_the_end_of_the_150_ns_run():
-    _, times, phases, end = long_run("track_tt_0v6.txt")
-    shown = times <= 20e-9
-    fit = measure.settling_fit(times[shown], phases[shown])
-    assert measure.undecided(fit) or abs(measure.wrap(fit.settled) - end) <= fit.uncertainty
+def test_the_kept_design_is_decided_at_the_bench_length_at_0v6_and_refused_at_1v2():
+    for name, decided in (("track_a1_tt_0v6.txt", True), ("track_a1_tt_1v2.txt", False)):
+        _, times, phases, _ = long_run(name)
+        shown = times <= BENCH_STOP_S
+        assert (measure.undecided(measure.settling_fit(times[shown], phases[shown])) == {}) == decided
 
 
 def test_the_track_file_names_its_run_and_start_up():
