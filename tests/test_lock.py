@@ -225,7 +225,7 @@ def test_the_command_fails_and_lists_the_run_whose_file_is_missing(tmp_path, mon
     assert "error: tt_vtune_0.00_start_0:" in captured.err and "cannot be read" in captured.err
     text = (tmp_path / "lock.txt").read_text()
     assert text.splitlines()[0] == lock.GENERATED
-    assert "8 of 8 runs failed, so the summary is not given" in text
+    assert "tt: 8 of 8 runs failed, so its summary is not given" in text
     assert "lock range" not in text
 
 
@@ -482,8 +482,20 @@ def test_a_failed_run_shows_in_the_table_and_stops_the_summary():
     rows = rows_at("tt", {0.0: LEADS}) + [Row("tt", 0.15, 0.0, error="ngspice failed")]
     lines = lock.table(rows, 150.0)
     assert lines[5].split() == ["tt", "0.15", "0", "failed:", "ngspice", "failed"]
-    assert lines[-1] == "1 of 5 runs failed, so the summary is not given"
+    assert lines[-1] == "tt: 1 of 5 runs failed, so its summary is not given"
     assert not any("lock range" in line for line in lines)
+
+
+def test_a_failed_run_stops_only_the_summary_of_its_corner():
+    # the failed run in either corner, so that the order of the corners does not decide
+    for bad, good in (("tt", "ff_cold"), ("ff_cold", "tt")):
+        rows = (rows_at("tt", {0.0: LEADS}) + rows_at("ff_cold", {0.0: LEADS})
+                + [Row(bad, 0.15, 0.0, error="ngspice failed")])
+        lines = lock.table(rows, 150.0)
+        assert f"{bad}: 1 of 5 runs failed, so its summary is not given" in lines
+        assert good in lines and bad not in lines
+        assert not any(line.startswith(f"{good}: ") for line in lines)
+        assert sum("lock range" in line for line in lines) == 1
 
 
 def test_the_command_writes_the_table(tmp_path, capsys):
@@ -520,7 +532,7 @@ def test_the_q_kick_starts_q_behind_i_for_a_negative_start(tmp_path):
 def test_reread_measures_the_waveforms_left_by_an_earlier_run(tmp_path, capsys):
     folder = tmp_path / lock.run_name("tt", 0.6, 45.0)
     folder.mkdir()
-    write(folder / lock.WAVEFORMS, waveforms(approach(60.0, 90.0, 10e-9), 600.25))
+    write(folder / lock.WAVEFORMS, waveforms(approach(60.0, 90.0, 10e-9), 750.25))
     found_lock = lock.reread("tt", 0.6, 45.0, 150e-9, folder, {})
     assert found_lock.tau == pytest.approx(10e-9, rel=0.05)
     assert found_lock.settled == pytest.approx(90.0, abs=0.01)
@@ -532,3 +544,16 @@ def test_reread_measures_the_waveforms_left_by_an_earlier_run(tmp_path, capsys):
 def test_reread_of_a_folder_without_waveforms_fails(tmp_path):
     with pytest.raises(MeasureError):
         lock.reread("tt", 0.6, 45.0, 150e-9, tmp_path / "absent", {})
+
+
+@pytest.mark.parametrize("cycles, fails", [(749.0, True), (750.0, False)])
+def test_reread_of_waveforms_that_end_before_the_stop_fails(tmp_path, cycles, fails):
+    # 749 cycles end at 149.8 ns, just past the 0.1 % by which a run may fall short of 150 ns
+    folder = tmp_path / lock.run_name("tt", 0.6, 45.0)
+    folder.mkdir()
+    write(folder / lock.WAVEFORMS, waveforms(approach(60.0, 90.0, 10e-9), cycles))
+    if fails:
+        with pytest.raises(LockError, match="before the run's stop"):
+            lock.reread("tt", 0.6, 45.0, 150e-9, folder, {})
+    else:
+        assert lock.reread("tt", 0.6, 45.0, 150e-9, folder, {}).settled == pytest.approx(90.0, abs=0.01)

@@ -36,6 +36,8 @@ VTUNES = tuple(round(0.15 * k, 2) for k in range(9))
 STARTS = (0.0, 180.0, 45.0, -45.0)
 STOP_NS = 150.0
 STEP_NS = 20.0
+# share of the stop time by which a run's last row may fall short of it
+STOP_TOLERANCE = 1e-3
 JOBS = 3
 
 # a 30 ns run of the schematic takes about 50 s of one core, so a 150 ns run
@@ -170,12 +172,22 @@ def run(corner, vtune, start, stop_s, folder, files):
         deck.write_text(deck_text(vtune, start, stop_s))
         spice.run(deck, folder, {"corner.spice": corners.named(corner).header(), **files},
                   timeout_s=max(spice.TIMEOUT_S, TIMEOUT_S_PER_NS * 1e9 * stop_s))
-    return lock(measure.read_waveforms(folder / WAVEFORMS, COLUMNS), 1e-9 * STEP_NS)
+    return lock(whole(folder / WAVEFORMS, stop_s), 1e-9 * STEP_NS)
 
 
 def reread(corner, vtune, start, stop_s, folder, files):
     """The Lock of the waveforms that an earlier run left in folder, without running ngspice."""
-    return lock(measure.read_waveforms(Path(folder) / WAVEFORMS, COLUMNS), 1e-9 * STEP_NS)
+    return lock(whole(Path(folder) / WAVEFORMS, stop_s), 1e-9 * STEP_NS)
+
+
+def whole(path, stop_s):
+    """The waveforms in path, which must reach stop_s: a run that ngspice stopped early leaves a short table."""
+    record = measure.read_waveforms(path, COLUMNS)
+    end = float(record["time"][-1])
+    if end < stop_s * (1 - STOP_TOLERANCE):
+        raise LockError(f"{path}: the waveforms end at {end * 1e9:.3g} ns, before the run's stop at "
+                        f"{stop_s * 1e9:.3g} ns")
+    return record
 
 
 def study(out, corner_names=CORNERS, vtunes=VTUNES, starts=STARTS, stop_ns=STOP_NS, jobs=JOBS, runner=run,
@@ -305,16 +317,19 @@ def table(rows, stop_ns=STOP_NS):
         lines.append(aligned(line) + (f"  failed: {row.error}" if row.lock is None else ""))
 
     lines.append("")
-    failed = [row for row in rows if row.lock is None]
-    if failed:
-        lines.append(f"{len(failed)} of {len(rows)} runs failed, so the summary is not given")
-        return lines
-    undecided = [row for row in rows if not row.lock.decided]
+    undecided = [row for row in rows if row.lock is not None and not row.lock.decided]
     for row in undecided:
         lines.append(f"{run_name(row.corner, row.vtune, row.start)}: " + "; ".join(row.lock.problems.values()))
     if undecided:
         lines.append("")
-    return lines + summary(rows)
+    # a corner with a failed run gets no summary, the others do
+    failed = {}
+    for row in rows:
+        failed.setdefault(row.corner, []).append(row.lock is None)
+    for corner, runs in failed.items():
+        if any(runs):
+            lines.append(f"{corner}: {sum(runs)} of {len(runs)} runs failed, so its summary is not given")
+    return lines + summary([row for row in rows if not any(failed[row.corner])])
 
 
 # command line
