@@ -331,25 +331,36 @@ Lock
 ----
 
 The lock study (``routedtank/analysis/lock.py``, ``make study``) runs the
-schematic for 150 ns at each corner and VTUNE from two opposite start
-phases: a kick into the Q tank at the instant of the I kick, of the same sign
-(Q starts in phase) or the opposite sign (Q starts in anti-phase). It prints
-the phase every 20 ns and the lock time constant of each run. The table below
-is ``doc/lock.txt``, from ``make study`` on the schematic of commit 20ee972
-(unchanged since), measured again with ``--reread`` after the fit of the time
-constant was changed to its latter half (case R8).
+schematic at each corner and at VTUNE from 0 to 1.2 V in 0.15 V steps, from
+four starts: Q kicked 0, 180, 45 and -45 deg ahead of I. It fits the phase
+after start-up as the tran bench does and prints the time constant, the
+settled phase, its order and uncertainty, and the phase every 20 ns. The
+table below is ``doc/lock.txt``, from 50 ns runs of the kept design (the
+schematic of 1682c99, unchanged since): the tt and ss_hot runs of attempt 1
+(``doc/attempts/quadrature_1.rst``) and its ff_cold runs, made afterwards
+on 3 cores of the same netlist, read together with ``--reread``. Five of the
+36 ff_cold runs stopped in ngspice at start-up, between 5.0 and 7.6 ns, with
+"timestep too small" at the node of VTUNE, four of them from the -45 deg
+start, so ff_cold has no summary. A time constant near 60 ns marks a track
+that was already flat: the fit's grid ends at three spans of the track.
 
 .. include:: lock.txt
    :literal:
 
-Both starts lock to the same phase wherever the pair locks within 150 ns, so
-the lock does not depend on the start. The time constant is 4 to 21 ns at tt
-and ff_cold, 13 and 37 ns at ss_hot and VTUNE 0 and 0.6 V, and about 80 ns at
-ss_hot and 1.2 V, where the phase is still 14 deg away after 150 ns. The
-sizing's target was 3 ns at every point. Q leads I at VTUNE 0 and 0.6 V and
-lags it at 1.2 V. At 1.2 V the other order is stable too: the tran bench,
-whose only kick goes into the I tank, ends with Q leading at ff_cold (case
-F4 of *Design review*).
+Every start settles with Q leading at tt from 0 to 0.6 V, at ss_hot from 0
+to 0.45 V and at ff_cold from 0 to 0.75 V, except three starts at tt and
+three at ff_cold and 0.3 V, whose phase lies within 0.45 deg of 90 deg but
+is still uncertain by more than 0.2 deg after 50 ns, and the failed ff_cold
+runs. Above that both orders appear, although the summary counts no point
+bistable, because it takes only decided runs. The -45 deg start ends with Q
+lagging near -90 deg at tt from 0.9 V (at 0.75 V it is still moving away),
+at ss_hot from 0.75 V and at ff_cold from 1.05 V. From 0.75 V at ss_hot and
+from 1.05 V at tt the 0 and 180 deg starts end far from the leading lock,
+several with Q lagging. The 45 deg start, the nearest to the tran bench's
+seed of 80 deg, heads to Q leading everywhere, with time constants of 4 to
+15 ns where its phase still moves, but at ss_hot and 1.2 V it is at
+60.7 deg after 50 ns. The tran bench therefore measures the leading lock,
+and the upper part of the range settles slower than its 20 ns allow.
 
 Coupling gain
 -------------

@@ -557,3 +557,9 @@ def test_reread_of_waveforms_that_end_before_the_stop_fails(tmp_path, cycles, fa
             lock.reread("tt", 0.6, 45.0, 150e-9, folder, {})
     else:
         assert lock.reread("tt", 0.6, 45.0, 150e-9, folder, {}).settled == pytest.approx(90.0, abs=0.01)
+
+
+def test_a_failed_run_shows_the_file_name_of_a_path_in_its_message():
+    rows = rows_at("tt", {0.0: LEADS}) + [Row("tt", 0.15, 0.0, error="/tmp/tmpab12/run/lock.sp: ngspice failed")]
+    (line,) = [line for line in lock.table(rows, 150.0) if "failed:" in line]
+    assert line.endswith("failed: lock.sp: ngspice failed") and "/tmp" not in line

@@ -20,8 +20,11 @@ Runs
 --schematic`` in a worktree of that commit (25 ns tran runs, 30 seeds at tt
 at VTUNE 0, 0.6 and 1.2 V), and the lock study with 50 ns runs
 (``python3 -m routedtank.analysis.lock --stop-ns 50``). The lock study's
-ff_cold runs were stopped unfinished for lack of time, so only tt and ss_hot
-are in its table. The offset study gave 38.1 deg per percent of tank offset
+ff_cold runs were stopped unfinished for lack of time at first, and were run
+afterwards on the same netlist (main at 5e8d029, whose schematic is that of
+1682c99). Five of those 36 runs stopped in ngspice at start-up with
+"timestep too small", so ff_cold has no summary. The tt and ss_hot summaries
+count a point as leading only where every start is decided. The offset study gave 38.1 deg per percent of tank offset
 at VTUNE 0 V and 48.1 at 0.6 V; its runs at 0.9 and 1.2 V did not settle.
 
 .. include:: quadrature_1_runs.txt

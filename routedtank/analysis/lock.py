@@ -36,6 +36,8 @@ VTUNES = tuple(round(0.15 * k, 2) for k in range(9))
 STARTS = (0.0, 180.0, 45.0, -45.0)
 STOP_NS = 150.0
 STEP_NS = 20.0
+# a file path in a failed run's message, shortened in the table to its file name
+PATH = re.compile(r"/(?:[^\s/;:,()]+/)+([^\s/;:,()]+)")
 # share of the stop time by which a run's last row may fall short of it
 STOP_TOLERANCE = 1e-3
 JOBS = 3
@@ -314,7 +316,7 @@ def table(rows, stop_ns=STOP_NS):
 
     lines = [aligned(head)]
     for row, line in zip(rows, cells):
-        lines.append(aligned(line) + (f"  failed: {row.error}" if row.lock is None else ""))
+        lines.append(aligned(line) + ("  failed: " + PATH.sub(r"\1", row.error) if row.lock is None else ""))
 
     lines.append("")
     undecided = [row for row in rows if row.lock is not None and not row.lock.decided]
