@@ -21,7 +21,7 @@ Runs
 at VTUNE 0, 0.6 and 1.2 V), and the lock study with 50 ns runs
 (``python3 -m routedtank.analysis.lock --stop-ns 50``). The lock study's
 ff_cold runs were stopped unfinished for lack of time at first, and were run
-afterwards on the same netlist (main at 5e8d029, whose schematic is that of
+afterwards on the same netlist (built on main at 28b98fc, whose schematic is that of
 1682c99). Five of those 36 runs stopped in ngspice at start-up with
 "timestep too small", so ff_cold has no summary. The tt and ss_hot summaries
 count a point as leading only where every start is decided. The offset study gave 38.1 deg per percent of tank offset
