@@ -286,8 +286,9 @@ Three design attempts at the quadrature rows were run in full on the
 schematic and are recorded in ``doc/attempts/``. The figures below come from
 their run tables (``quadrature_1_runs.txt`` to ``quadrature_3_runs.txt``,
 made by ``routedtank.analysis.attempt_runs`` from ``signoff sim`` and the
-lock study). Attempt 1 is the design. The sections below it that name the
-signoff run of 963c4ee describe the design before these attempts.
+lock study). Attempt 1 is the design. Of the sections below, only
+*Coupling gain* describes an earlier design (commit 20ee972), before these
+attempts.
 
 .. list-table::
    :header-rows: 1
@@ -391,15 +392,17 @@ has not found (case F2 of *Design review*).
 Runs
 ----
 
-The figures below come from the signoff run of commit 963c4ee (``signoff run
-signoff/lo.toml``, 8 cores, 30 minutes), which simulated every spec row on
-the schematic at the three corners of the locked specification. The
-quadrature figures are read from the post script's output of each run
-folder, because a refused window leaves them out of signoff's table.
+The figures below come from the signoff run inside the timed CI run of
+commit 28b98fc (section *CI*), which simulated every spec row on the
+schematic at the three corners of the locked specification, with tran runs
+of 22 ns at ss_hot and 20 ns elsewhere. The table was made from its run
+folders with ``routedtank.analysis.attempt_runs``. The supply current is
+that of the runs at 1.2 V, as the row asks; the other columns are from the
+runs at the corner's supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 8 12 12 12 12 12 12
+   :widths: 12 8 12 12 12 12 12 20
 
    * - Corner
      - VTUNE (V)
@@ -411,139 +414,129 @@ folder, because a refused window leaves them out of signoff's table.
      - quadrature error (deg)
    * - tt
      - 0
-     - 6.21
-     - 4.8
-     - 2132
-     - 2.54
-     - 10.0
-     - 0.19
+     - 6.16
+     - 4.5
+     - 3018
+     - 4.70
+     - 6.5
+     - 0.07
    * - tt
      - 0.6
-     - 6.09
-     - 5.2
-     - 1949
-     - 2.53
-     - 16.6
-     - refused, 0.58 deg still to come
-   * - tt
-     - 1.2
-     - 5.23
-     - 7.9
-     - 1624
-     - 2.49
-     - 51.8
-     - refused, 1.7 deg still to come
-   * - ss_hot
-     - 0
-     - 6.19
-     - 6.3
-     - 2020
-     - 2.49
-     - 13.3
-     - refused, 0.28 deg still to come
-   * - ss_hot
-     - 0.6
-     - 6.02
-     - 11.1
-     - 1712
-     - 2.49
-     - 19.5
-     - refused, 2.4 deg still to come
-   * - ss_hot
-     - 1.2
-     - 5.19
-     - 11.1
-     - 1484
-     - 2.44
-     - no decay
-     - refused, I and Q 0.018 % apart
-   * - ff_cold
-     - 0
-     - 6.23
-     - 3.8
-     - 2212
-     - 2.63
-     - 8.6
-     - 0.02
-   * - ff_cold
-     - 0.6
-     - 6.12
-     - 3.8
-     - 2103
-     - 2.63
-     - 8.9
-     - 0.02
-   * - ff_cold
-     - 1.2
-     - 5.31
-     - 6.2
-     - 1779
-     - 2.60
-     - 9.3
+     - 5.87
+     - 5.1
+     - 2606
+     - 4.68
+     - 5.3
      - 0.03
+   * - tt
+     - 1.2
+     - 5.28
+     - 6.3
+     - 2630
+     - 4.61
+     - 12.2
+     - 90, uncertain by 2.1 deg
+   * - ss_hot
+     - 0
+     - 6.13
+     - 5.2
+     - 2936
+     - 4.79
+     - 4.3
+     - 0.00
+   * - ss_hot
+     - 0.6
+     - 5.80
+     - 9.2
+     - 2486
+     - 4.78
+     - 5.0
+     - 0.02
+   * - ss_hot
+     - 1.2
+     - 5.25
+     - 8.1
+     - 2571
+     - 4.71
+     - 8.9
+     - 90, uncertain by 1.2 deg
+   * - ff_cold
+     - 0
+     - 6.17
+     - 4.0
+     - 3056
+     - 4.75
+     - 2.1
+     - 0.04
+   * - ff_cold
+     - 0.6
+     - 5.91
+     - 4.2
+     - 2697
+     - 4.73
+     - 2.3
+     - 0.02
+   * - ff_cold
+     - 1.2
+     - 5.30
+     - 5.6
+     - 2681
+     - 4.65
+     - 9.9
+     - 90, uncertain by 1.5 deg
 
-The tuning range is 17.1 % at tt, 17.3 % at ss_hot and 15.9 % at ff_cold,
-over 5.21 to 6.23 GHz. The largest gate voltage of a thin-oxide device is
-1.26 V, and the amplitude mismatch of the nominal runs at most 0.11 dB (ss_hot,
-VTUNE 1.2 V). Start-up, current, swing, amplitude mismatch and tuning range
-meet their rows at every corner. Where the window is measured, Q leads I.
-
-The measured windows lie within 0.2 deg of 90 deg, because the nominal
-schematic has identical tanks. At the other five points the phase is still
-moving at the end of the 80 ns run, and the quadrature row has no figure
-there, which fails it. By the lock study, the pair settles to 90 deg at all
-of those points except ss_hot at 1.2 V, given 5 lock time constants.
-
-One tran run at tt and VTUNE 0.6 V takes about 115 s of one core:
-``signoff sim signoff/lo.toml tran --corner tt --schematic --at vtune=0.6
---samples 0`` ran its two runs of that point one after the other in 3 min
-50 s. The plan's CI budget assumed about 6 s per run, so the about 120 tran
-runs of a signoff run fit in CI only on a machine with 8 cores (case F5 of
-*Design review*).
+The tuning range is 15.34 % at tt, 15.45 % at ss_hot and 15.17 % at ff_cold,
+over 5.25 to 6.17 GHz. The largest gate voltage of a thin-oxide device is
+1.52 V (ss_hot, VTUNE 1.2 V), and the amplitude mismatch of the nominal runs
+is at most 0.02 dB. Start-up, current, swing, amplitude mismatch and tuning
+range meet their rows at every corner. Where the phase is decided, Q leads
+I and the error is at most 0.07 deg. At VTUNE 1.2 V the phase is still
+moving at the end of the run at every corner, so the run prints 90 deg with
+its reason and the row fails. By the 150 ns track at tt (section
+*Benches*), that point settles 0.72 deg from quadrature after about 60 ns.
+The outputs stay 0.04 to 0.13 V below the wells of M1 to M4 at their
+highest, so no drain-to-well junction of M1 to M4 is forward biased.
 
 Monte Carlo
 ~~~~~~~~~~~
 
 The 30 fixed seeds of the locked Monte Carlo rows ran at tt at VTUNE 0, 0.6
-and 1.2 V in the same signoff run.
+and 1.2 V in the same signoff run, 20 ns each.
 
 .. list-table::
    :header-rows: 1
    :widths: 12 22 22 22 22
 
    * - VTUNE (V)
-     - windows measured
-     - worst quadrature error (deg)
-     - median (deg)
-     - lock time constants (ns)
+     - samples decided
+     - worst decided quadrature error (deg)
+     - median decided (deg)
+     - largest amplitude mismatch (dB)
    * - 0
-     - 24 of 30
-     - 26.7
-     - 9.3
-     - 5.8 to 24.4
+     - 6 of 30
+     - 8.97
+     - 2.36
+     - 0.108
    * - 0.6
-     - 1 of 30
-     - 13.8
-     - 13.8
-     - 14.7 to 47.8
+     - 0 of 30
+     - none decided
+     - none decided
+     - 0.119
    * - 1.2
-     - 5 of 30
-     - 13.1
-     - 8.0
-     - 7.7 to 307
+     - 0 of 30
+     - none decided
+     - none decided
+     - 0.100
 
-The sizing's budget gives a worst of 30 of 11.7, 14.4 and 9.4 deg at a lock
-time constant of 3 ns (*QVCO*, *Hand sizing*). The static error grows with
-the time constant, so at the 10 ns of the nominal run at VTUNE 0 the budget
-predicts a worst near 39 deg, against 26.7 deg in the 24 measured samples.
-The budget is linear in the frequency offset and sits above the run by about
-a factor of 1.5, which is within what the small-angle model and six refused
-samples allow. At VTUNE 0.6 and 1.2 V too few windows settle for a
-comparison. The amplitude mismatch of the measured samples is at most
-0.23 dB, but nine runs give no figure because their amplitude still changes
-by more than 1 % across the window while the phase settles, so the row
-fails as not measured. Five of the five samples measured at VTUNE 1.2 V have
-Q lagging I.
+Every undecided sample prints 90 deg, so 87 of the 90 samples are over the
+2 deg limit, and 3 samples at VTUNE 0 are within it. In the 25 ns runs of
+attempt 1 on the same schematic, 22 of 30 samples at VTUNE 0 were decided,
+worst 9.3 deg (``doc/attempts/quadrature_1.rst``): the shorter run decides
+fewer samples but does not change the worst decided one much. The sizing's
+budget, from the measured degrees per percent of tank offset, gives a worst
+of 30 of 14.1 deg at VTUNE 0 (*QVCO*, *Hand sizing*), against 8.97 deg for
+the worst of the six decided samples. The amplitude mismatch is figured in
+every sample and meets its row with 0.119 dB at most.
 
 Fault
 -----
@@ -551,15 +544,18 @@ Fault
 ``tests/faults/in_phase_coupling.patch`` wires the wells a and b to the Q+
 and Q- varactors in the order of c and d, in the generator, so that both
 couplings are in phase. In a run of the patched schematic at tt and VTUNE
-0.6 V (50 ns, made while writing the patch) the cores lock in phase, 0.1 deg
-from it at 45 ns, a quadrature error of 90 deg. The ``[[fault]]`` entry asks signoff to show that
-``spec:quadrature_error`` fails with the patch, but the row already fails
-without it, because five of its nine windows are refused. signoff therefore
-reports that the fault can catch nothing, and it stays on the pending list
-until the clean schematic passes the row.
+0.6 V (50 ns, made while writing the patch) the cores locked in phase, 0.1
+deg from it at 45 ns, a quadrature error of 90 deg. The ``[[fault]]`` entry
+asks signoff to show that ``spec:quadrature_error`` fails with the patch,
+but the row already fails without it, because the three points at VTUNE
+1.2 V print 90 deg. signoff therefore reports that the fault can catch
+nothing (the faults check of the CI run of 28b98fc, 140 s), and it stays on
+the pending list until the clean schematic passes the row.
 
 Against the specification
 -------------------------
+
+From the signoff run of 28b98fc.
 
 .. list-table::
    :header-rows: 1
@@ -570,49 +566,49 @@ Against the specification
      - Schematic
    * - tuning_range
      - 10 % or more
-     - met, 15.9 % at least
+     - met, 15.17 % at least
    * - quadrature_error
      - 2 deg or less
-     - not measured at five of nine points (tt at 0.6 and 1.2 V, ss_hot at
-       every VTUNE), 0.19 deg or less at the others
+     - missed: 90 deg at VTUNE 1.2 V at every corner, where the phase
+       cannot be decided in the run; 0.07 deg or less at the other six
+       points
    * - quadrature_error_mc
      - 2 deg or less
-     - missed, worst 26.7 deg at VTUNE 0, 60 of 90 windows refused
+     - missed: 87 of 90 samples over the limit, 90 deg where the phase
+       cannot be decided; worst decided 8.97 deg at VTUNE 0
    * - supply_current
      - 6 mA or less
-     - met, 2.63 mA at most
+     - met, 4.79 mA at most
    * - output_swing
      - 300 mVpp or more
-     - met, 1484 mVpp at least
+     - met, 2486 mVpp at least
    * - amplitude_mismatch
      - 0.5 dB or less
-     - met, 0.11 dB at most
+     - met, 0.02 dB at most
    * - amplitude_mismatch_mc
      - 0.5 dB or less
-     - not measured in 9 of 90 runs, 0.23 dB at most in the others
+     - met, 0.119 dB at most
    * - startup_time
      - 20 ns or less
-     - met, 11.1 ns at most (ss_hot)
+     - met, 9.2 ns at most (ss_hot, VTUNE 0.6 V)
    * - phase_order (stretch)
      - Q+ leads I+
-     - met where measured; Q lags I in the Monte Carlo samples at 1.2 V
+     - met where decided; the undecided points print 0
    * - band_low_edge (stretch)
      - 5.0 GHz or less
-     - missed, 5.21 to 5.31 GHz
+     - missed, 5.25 to 5.30 GHz
    * - band_high_edge (stretch)
      - 5.0 GHz or more
-     - met, 6.19 GHz at least
+     - met, 6.13 GHz at least
    * - device_voltage (stretch)
      - 1.65 V or less
-     - met, 1.26 V at most
+     - met, 1.52 V at most
 
-The single-ended peak is 0.37 to 0.55 V, above the design target of 0.25 to
-0.45 V at VTUNE 0 and 0.6 V, and the band sits 7 to 9 % above the sizing's,
-because the schematic has no spiral or wiring capacitance and the outputs
-sit higher in oscillation than at the DC operating point. The sizing's
-estimates were compared with these runs in ``tests/test_sizing.py``: the
-frequencies within 3 % (model without the spiral and wiring capacitance),
-the tuning range within 2 %, the supply current within 8 % (2.34 mA against
-2.54 mA), while the peak at VTUNE 0 and 0.6 V (0.76 and 0.69 V against
-0.53 and 0.49 V) and the lock time constant (3 ns against 10 to 52 ns) are
-listed misses.
+The sizing's estimates were compared with the tt runs of this signoff run
+(``tests/cases/first_schematic_run.toml``, written by
+``routedtank.analysis.schematic_runs``) in ``tests/test_sizing.py``: the
+frequencies within 4 % (the model has no spiral or wiring capacitance), the
+tuning range within 9 % and the supply current within 5 %. The single-ended
+peak (1.42, 1.35 and 0.80 V estimated against 0.75, 0.65 and 0.66 V) and
+the lock time constant (3.5, 4.5 and 5.3 ns from the measured degrees per
+percent against 6.5, 5.3 and 12.2 ns fitted) are listed misses.

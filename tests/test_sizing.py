@@ -350,18 +350,15 @@ FIRST_RUN = ROOT / "tests" / "cases" / "first_schematic_run.toml"
 FIRST_RUN_VTUNES = (0.0, 0.6, 1.2)
 TUNE_STEPS = tuple(round(0.2 * k, 1) for k in range(7))
 # estimates that miss the first run by more than 10 %, with the figures of that run
-OLD_RECORD = ("the record is of the design before the buffered mirror and tracking wells; "
-              "a new record follows the new signoff run")
+PEAK = ("the sizing's peak is the tail current into the tank resistance; the run's swing is held by the "
+        "headroom of the stack")
 FIRST_RUN_MISSES = {
-    ("supply current", 0.0): OLD_RECORD,
-    ("supply current", 0.6): OLD_RECORD,
-    ("supply current", 1.2): OLD_RECORD,
-    ("single-ended peak", 0.0): OLD_RECORD,
-    ("single-ended peak", 0.6): OLD_RECORD,
-    ("single-ended peak", 1.2): OLD_RECORD,
-    ("lock time", 0.0): "3 ns planned against 10.0 ns in the run",
-    ("lock time", 0.6): "3 ns planned against 16.6 ns in the run",
-    ("lock time", 1.2): "3 ns planned against 51.8 ns in the run",
+    ("single-ended peak", 0.0): PEAK + ": 1.42 V estimated against 0.75 V in the run",
+    ("single-ended peak", 0.6): PEAK + ": 1.35 V estimated against 0.65 V in the run",
+    ("single-ended peak", 1.2): PEAK + ": 0.80 V estimated against 0.66 V in the run",
+    ("lock time", 0.0): "3.5 ns from the measured degrees per percent against 6.5 ns fitted in the run",
+    ("lock time", 0.6): "4.5 ns from the measured degrees per percent against 5.3 ns fitted in the run",
+    ("lock time", 1.2): "5.3 ns from the measured degrees per percent against 12.2 ns fitted in the run",
 }
 
 
