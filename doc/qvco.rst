@@ -489,9 +489,14 @@ coupling and a lower tank Q. Enlarging C1 and C2 cannot close the quadrature
 budget, because the tank fixes their size. Layout of the QVCO starts only
 when the whole mismatch budget closes, with varactor and transistor mismatch
 included, or when three recorded attempts show that it cannot. The hand
-sizing records three attempts, and none closes at 3 ns (see *Hand sizing*,
-*Result*). The schematic's lock study measures 4 to 83 ns, far from the
-1 ns or less that the budget needs (*QVCO schematic*, *Lock*).
+sizing's budget now takes the degrees per percent of tank offset measured
+on the schematic, and closes only at 3.4 to 10.9 deg per %, against 38 to
+48 measured (see *Hand sizing*, *Result*). The lock study of the kept
+design measures time constants of 4 to 15 ns where the phase still moves
+in 50 ns, and a pair that takes either order above about 0.75 V
+(*QVCO schematic*, *Lock*). The three design attempts of the schematic are
+recorded (*QVCO schematic*, *Design attempts*), and none meets the Monte
+Carlo quadrature row.
 
 Tran measurement (case 16). The measurement fits a settling exponential to
 the phase after start-up and counts the movement that the fit extrapolates
