@@ -491,9 +491,10 @@ when the whole mismatch budget closes, with varactor and transistor mismatch
 included, or when three recorded attempts show that it cannot. The hand
 sizing's budget now takes the degrees per percent of tank offset measured
 on the schematic, and closes only at 3.4 to 10.9 deg per %, against 38 to
-48 measured (see *Hand sizing*, *Result*). The lock study of the kept
-design measures time constants of 4 to 15 ns where the phase still moves
-in 50 ns, and a pair that takes either order above about 0.75 V
+48 measured (see *Hand sizing*, *Result*). In the lock study of the kept
+design, the start nearest the tran bench's seed (45 deg) settles with time
+constants of 4 to 15 ns where its phase still moves in 50 ns, the other
+starts with up to 27 ns, and the pair takes either order above about 0.75 V
 (*QVCO schematic*, *Lock*). The three design attempts of the schematic are
 recorded (*QVCO schematic*, *Design attempts*), and none meets the Monte
 Carlo quadrature row.
