@@ -493,7 +493,7 @@ sizing's budget now takes the degrees per percent of tank offset measured
 on the schematic, and closes only at 3.4 to 10.9 deg per %, against 38 to
 48 measured (see *Hand sizing*, *Result*). In the lock study of the kept
 design, the start nearest the tran bench's seed (45 deg) settles with time
-constants of 4 to 15 ns where its phase still moves in 50 ns, the other
+constants of 1 to 15 ns where its phase still moves in 50 ns, the other
 starts with up to 27 ns, and the pair takes either order above about 0.75 V
 (*QVCO schematic*, *Lock*). The three design attempts of the schematic are
 recorded (*QVCO schematic*, *Design attempts*), and none meets the Monte

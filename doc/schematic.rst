@@ -358,7 +358,7 @@ lagging near -90 deg at tt from 0.9 V (at 0.75 V it is still moving away),
 at ss_hot from 0.75 V and at ff_cold from 1.05 V. From 0.75 V at ss_hot and
 from 1.05 V at tt the 0 and 180 deg starts end far from the leading lock,
 several with Q lagging. The 45 deg start, the nearest to the tran bench's
-seed of 80 deg, heads to Q leading everywhere, with time constants of 4 to
+seed of 80 deg, heads to Q leading everywhere, with time constants of 1 to
 15 ns where its phase still moves, but at ss_hot and 1.2 V it is at
 60.7 deg after 50 ns. The tran bench therefore measures the leading lock,
 and the upper part of the range settles slower than its 20 ns allow.
