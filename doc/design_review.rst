@@ -852,8 +852,11 @@ the built schematic at the kit's corners.
      - The sizing's estimates were compared only with the record of the
        design before the buffered mirror.
      - corrupts a figure
-     - A new first-run record from attempt 1's runs.
-     - ``tests/test_sizing.py`` first-run comparison.
+     - A new first-run record from the signoff run of 28b98fc, whose
+       schematic is attempt 1's.
+     - ``tests/test_sizing.py`` first-run comparison: frequency, tuning
+       range and supply current within 10 %, the peak and the lock time
+       constant listed misses.
    * - R17
      - The tails carried 7.6 uA a finger at the quiescent point and about
        8.8 uA in oscillation, not 10 uA, because RREF (7.2 kOhm) left the
