@@ -53,7 +53,7 @@ $(VENV)/installed.stamp: pyproject.toml
 	@touch $@
 
 test: all setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=10
 
 signoff: all
 	signoff run signoff/lo.toml

@@ -319,14 +319,23 @@ attempts.
 CI
 --
 
-``.ci/run`` on a fresh clone of commit 282aef9, with an empty HOME and
-``taskset -c 0,1`` on an otherwise idle machine, passed in 2858 s (47.6
-minutes), ending ``SIGNOFF OPEN``, with 965 tests passed and 29 listed
-misses. Its spec check took 2476 s for 117 bench runs: 15 nominal tran runs,
-90 Monte Carlo runs and 3 tune runs, and the fault then simulated the nominal
-quadrature row again in 160 s. That is about 42 s of one core for a 25 ns
-tran run. The run ends within the 60 minutes that CI allows on two cores,
-but not within the issue's 45.
+``.ci/run`` on a fresh clone of commit ca78678, with an empty HOME and
+``taskset -c 0,1`` on an otherwise idle machine, passed in 2463 s (41.0
+minutes), ending ``SIGNOFF OPEN``, with 981 tests passed and 26 listed
+misses. Its tests took 182 s. Its spec check took 2042 s for 111 bench runs:
+18 nominal tran runs (the 9 points at the corner's supply and 9 at 1.2 V for
+the supply row, of which signoff runs the tt ones twice), 90 Monte Carlo
+runs and 3 tune runs. The fault then simulated the nominal quadrature row
+again in 120 s. That is about 35 s of one core for a 20 ns tran run,
+counting each tune run as about three. The run ends within the issue's 45
+minutes, with 4 minutes to spare.
+
+The timed run before it, of 282aef9 with 25 ns tran runs, took 2858 s
+(47.6 minutes), of which 2476 s in the spec check, about 42 s of one core
+for a tran run. A run of 28b98fc, the same design and benches as ca78678,
+took 2624 s while the lock study and two long tracks ran on five other
+cores; its spec figures are those of section *Runs*, and the spec table of
+the ca78678 run is the same line for line.
 
 Lock
 ----
