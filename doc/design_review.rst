@@ -695,7 +695,8 @@ while changing the bias network.
        that settles within start-up (Q1), and a tune run of 52 ns. The
        timed run of 282aef9 took 47.6 minutes, so the tran runs were cut to
        22 ns at ss_hot and 20 ns elsewhere, from the envelope's settling
-       (*QVCO schematic*, *Benches*).
+       (*QVCO schematic*, *Benches*). The timed run of ca78678 took 41.0
+       minutes.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, recorded in
        *QVCO schematic*, *CI*.
    * - 20
@@ -733,8 +734,9 @@ while changing the bias network.
    * - 24
      - The CI tally missed the supply row's own points and the fault runs.
      - blocks CI
-     - The tally is 15 nominal tran runs, 90 Monte Carlo runs, 9 runs of the
-       fault and 3 tune runs, timed on two cores.
+     - The tally is 18 nominal tran runs (9 at 1.2 V for the supply row), 90
+       Monte Carlo runs, 9 runs of the fault and 3 tune runs, timed on two
+       cores.
      - As 19.
 
 Found in the quadrature work
