@@ -7,6 +7,9 @@ PARAMS := params/qvco.toml
 SOURCES := $(shell find routedtank -name '*.py') $(PARAMS)
 CHAR := build/char/varactor_card.rst build/char/varactor_cv.csv build/char/pmos_bias.csv
 SIZING := build/sizing/qvco_sizes.toml
+# the cores that this process may use, so that a run pinned with taskset starts no more
+# test workers than it has cores; each file's tests stay in one worker
+CORES := $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: all setup test signoff check views char sizing study clean
 
@@ -53,7 +56,7 @@ $(VENV)/installed.stamp: pyproject.toml
 	@touch $@
 
 test: all setup
-	$(PYTHON) -m pytest -q --durations=10
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadfile --durations=10
 
 signoff: all
 	signoff run signoff/lo.toml
