@@ -330,7 +330,15 @@ again in 120 s. That is about 35 s of one core for a 20 ns tran run,
 counting each tune run as about three. The run ends within the issue's 45
 minutes, with 4 minutes to spare.
 
-The timed run before it, of 282aef9 with 25 ns tran runs, took 2858 s
+A second timed run, of b12f0d3, in which the tests run in one worker per
+core (``pytest -n``), passed in the same way in 2660 s (44.3 minutes). Its
+tests took 93 s, but its spec check took 2295 s, 12 % longer than that of
+ca78678 for the same runs, with 38 to 41 s for a Monte Carlo run at tt.
+Its spec table is the same as that of ca78678 line for line. The same work
+thus took 41.0 and 44.3 minutes on two runs of the same machine, so the
+margin under 45 minutes is small.
+
+The timed run before these, of 282aef9 with 25 ns tran runs, took 2858 s
 (47.6 minutes), of which 2476 s in the spec check, about 42 s of one core
 for a tran run. A run of 28b98fc, the same design and benches as ca78678,
 took 2624 s while the lock study and two long tracks ran on five other
