@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -8,8 +9,9 @@ from routedtank.analysis import track
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-# the tran bench's run length at tt
-BENCH_STOP_S = 20e-9
+# the tran bench's run length at tt, its else branch (the bench runs longer only over 100 C)
+BENCH_STOP_S = float(re.search(r"^else\n\s*tran \S+ (\d+(?:\.\d+)?)n$",
+                               (ROOT / "benches" / "tran.sp").read_text(), re.M).group(1)) * 1e-9
 # 150 ns tracks at tt: of the schematic of a988b7f (before the 12 um CIB) and of attempt 1, the kept design
 TRACKS = ["track_tt_0v6.txt", "track_tt_1v2.txt", "track_a1_tt_0v6.txt", "track_a1_tt_1v2.txt"]
 SLOW_MODE = (
