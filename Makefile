@@ -7,13 +7,16 @@ PARAMS := params/qvco.toml
 SOURCES := $(shell find routedtank -name '*.py') $(PARAMS)
 CHAR := build/char/varactor_card.rst build/char/varactor_cv.csv build/char/pmos_bias.csv
 SIZING := build/sizing/qvco_sizes.toml
+# every cell with a layout, and those that the project extracts itself because they hold a spiral
+LAYOUT_CELLS := switch_pair varactor_pair mim_pair spiral
+EXTRACTED := build/extracted/spiral.spice
 # the cores that this process may use, so that a run pinned with taskset starts no more
 # test workers than it has cores; each file's tests stay in one worker
 CORES := $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: all setup test signoff check views char sizing study clean
 
-all: build/views.stamp $(CHAR) $(SIZING)
+all: build/views.stamp build/geometry.stamp $(EXTRACTED) $(CHAR) $(SIZING)
 	@cat build/sizing/sizing.txt
 
 # the SG13_dev PCells load only inside the KLayout application
@@ -22,6 +25,14 @@ build/views.stamp: $(SOURCES) params/qvco_sizes.toml
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) \
 		klayout -zz -rd params=$(PARAMS) -rd out=build -r routedtank/build.py
 	@touch $@
+
+build/geometry.stamp: build/views.stamp
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.geometry --gds build/gds --manifest build/manifest $(LAYOUT_CELLS)
+	@touch $@
+
+build/extracted/%.spice: build/views.stamp magic/extract.tcl
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.extract --gds build/gds/$*.gds --manifest build/manifest/$*.json \
+		--schematic build/schematic/$*.spice --out $@ --work build/extracted/$*
 
 char: $(CHAR)
 

@@ -81,10 +81,14 @@ the capacitor are sized with the schematic.
 Cells
 -----
 
-Two cells are drawn, each with its layout, schematic netlist and manifest.
-Both pass DRC, LVS and extraction in the signoff run of ``make check``. The
-whole QVCO exists as a schematic only, which instantiates both cells and is
-described, with its benches and runs, in *QVCO schematic*.
+Four cells are drawn, each with its layout, schematic netlist and manifest:
+``switch_pair``, ``varactor_pair``, ``mim_pair`` and ``spiral``. All four
+pass DRC, LVS and extraction in the signoff run of ``make check``, and the
+geometric check of *Layout methods* passes on each. The whole QVCO exists as
+a schematic only, which instantiates the first two cells and is described,
+with its benches and runs, in *QVCO schematic*. Its schematic still holds C1
+and C2 as one cap_cmim each and the spiral as one inductor3; the layout of
+the whole block will take ``mim_pair`` and ``spiral`` in their place.
 
 switch_pair
 ~~~~~~~~~~~
@@ -161,10 +165,76 @@ Core 2 uses the same cell, with Q+, Q-, b and a on IP, IN, C and D.
    * - VSS
      - p+ guard rings
 
+mim_pair
+~~~~~~~~
+
+``mim_pair`` contains C1 and C2 of one core, both sides. Every capacitor is
+an array of square cap_cmim units of C2's side (9.34 um), so C2 is one unit
+and C1 is nine, in three rows of three (0.07 % over the sized area). The
+capacitors on the P side fill the columns left of the cell's centre line and
+those on the N side are their mirror image. A column of dummy units stands
+on the outer edge of each array, with both plates on VSS. The C1 array sits
+above the C2 array, and both are mirrored about the same line.
+
+Each column of units has a Metal4 strap under its bottom plates (Metal5)
+and a TopMetal2 strap over its top plates (TopMetal1), with vias on every
+unit. Top straps rise to a TopMetal1 bus above the array, and bottom straps
+fall to Metal3 tracks below it. C2's top bus is taken down to C1's XP track
+by a via stack and a Metal4 link. Every route of the P side and its mirror
+on the N side are drawn as pairs by the router (see *Layout methods*), so
+their via counts are equal.
+
+The units are netlisted one instance each, as drawn. Their perimeter adds
+CJSW (40 aF/um) on 336 um of edge per C1, about 9 fF or 0.8 % more than the
+schematic's single 28.01 um unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60
+
+   * - Port
+     - Description
+   * - IP
+     - top plates of C1 on the P side (TopMetal1)
+   * - IN
+     - top plates of C1 on the N side (TopMetal1)
+   * - XP
+     - bottom plates of C1 and top plate of C2 on the P side (Metal3)
+   * - XN
+     - bottom plates of C1 and top plate of C2 on the N side (Metal3)
+   * - VSS
+     - bottom plates of C2, and the dummies (Metal3)
+
+spiral
+~~~~~~
+
+``spiral`` is one tank inductor: the kit's inductor3 PCell, 2 turns of 8 um
+TopMetal2 at 2.1 um with an inner diameter of 204.61 um, and a p+ substrate
+tie 10 um below its IND marker. The kit's LVS deck extracts inductor3 with
+four terminals, LA, LC, LB and the substrate, so the project's model and
+every instance of it take that order. The model puts nothing on the
+substrate terminal. Because Magic treats the turns as plain metal, the cell
+is extracted by the project (*Layout methods*, *Extraction*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60
+
+   * - Port
+     - Description
+   * - LA
+     - one end of the spiral, to I+ (TopMetal1)
+   * - LB
+     - the other end, to I- (TopMetal1)
+   * - LC
+     - centre tap, to the tail (TopMetal2)
+   * - VSS
+     - substrate tie, and the spiral's substrate terminal
+
 Sizes
 ~~~~~
 
-Both cells are built from ``params/qvco.toml``, which holds the inputs of the
+The cells are built from ``params/qvco.toml``, which holds the inputs of the
 hand sizing and the layout settings, and from ``params/qvco_sizes.toml``,
 which the sizing writes (see *Hand sizing*). The figures below are those of
 the committed sizes.
@@ -212,10 +282,18 @@ the committed sizes.
    * - ``layout.track_width``
      - 0.8 um
      - width of the Metal2 tracks
+   * - ``mim.c1_side_um``, ``mim.c2_side_um``
+     - 28.01 um, 9.34 um
+     - side of a square C1 and C2, derived; C2's side is the unit of ``mim_pair``
+   * - ``mim_array.rows``
+     - 3
+     - rows of units in the C1 array, which must hold C1 in whole columns within 1 %
+   * - ``spiral.inner_um``
+     - 204.61 um
+     - inner diameter of the spiral, derived for 2 nH
 
-The sizing also writes the sizes of parts not drawn yet: M1 to M4, C1, C2,
-the side current, the level shift, the spiral's inner diameter and the
-resistor from each coupling well to VTUNE.
+The sizing also writes the sizes of parts not drawn yet: M1 to M4, the side
+current, the level shift and the resistor from each coupling well to VTUNE.
 
 Device models at 5 GHz
 ----------------------

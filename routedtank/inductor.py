@@ -186,11 +186,15 @@ def spice_model(turns, width_um, spacing_um, inner_um):
     carries half of L and half of the loss. The halves are not coupled, so
     the model holds for the differential mode only. The defaults are the
     given geometry, checked here against the PCell's limits.
+
+    The pins are those of the kit's symbol and LVS deck, in their order: LA,
+    the centre tap LC, LB and the substrate B. Nothing of the model sits on
+    B; the spiral's capacitance to the substrate comes from extraction.
     """
     turns, width, spacing, inner = geometry(turns, width_um, spacing_um, inner_um)
     c1, c2, c3, c4 = OCTAGON
     return (
-        ".subckt inductor3 LA LB LC "
+        ".subckt inductor3 LA LC LB B "
         f"w={width:g}u s={spacing:g}u d={inner:g}u nr_r={turns}\n"
         f".param step = {{w + s + {RING_STEP_EXTRA_UM:g}u}}\n"
         ".param dout = {d + 2 * (nr_r - 1) * step + 2 * w}\n"

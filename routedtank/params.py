@@ -27,6 +27,9 @@ INPUTS = {
         "strap_width": (float, 0.5, 5.0),
         "track_width": (float, 0.5, 5.0),
     },
+    "mim_array": {
+        "rows": (int, 1, 16),
+    },
     "tank": {
         "frequency_ghz": (float, 1.0, 20.0),
         "tuning_range_pct": (float, 1.0, 50.0),

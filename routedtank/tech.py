@@ -24,7 +24,27 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "Substrate": (40, 0),
+    "IND": (27, 0),
+    "IND.text": (27, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
 # contact and via cuts: size, space, enclosure by the layer below, enclosure by the layer above
@@ -32,6 +52,21 @@ CUTS = {
     "Cont": {"size": 0.16, "space": 0.18, "below": 0.07, "above": 0.05},
     "Via1": {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
     "Via2": {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    # space of an array of more than 3 by 3 cuts (Vn.b1)
+    "Via3": {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
+    "Via4": {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
+    "TopVia1": {"size": 0.42, "space": 0.42, "below": 0.10, "above": 0.42},
+    "TopVia2": {"size": 0.90, "space": 1.06, "below": 0.50, "above": 0.50},
+}
+
+# the metals that each cut joins, lower first
+VIA_METALS = {
+    "Via1": ("Metal1", "Metal2"),
+    "Via2": ("Metal2", "Metal3"),
+    "Via3": ("Metal3", "Metal4"),
+    "Via4": ("Metal4", "Metal5"),
+    "TopVia1": ("Metal5", "TopMetal1"),
+    "TopVia2": ("TopMetal1", "TopMetal2"),
 }
 
 RULES = {
@@ -48,6 +83,12 @@ RULES = {
     "metal1_space": 0.18,
     "metal2_space": 0.21,
     "metal3_space": 0.21,
+    "metal5_over_mim": 0.60,
+    "mim_space": 0.60,
+    "topmetal1_width": 1.64,
+    "topmetal1_space": 1.64,
+    "topmetal2_width": 2.0,
+    "topmetal2_space": 2.0,
 }
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from routedtank.analysis import offset
 
-SCHEMATIC = ".subckt qvco VDD VSS EN IBIAS VTUNE IP IN QP QN\nXL1 IP IN T1 inductor3\n.ends qvco\n"
+SCHEMATIC = ".subckt qvco VDD VSS EN IBIAS VTUNE IP IN QP QN\nXL1 IP T1 IN VSS inductor3\n.ends qvco\n"
 
 
 def fake_runner(phases, frequency=6e9):

@@ -7,11 +7,12 @@ import pytest
 from conftest import ROOT, manifest_of, run_script
 from layout_checks import flat_region, read, unringed_wells, wells_per_hole
 from routedtank import params, tech
-from routedtank.blocks.qvco import SWITCH_PAIR_PORTS, VARACTOR_PAIR_PORTS
+from routedtank.blocks.qvco import MIM_PAIR_PORTS, SPIRAL_PORTS, SWITCH_PAIR_PORTS, VARACTOR_PAIR_PORTS
 
 SIZED = params.load(ROOT / "params" / "qvco.toml")
 
-CELLS = {"switch_pair": SWITCH_PAIR_PORTS, "varactor_pair": VARACTOR_PAIR_PORTS}
+CELLS = {"switch_pair": SWITCH_PAIR_PORTS, "varactor_pair": VARACTOR_PAIR_PORTS,
+         "mim_pair": MIM_PAIR_PORTS, "spiral": SPIRAL_PORTS}
 
 
 def centroid(boxes):
@@ -115,8 +116,10 @@ def test_netlist_ports_come_in_the_stated_order(built, cell_name, ports):
 def test_every_port_is_labelled_on_metal_in_the_top_cell(built, cell_name):
     layout, cell = read(built / "gds" / f"{cell_name}.gds")
     labels = set()
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Metal2", "Metal3", "TopMetal1", "TopMetal2"):
         index = layout.find_layer(*tech.LAYERS[f"{metal}.text"])
+        if index is None:
+            continue
         for shape in cell.shapes(index).each():
             labels.add(shape.text.string)
     assert labels == set(CELLS[cell_name])

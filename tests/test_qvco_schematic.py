@@ -86,8 +86,9 @@ def test_each_coupling_well_joins_one_switch_well_with_the_varactor_of_the_other
 
 
 def test_core_one_drives_i_and_core_two_drives_q(netlist):
-    assert instance(netlist, "L1")[1:4] == ["IP", "IN", "T1"]
-    assert instance(netlist, "L2")[1:4] == ["QP", "QN", "T2"]
+    # inductor3 takes LA, the centre tap LC, LB and the substrate, in the kit's order
+    assert instance(netlist, "L1")[1:5] == ["IP", "T1", "IN", "VSS"]
+    assert instance(netlist, "L2")[1:5] == ["QP", "T2", "QN", "VSS"]
     assert instance(netlist, "SW1")[3:5] == ["X1P", "X1N"]
     assert instance(netlist, "SW2")[3:5] == ["X2P", "X2N"]
 
@@ -262,7 +263,7 @@ def test_spiral_model_gives_the_current_sheet_inductance_in_ngspice(tmp_path):
     deck = tmp_path / "spiral.sp"
     deck.write_text("* spiral model against the current-sheet expression\n"
                     ".include model.spice\n"
-                    "XL LA LB LC inductor3\n"
+                    "XL LA LC LB 0 inductor3\n"
                     "Vc LC 0 0\n"
                     "Ia 0 LA dc 0 ac 1\n"
                     "Rb LB 0 1e12\n"
@@ -282,7 +283,7 @@ def test_spiral_model_follows_the_geometry_given_on_the_instance(tmp_path):
     deck = tmp_path / "spiral.sp"
     deck.write_text("* spiral model at another inner diameter\n"
                     ".include model.spice\n"
-                    "XL LA LB LC inductor3 w=8u s=2.1u d=150u nr_r=2\n"
+                    "XL LA LC LB 0 inductor3 w=8u s=2.1u d=150u nr_r=2\n"
                     "Vc LC 0 0\n"
                     "Ia 0 LA dc 0 ac 1\n"
                     "Rb LB 0 1e12\n"

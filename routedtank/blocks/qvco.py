@@ -4,11 +4,14 @@ import klayout.db as db
 
 from routedtank import tech
 from routedtank.netlist import Subckt, mim, nmos, pmos, rppd, um, use_rf_card
-from routedtank.primitives import pmos_pair, varactor_array
+from routedtank.primitives import mim_array, pmos_pair, spiral as spiral_primitive, varactor_array
 from routedtank.primitives.draw import Drawn, Rect, box, pin
+from routedtank.primitives.router import Route, mirrored_pair
 
 SWITCH_PAIR_PORTS = ["VDD", "VSS", "XP", "XN", "A", "B"]
 VARACTOR_PAIR_PORTS = ["VTUNE", "IP", "IN", "C", "D", "VSS"]
+MIM_PAIR_PORTS = ["IP", "IN", "XP", "XN", "VSS"]
+SPIRAL_PORTS = ["LA", "LB", "LC", "VSS"]
 
 # tank and coupling nets, whose devices take the kit's RF card
 SWITCH_PAIR_RF_NETS = ["XP", "XN", "A", "B"]
@@ -114,7 +117,111 @@ def varactor_pair(layout, params):
     return Drawn(top, subckt, manifest)
 
 
-CELLS = {"switch_pair": switch_pair, "varactor_pair": varactor_pair}
+# room between the C1 and C2 arrays, and the VSS links outside the C2 array
+ARRAY_SPACE = 6.0
+LINK_WIDTH = 2.0
+LINK_CLEARANCE = 1.0
+PIN_LENGTH = 3.0
+
+
+def mim_units(params):
+    """Unit side, and the columns of C1 and C2, with C2 one unit and C1 in whole columns."""
+    mim = params["mim"]
+    rows = params["mim_array"]["rows"]
+    side = mim["c2_side_um"]
+    wanted = (mim["c1_side_um"] / side) ** 2
+    columns = max(1, round(wanted / rows))
+    error = rows * columns / wanted - 1
+    if abs(error) > 0.01:
+        raise ValueError(f"C1 of {wanted:.2f} units of {side} um is {error:+.1%} off in {rows} rows")
+    return side, rows, columns
+
+
+def mim_pair(layout, params):
+    """C1 and C2 of one core: the C1 array above, the C2 array below, both mirrored about one axis."""
+    side, rows, columns = mim_units(params)
+    c1 = mim_array(layout, "mim_array_c1", {"name": "c1p", "top": "IP", "bottom": "XP"},
+                   {"name": "c1n", "top": "IN", "bottom": "XN"}, side, rows, columns)
+    c2 = mim_array(layout, "mim_array_c2", {"name": "c2p", "top": "XP", "bottom": "VSS"},
+                   {"name": "c2n", "top": "XN", "bottom": "VSS"}, side, 1, 1)
+    axis = c1.manifest["axis_x"]
+    shift = tech.snap(axis - c2.manifest["axis_x"])
+    c2_top = c2.manifest["bbox"][3]
+    lift = tech.snap(c1.manifest["bbox"][1] - ARRAY_SPACE - c2_top)
+
+    top = layout.create_cell("mim_pair")
+    top.insert(db.DCellInstArray(c1.cell.cell_index(), db.DCplxTrans()))
+    top.insert(db.DCellInstArray(c2.cell.cell_index(), db.DCplxTrans(db.DVector(shift, lift))))
+
+    def moved(rect_list):
+        x0, y0, x1, y1 = rect_list
+        return Rect(x0 + shift, y0 + lift, x1 + shift, y1 + lift)
+
+    buses = {net: Rect(*rect) for net, (_, rect) in c1.manifest["buses"].items()}
+    lower = {net: moved(rect) for net, (_, rect) in c2.manifest["buses"].items()}
+
+    # C2's top bus down onto C1's XP track, clear of C1's straps
+    bus, track = lower["XP"], buses["XP"]
+    size = bus.height
+    straps = [Rect(*m["box"]) for entry in c1.manifest["route_pairs"] for route in entry["routes"]
+              for m in route["metal"] if m["layer"] == "Metal4"]
+    x0 = tech.snap(bus.x0 + LINK_CLEARANCE)
+    while any(s.x0 - LINK_CLEARANCE < x0 + size and x0 < s.x1 + LINK_CLEARANCE for s in straps):
+        x0 = tech.snap(x0 + tech.GRID * 10)
+    if x0 + size > min(bus.x1, track.x1):
+        raise ValueError("mim_pair: no room for the link from C2 to C1's XP track")
+    stack = Rect(x0, bus.y0, x0 + size, bus.y1)
+    link = Route("XP").stack(stack, "Metal4", "TopMetal1")
+    link.wire("Metal4", Rect(stack.x0, stack.y0, stack.x1, track.y1))
+    link.via("Via3", Rect(stack.x0, track.y0, stack.x1, track.y1))
+    routes = [mirrored_pair(top, "mim_pair_x", link, axis, "XN")]
+
+    # the two VSS tracks joined outside the C2 array, onto C1's dummy strap
+    upper, ground = buses["VSS"], lower["VSS"]
+    x0 = upper.x0
+    tie = Route("VSS").wire("Metal3", Rect(x0, ground.y0, ground.x0 + 1.0, ground.y1))
+    tie.wire("Metal4", Rect(x0, ground.y0, x0 + LINK_WIDTH, upper.y1))
+    tie.via("Via3", Rect(x0, ground.y0, x0 + LINK_WIDTH, ground.y1))
+    routes.append(mirrored_pair(top, "mim_pair_vss", tie, axis))
+
+    for net in ("IP", "IN"):
+        rect = buses[net]
+        edge = rect.x0 if net == "IP" else rect.x1 - PIN_LENGTH
+        pin(top, "TopMetal1", Rect(edge, rect.y0, edge + PIN_LENGTH, rect.y1), net)
+    for net in ("XP", "XN", "VSS"):
+        rect = buses[net]
+        edge = rect.x0 if net != "XN" else rect.x1 - PIN_LENGTH
+        pin(top, "Metal3", Rect(edge, rect.y0, edge + PIN_LENGTH, rect.y1), net)
+
+    manifest = {"cell": "mim_pair", "ports": MIM_PAIR_PORTS, "coupling_wells": [], "wells": [], "rings": [],
+                "devices": [], "matched": [], "route_pairs": list(routes), "axis_x": axis,
+                "units": {"side_um": side, "c1": rows * columns, "c2": 1}}
+    for part, move in ((c1, lambda r: r), (c2, lambda r: moved(r).as_list())):
+        for device in part.manifest["devices"]:
+            manifest["devices"].append(dict(device, mim=move(device["mim"])))
+        for group in part.manifest["matched"]:
+            manifest["matched"].append(dict(group, axis_x=axis))
+        for entry in part.manifest["route_pairs"]:
+            manifest["route_pairs"].append(dict(entry, routes=[
+                dict(route, metal=[{"layer": m["layer"], "box": move(m["box"])} for m in route["metal"]])
+                for route in entry["routes"]]))
+
+    subckt = Subckt("mim_pair", MIM_PAIR_PORTS)
+    for part in (c1, c2):
+        subckt.instances += list(part.subckt.instances)
+    return Drawn(top, subckt, manifest)
+
+
+def spiral(layout, params):
+    """One tank inductor: inductor3 with LA and LB at the outputs and LC at the centre tap."""
+    geometry = params["spiral"]
+    drawn = spiral_primitive(layout, "spiral", {key: geometry[key] for key in
+                                                ("turns", "width_um", "spacing_um", "inner_um")})
+    drawn.manifest.update({"cell": "spiral", "ports": SPIRAL_PORTS})
+    return drawn
+
+
+CELLS = {"switch_pair": switch_pair, "varactor_pair": varactor_pair, "mim_pair": mim_pair, "spiral": spiral}
 
 
 QVCO_PORTS = ["VDD", "VSS", "EN", "IBIAS", "VTUNE", "IP", "IN", "QP", "QN"]
@@ -177,7 +284,7 @@ def core_devices(subckt, params, core, sizes):
         mim(subckt, f"C2{suffix}{number}", x, "VSS", params["mim"]["c2_side_um"])
 
     spiral = params["spiral"]
-    subckt.add(f"L{number}", [*core["outputs"], core["tap"]], "inductor3",
+    subckt.add(f"L{number}", [core["outputs"][0], core["tap"], core["outputs"][1], "VSS"], "inductor3",
                w=um(spiral["width_um"]), s=um(spiral["spacing_um"]), d=um(spiral["inner_um"]),
                nr_r=spiral["turns"])
 
@@ -216,7 +323,7 @@ def flatten(subckt, children):
 
 def schematic(layout, params):
     """The whole QVCO as a netlist, from the cells' own subcircuits and the parts not drawn yet."""
-    children = {name: CELLS[name](layout, params).subckt for name in CELLS}
+    children = {name: CELLS[name](layout, params).subckt for name in ("switch_pair", "varactor_pair")}
     sizes = bias_sizes(params)
     subckt = Subckt("qvco", QVCO_PORTS)
 
