@@ -9,7 +9,7 @@ CHAR := build/char/varactor_card.rst build/char/varactor_cv.csv build/char/pmos_
 SIZING := build/sizing/qvco_sizes.toml
 # every cell with a layout, and those that the project extracts itself because they hold a spiral
 LAYOUT_CELLS := switch_pair varactor_pair mim_pair spiral
-EXTRACTED := build/extracted/spiral.spice
+EXTRACTED := build/pex/spiral.spice
 # the cores that this process may use, so that a run pinned with taskset starts no more
 # test workers than it has cores; each file's tests stay in one worker
 CORES := $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
@@ -30,9 +30,9 @@ build/geometry.stamp: build/views.stamp
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.geometry --gds build/gds --manifest build/manifest $(LAYOUT_CELLS)
 	@touch $@
 
-build/extracted/%.spice: build/views.stamp magic/extract.tcl
+build/pex/%.spice: build/views.stamp magic/extract.tcl
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.extract --gds build/gds/$*.gds --manifest build/manifest/$*.json \
-		--schematic build/schematic/$*.spice --out $@ --work build/extracted/$*
+		--schematic build/schematic/$*.spice --out $@ --work build/pex/$*
 
 char: $(CHAR)
 

@@ -10,19 +10,7 @@ import klayout.db as db
 
 from routedtank import tech
 
-# kit layers that the generators do not draw yet
-KIT_LAYERS = {
-    "MIM": (36, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
-LAYERS = {**tech.LAYERS, **KIT_LAYERS}
+LAYERS = tech.LAYERS
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = [

@@ -12,9 +12,18 @@ TANK_AND_COUPLING = {
     "qvco": ["IP", "IN", "QP", "QN", "X1P", "X1N", "X2P", "X2N", "A", "B", "C", "D", "T1", "T2", "VB1", "VB2"],
 }
 
+# cells of passives alone, which hold no MOS to put on a card
+PASSIVE = ["mim_pair", "spiral"]
+
 
 def test_every_built_cell_has_its_tank_and_coupling_nets_listed(built):
-    assert sorted(path.stem for path in (built / "schematic").glob("*.spice")) == sorted(TANK_AND_COUPLING)
+    cells = sorted(path.stem for path in (built / "schematic").glob("*.spice"))
+    assert cells == sorted([*TANK_AND_COUPLING, *PASSIVE])
+
+
+@pytest.mark.parametrize("cell", PASSIVE)
+def test_passive_cells_hold_no_mos(built, cell):
+    assert netlist.kit_mos((built / "schematic" / f"{cell}.spice").read_text()) == []
 
 
 @pytest.mark.parametrize("cell", TANK_AND_COUPLING)

@@ -53,7 +53,7 @@ XM2_0 IN VB1 X1N X1N sg13_lv_pmos w=64u l=0.13u ng=16 rfmode=1
 XM2_1 IN VB1 X1N X1N sg13_lv_pmos w=64u l=0.13u ng=16 rfmode=1
 XC1N1 IN X1N cap_cmim w=28.01u l=28.01u
 XC2N1 X1N VSS cap_cmim w=9.34u l=9.34u
-XL1 IP IN T1 inductor3 w=8u s=2.1u d=204.61u nr_r=2
+XL1 IP T1 IN VSS inductor3 w=8u s=2.1u d=204.61u nr_r=2
 XMEN1 T1 ENB S1 VSS sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XMT1 S1 NB VSS VSS sg13_lv_nmos w=1060.8u l=0.5u ng=221
 XMS1 VB1 NB VSS VSS sg13_lv_nmos w=4.8u l=0.5u ng=1 rfmode=1
@@ -69,7 +69,7 @@ XM4_0 QN VB2 X2N X2N sg13_lv_pmos w=64u l=0.13u ng=16 rfmode=1
 XM4_1 QN VB2 X2N X2N sg13_lv_pmos w=64u l=0.13u ng=16 rfmode=1
 XC1N2 QN X2N cap_cmim w=28.01u l=28.01u
 XC2N2 X2N VSS cap_cmim w=9.34u l=9.34u
-XL2 QP QN T2 inductor3 w=8u s=2.1u d=204.61u nr_r=2
+XL2 QP T2 QN VSS inductor3 w=8u s=2.1u d=204.61u nr_r=2
 XMEN2 T2 ENB S2 VSS sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XMT2 S2 NB VSS VSS sg13_lv_nmos w=1060.8u l=0.5u ng=221
 XMS2 VB2 NB VSS VSS sg13_lv_nmos w=4.8u l=0.5u ng=1 rfmode=1

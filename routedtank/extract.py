@@ -1,0 +1,372 @@
+"""The project's extraction of a cell that holds a spiral.
+
+Magic treats the kit's inductor3 as plain metal and shorts its terminals, so
+Magic extracts a copy of the layout from which the turns are removed, and the
+spiral comes back as its model's instance between its terminal nets. Its own
+capacitance to the substrate, from Magic's extraction of the turns alone, is
+split evenly over its three terminals. Each coupling well gets its n-well to
+substrate capacitance, which neither Magic nor the kit's models give.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from routedtank import geometry, tech
+
+MAGIC_SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
+MAGIC_RC = Path("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+MAGIC_DONE = "ROUTEDTANK EXTRACT DONE"
+MAGIC_MINUTES = 20
+
+# zero-bias n-well to substrate junction, from the kit's ddnwpsub diode
+# (doutcaparea_mod, cj and cjsw at xd = 0); the wells sit reverse biased near
+# VDD, where the junction holds about 0.55 times this
+WELL_AREA_F_PER_UM2 = 70.13e-18
+WELL_PERIMETER_F_PER_UM = 471.3e-18
+
+SPIRAL_TERMINALS = ["LA", "LC", "LB", "B"]
+# every metal and via that the turns may use
+CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+LABEL_LAYERS = {"TopMetal1": "TopMetal1.text", "TopMetal2": "TopMetal2.text"}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+class ExtractError(ValueError):
+    """A cell that the project's extraction cannot extract."""
+
+
+# spice reading
+
+def spice_value(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ExtractError(f"'{text}' is not a SPICE number")
+    value = float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise ExtractError(f"'{text}' is not a finite number")
+    return value
+
+
+def spice_lines(text):
+    """Logical lines, with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckts(text):
+    """{name: (ports, elements)}, each element a list of its fields."""
+    subckts, current = {}, None
+    for line in spice_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ExtractError(f"subcircuit {current} has no .ends before {fields[1]}")
+            if len(fields) < 2:
+                raise ExtractError("a .subckt line has no name")
+            current = fields[1]
+            subckts[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ExtractError(".ends without .subckt")
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is None:
+            raise ExtractError(f"element outside a subcircuit: {line}")
+        else:
+            subckts[current][1].append(fields)
+    if current is not None:
+        raise ExtractError(f"subcircuit {current} has no .ends")
+    return subckts
+
+
+def two_terminal(fields):
+    """(name, first node, second node, value) of an R or C line."""
+    if len(fields) < 4:
+        raise ExtractError(f"'{' '.join(fields)}' lacks nodes or a value")
+    return fields[0], fields[1], fields[2], spice_value(fields[3])
+
+
+def magic_netlist(path, top):
+    """Ports and R and C elements of Magic's netlist of top."""
+    try:
+        subckts = read_subckts(Path(path).read_text())
+    except FileNotFoundError:
+        raise ExtractError(f"Magic wrote no netlist {path}") from None
+    matches = [name for name in subckts if name.lower() == top.lower()]
+    if len(matches) != 1:
+        raise ExtractError(f"Magic's netlist {path} has no subcircuit {top}")
+    ports, elements = subckts[matches[0]]
+    devices = [fields[0] for fields in elements if fields[0][0].upper() not in "RC"]
+    if devices:
+        raise ExtractError(f"Magic found {len(devices)} devices in {top} ({', '.join(devices[:3])}); "
+                           "the project's extraction maps no devices yet")
+    return ports, [two_terminal(fields) for fields in elements]
+
+
+# layout
+
+def um_box(values, dbu):
+    return db.Box(*(round(value / dbu) for value in values))
+
+
+def split_layout(gds, manifest):
+    """A flat copy of the cell without the turns, and a cell of each spiral's turns alone."""
+    cell_name = manifest["cell"]
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ExtractError(f"GDS {gds} cannot be read: {error}") from None
+    if not layout.has_cell(cell_name):
+        raise ExtractError(f"GDS {gds} holds no cell {cell_name}")
+    cell = layout.cell(cell_name)
+    cell.flatten(True)
+    dbu = layout.dbu
+
+    alone = []
+    for spiral in manifest["spirals"]:
+        marker = db.Region(um_box(spiral["marker"], dbu))
+        drawn = db.Region(cell.shapes(layout.layer(*tech.LAYERS["IND"])))
+        if (marker & drawn).is_empty():
+            raise ExtractError(f"spiral {spiral['name']} has no IND marker at {spiral['marker']}")
+        turns = db.Layout()
+        turns.dbu = dbu
+        turns_cell = turns.create_cell(f"{cell_name}_{spiral['name']}_turns")
+        pads = {}
+        for terminal, (metal, box) in spiral["pins"].items():
+            pads.setdefault(metal, db.Region()).insert(um_box(box, dbu))
+            text = db.Text(spiral["terminals"][terminal], um_box(box, dbu).center().to_v())
+            cell.shapes(layout.layer(*tech.LAYERS[LABEL_LAYERS[metal]])).insert(text)
+        for name in CONDUCTORS:
+            index = layout.find_layer(*tech.LAYERS[name])
+            if index is None:
+                continue
+            shapes = db.Region(cell.shapes(index))
+            pad = pads.get(name, db.Region())
+            turns_cell.shapes(turns.layer(*tech.LAYERS[name])).insert((shapes & marker) - pad)
+            kept = (shapes - marker) | (shapes & pad)
+            cell.shapes(index).clear(db.Shapes.SRegions)
+            cell.shapes(index).insert(kept)
+        if turns_cell.bbox().empty():
+            raise ExtractError(f"spiral {spiral['name']} has no metal inside its IND marker")
+        alone.append((spiral, turns, turns_cell.name))
+    return layout, cell, alone
+
+
+def well_capacitance(layout, cell, manifest):
+    """{coupling net: (area um2, perimeter um, farads)} of its n-wells as drawn."""
+    dbu = layout.dbu
+    index = layout.find_layer(*tech.LAYERS["NWell"])
+    nwell = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    found = {}
+    for net in manifest["coupling_wells"]:
+        boxes = [um_box(well["box"], dbu) for well in manifest["wells"] if well["net"] == net]
+        if not boxes:
+            raise ExtractError(f"coupling net {net} has no well in the manifest")
+        drawn = nwell.interacting(db.Region(boxes))
+        if drawn.is_empty():
+            raise ExtractError(f"coupling net {net} has no n-well in the GDS")
+        area, perimeter = drawn.area() * dbu * dbu, drawn.perimeter() * dbu
+        found[net] = (area, perimeter, area * WELL_AREA_F_PER_UM2 + perimeter * WELL_PERIMETER_F_PER_UM)
+    return found
+
+
+# manifest and schematic
+
+def read_manifest(path, cell):
+    manifest = geometry.read_manifest(path, cell)
+    raw = json.loads(Path(path).read_text())
+    spirals = raw.get("spirals", [])
+    if not isinstance(spirals, list):
+        raise ExtractError(f"manifest {path}: 'spirals' is not a list")
+    for k, spiral in enumerate(spirals):
+        where = f"manifest {path}: spiral {k + 1}"
+        try:
+            geometry.need(spiral, "name", str, where)
+            geometry.need(spiral, "marker", "box", where)
+            terminals = geometry.need(spiral, "terminals", dict, where)
+            pins = geometry.need(spiral, "pins", dict, where)
+        except geometry.CheckError as error:
+            raise ExtractError(str(error)) from None
+        if sorted(terminals) != sorted(SPIRAL_TERMINALS):
+            raise ExtractError(f"{where} has terminals {sorted(terminals)}, not {SPIRAL_TERMINALS}")
+        if sorted(pins) != sorted(SPIRAL_TERMINALS[:3]):
+            raise ExtractError(f"{where} has pins {sorted(pins)}, not {SPIRAL_TERMINALS[:3]}")
+        for terminal, pin in pins.items():
+            if (not isinstance(pin, list) or len(pin) != 2 or pin[0] not in LABEL_LAYERS):
+                raise ExtractError(f"{where}: pin {terminal} is not [TopMetal1 or TopMetal2, box]")
+            try:
+                geometry.box_of(pin[1], f"{where}: pin {terminal}")
+            except geometry.CheckError as error:
+                raise ExtractError(str(error)) from None
+    return dict(manifest, cell=cell, spirals=spirals)
+
+
+def schematic_of(path, cell):
+    try:
+        subckts = read_subckts(Path(path).read_text())
+    except FileNotFoundError:
+        raise ExtractError(f"schematic {path} is missing") from None
+    if cell not in subckts:
+        raise ExtractError(f"schematic {path} has no subcircuit {cell}")
+    return subckts[cell]
+
+
+def spiral_instance(elements, spiral):
+    """The schematic's line of the spiral, which must join the manifest's terminal nets."""
+    name = f"X{spiral['name']}"
+    lines = [fields for fields in elements if fields[0].upper() == name.upper()]
+    if len(lines) != 1:
+        raise ExtractError(f"the schematic has no instance {name} of the spiral")
+    fields = lines[0]
+    nodes = [field for field in fields[1:] if "=" not in field]
+    wanted = [spiral["terminals"][terminal] for terminal in SPIRAL_TERMINALS]
+    if nodes[:-1] != wanted or nodes[-1] != "inductor3":
+        raise ExtractError(f"the schematic's {name} is '{' '.join(fields)}', not an inductor3 on {' '.join(wanted)}")
+    return " ".join(fields)
+
+
+# magic
+
+def run_magic(gds, top, folder, script=MAGIC_SCRIPT):
+    """Magic's R and C netlist of top, written in folder."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ExtractError("PDK_ROOT is not set")
+    rcfile = Path(pdk_root) / MAGIC_RC
+    if not rcfile.is_file():
+        raise ExtractError(f"the kit's Magic start-up file {rcfile} is missing")
+    if not Path(script).is_file():
+        raise ExtractError(f"the Magic script {script} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{top}.spice").unlink(missing_ok=True)
+    env = dict(os.environ, RT_GDS=str(Path(gds).resolve()), RT_TOP=top, PDK="ihp-sg13g2")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())]
+    try:
+        run = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
+                             timeout=MAGIC_MINUTES * 60, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise ExtractError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ExtractError(f"Magic did not finish {top} within {MAGIC_MINUTES} minutes") from None
+    log = folder / f"{top}.log"
+    log.write_text(run.stdout + run.stderr)
+    if MAGIC_DONE not in run.stdout.splitlines():
+        errors = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith("Error")]
+        raise ExtractError(f"Magic stopped early on {top}: {errors[-1] if errors else 'no error printed'}; see {log}")
+    return folder / f"{top}.spice"
+
+
+def turns_capacitance(path, top):
+    """Capacitance of the turns alone, all of it to the substrate since the turns are one net."""
+    _, elements = magic_netlist(path, top)
+    farads = sum(value for name, first, second, value in elements if name[0].upper() == "C" and first != second)
+    if farads <= 0:
+        raise ExtractError(f"Magic found no capacitance on the turns of {top}")
+    return farads
+
+
+# netlist
+
+def netlist(cell, ports, magic_elements, spirals, wells, substrate, sources):
+    lines = [f"* {cell}, extracted by routedtank.extract from {sources}",
+             "* Magic's R and C of the layout without the spiral turns, the spiral's model instance,",
+             "* the turns' own capacitance split over their terminals, and the coupling wells' junctions",
+             f".subckt {cell} {' '.join(ports)}"]
+    for name, first, second, value in magic_elements:
+        lines.append(f"{name} {first} {second} {value:.6g}")
+    for spiral, instance, farads in spirals:
+        lines.append(instance)
+        for terminal in SPIRAL_TERMINALS[:3]:
+            lines.append(f"Cturns_{spiral['name']}_{terminal} {spiral['terminals'][terminal]} "
+                         f"{spiral['terminals']['B']} {farads / 3:.6g}")
+    for net, (area, perimeter, farads) in wells.items():
+        lines.append(f"Cwell_{net} {net} {substrate} {farads:.6g} $ {area:.4g} um2, {perimeter:.4g} um")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS", script=MAGIC_SCRIPT):
+    cell = cell or Path(gds).stem
+    manifest = read_manifest(manifest_path, cell)
+    ports, elements = schematic_of(schematic, cell)
+    instances = [spiral_instance(elements, spiral) for spiral in manifest["spirals"]]
+
+    layout, top, alone = split_layout(gds, manifest)
+    wells = well_capacitance(layout, top, manifest)
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    copy = work / f"{cell}_without_turns.gds"
+    layout.write(str(copy))
+
+    spirals = []
+    for (spiral, turns, name), instance in zip(alone, instances):
+        path = work / f"{name}.gds"
+        turns.write(str(path))
+        spirals.append((spiral, instance, turns_capacitance(run_magic(path, name, work / name, script), name)))
+
+    magic_ports, magic_elements = magic_netlist(run_magic(copy, cell, work / cell, script), cell)
+    nodes = set(magic_ports) | {node for _, first, second, _ in magic_elements for node in (first, second)}
+    lost = [port for port in ports if port not in nodes]
+    if lost:
+        raise ExtractError(f"Magic's netlist of {cell} has no net {', '.join(lost)}")
+
+    text = netlist(cell, ports, magic_elements, spirals, wells, substrate, f"{gds} and {manifest_path}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    return spirals, wells, magic_elements
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m routedtank.extract", description=__doc__.splitlines()[0])
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--manifest", required=True)
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--work", required=True, help="folder for the copies and Magic's runs")
+    parser.add_argument("--cell", help="default: the GDS file's name")
+    parser.add_argument("--substrate", default="VSS", help="net of the substrate under the wells")
+    parser.add_argument("--magic-script", default=str(MAGIC_SCRIPT))
+    args = parser.parse_args(argv)
+    try:
+        spirals, wells, magic_elements = extract(args.gds, args.manifest, args.schematic, args.out, args.work,
+                                                 args.cell, args.substrate, args.magic_script)
+    except (ExtractError, geometry.CheckError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    wiring = sum(value for name, first, second, value in magic_elements if name[0].upper() == "C" and first != second)
+    print(f"{args.out}: {len(magic_elements)} R and C from Magic ({wiring * 1e15:.4g} fF)")
+    for spiral, _, farads in spirals:
+        print(f"  spiral {spiral['name']}: turns {farads * 1e15:.4g} fF to {spiral['terminals']['B']}, "
+              f"{farads / 3 * 1e15:.4g} fF on each terminal")
+    for net, (area, perimeter, farads) in wells.items():
+        print(f"  well {net}: {area:.4g} um2, {perimeter:.4g} um, {farads * 1e15:.4g} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

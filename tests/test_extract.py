@@ -1,0 +1,273 @@
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from routedtank import extract, tech
+
+# the kit's Magic extraction rules for the top metals to substrate, in aF/um2 and aF/um
+TOP_METAL_TO_SUBSTRATE = {"TopMetal1": (5.649, 37.383), "TopMetal2": (3.233, 31.175)}
+
+MARKER = [-20.0, 0.0, 20.0, 40.0]
+PINS = {"LA": ["TopMetal1", [-10.0, -1.0, -6.0, 1.0]], "LB": ["TopMetal1", [6.0, -1.0, 10.0, 1.0]],
+        "LC": ["TopMetal2", [-2.0, -1.0, 2.0, 1.0]]}
+TERMINALS = {"LA": "LA", "LC": "LC", "LB": "LB", "B": "VSS"}
+SCHEMATIC = """* test schematic
+.subckt toy LA LB LC VSS
+XL1 LA LC LB VSS inductor3 w=8u s=2.1u d=20u nr_r=2
+.ends toy
+"""
+
+magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
+
+
+def um(box):
+    return db.DBox(*box)
+
+
+def toy_manifest(**changes):
+    manifest = {"cell": "toy", "coupling_wells": [], "wells": [], "rings": [], "devices": [], "matched": [],
+                "spirals": [{"name": "L1", "marker": MARKER, "terminals": TERMINALS, "pins": PINS,
+                             "w": 8.0, "s": 2.1, "d": 20.0, "nr_r": 2}]}
+    manifest.update(changes)
+    return manifest
+
+
+def toy_layout(path, wells=()):
+    """A square 'turn' on TopMetal2 inside the marker, leads to the pins, and n-wells."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("toy")
+
+    def draw(layer, box):
+        cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(um(box))
+
+    draw("IND", MARKER)
+    for box in ([-15, 30, 15, 35], [-15, 5, -10, 35], [10, 5, 15, 35]):
+        draw("TopMetal2", box)
+    draw("TopMetal1", [-10, -1, -6, 6])
+    draw("TopMetal1", [6, -1, 10, 6])
+    draw("TopMetal2", [-2, -1, 2, 30])
+    draw("TopMetal1", [30, 0, 40, 5])
+    for box in wells:
+        draw("NWell", box)
+    layout.write(str(path))
+    return path
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text if isinstance(text, str) else json.dumps(text))
+    return path
+
+
+# spice reading
+
+def test_spice_values():
+    assert extract.spice_value("0.12732p") == pytest.approx(1.2732e-13)
+    assert extract.spice_value("3.086e-17") == pytest.approx(3.086e-17)
+    assert extract.spice_value("10k") == pytest.approx(1e4)
+    assert extract.spice_value("1Meg") == pytest.approx(1e6)
+    assert extract.spice_value("2.5fF") == pytest.approx(2.5e-15)
+
+
+@pytest.mark.parametrize("text", ["abc", "1.2.3", "", "p1", "1e999"])
+def test_garbled_spice_value_fails(text):
+    with pytest.raises(extract.ExtractError):
+        extract.spice_value(text)
+
+
+def test_subckt_with_continuation_and_comments():
+    subckts = extract.read_subckts("* title\n.subckt a X Y\nC0 X Y\n+ 1f $ **FLOATING\nR1 X n1 5\n.ends\n")
+    assert subckts == {"a": (["X", "Y"], [["C0", "X", "Y", "1f"], ["R1", "X", "n1", "5"]])}
+
+
+@pytest.mark.parametrize("text", [".subckt a X\nC0 X 0 1f\n", "C0 X 0 1f\n", ".ends\n", "+ 1f\n",
+                                  ".subckt a X\n.subckt b Y\n.ends\n.ends\n"])
+def test_broken_netlist_fails(text):
+    with pytest.raises(extract.ExtractError):
+        extract.read_subckts(text)
+
+
+def test_magic_devices_are_refused(tmp_path):
+    path = write(tmp_path, "toy.spice", ".subckt toy A B\nC0 A B 1f\nXM1 A B A A sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(extract.ExtractError, match="maps no devices"):
+        extract.magic_netlist(path, "toy")
+
+
+def test_magic_netlist_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(extract.ExtractError, match="wrote no netlist"):
+        extract.magic_netlist(tmp_path / "none.spice", "toy")
+    with pytest.raises(extract.ExtractError, match="no subcircuit"):
+        extract.magic_netlist(write(tmp_path, "other.spice", ".subckt other A\n.ends\n"), "toy")
+    with pytest.raises(extract.ExtractError):
+        extract.magic_netlist(write(tmp_path, "short.spice", ".subckt toy A\nC0 A\n.ends\n"), "toy")
+    with pytest.raises(extract.ExtractError):
+        extract.magic_netlist(write(tmp_path, "bad.spice", ".subckt toy A\nC0 A 0 lots\n.ends\n"), "toy")
+
+
+def test_turns_without_capacitance_fail(tmp_path):
+    path = write(tmp_path, "turns.spice", ".subckt turns\n.ends\n")
+    with pytest.raises(extract.ExtractError, match="no capacitance"):
+        extract.turns_capacitance(path, "turns")
+
+
+# layout
+
+def test_copy_keeps_pads_and_outside_metal_and_turns_hold_the_rest(tmp_path):
+    gds = toy_layout(tmp_path / "toy.gds")
+    layout, cell, alone = extract.split_layout(gds, toy_manifest())
+    dbu = layout.dbu
+
+    def area(lay, top, name):
+        index = lay.find_layer(*tech.LAYERS[name])
+        return db.Region(top.begin_shapes_rec(index)).area() * dbu * dbu if index is not None else 0.0
+
+    # TopMetal1: two 4 um pads, 1 um of each inside the marker, and the outside bar
+    assert area(layout, cell, "TopMetal1") == pytest.approx(2 * 4 * 2 + 50)
+    assert area(layout, cell, "TopMetal2") == pytest.approx(4 * 2)
+    (spiral, turns, name), = alone
+    turns_cell = turns.cell(name)
+    # the turns without the pads: three 150 um2 bars that overlap by 50 um2, and the centre lead
+    assert area(turns, turns_cell, "TopMetal1") == pytest.approx(2 * 4 * 5)
+    assert area(turns, turns_cell, "TopMetal2") == pytest.approx(3 * 150 - 50 + 4 * 29)
+
+
+def test_spiral_without_marker_or_turns_fails(tmp_path):
+    gds = toy_layout(tmp_path / "toy.gds")
+    moved = toy_manifest()
+    moved["spirals"][0]["marker"] = [100.0, 100.0, 140.0, 140.0]
+    with pytest.raises(extract.ExtractError, match="no IND marker"):
+        extract.split_layout(gds, moved)
+
+
+def test_missing_or_garbled_gds_fails(tmp_path):
+    with pytest.raises(extract.ExtractError, match="cannot be read"):
+        extract.split_layout(tmp_path / "none.gds", toy_manifest())
+    with pytest.raises(extract.ExtractError, match="cannot be read"):
+        extract.split_layout(write(tmp_path, "bad.gds", "not a layout"), toy_manifest())
+    with pytest.raises(extract.ExtractError, match="no cell other"):
+        extract.split_layout(toy_layout(tmp_path / "toy.gds"), dict(toy_manifest(), cell="other"))
+
+
+def test_well_capacitance_is_area_and_perimeter_at_the_stated_values(tmp_path):
+    wells = [[0, 50, 10, 54], [20, 50, 26, 60]]
+    gds = toy_layout(tmp_path / "toy.gds", wells)
+    layout = db.Layout()
+    layout.read(str(gds))
+    found = extract.well_capacitance(layout, layout.cell("toy"), toy_manifest(
+        coupling_wells=["A", "B"], wells=[{"net": "A", "box": wells[0]}, {"net": "B", "box": wells[1]}]))
+
+    # 10 x 4 um and 6 x 10 um, by hand
+    assert found["A"][:2] == pytest.approx((40.0, 28.0))
+    assert found["B"][:2] == pytest.approx((60.0, 32.0))
+    assert found["A"][2] == pytest.approx(40 * 70.13e-18 + 28 * 471.3e-18)
+    assert found["B"][2] == pytest.approx(60 * 70.13e-18 + 32 * 471.3e-18)
+    assert found["B"][2] > found["A"][2]
+
+    swapped = extract.well_capacitance(layout, layout.cell("toy"), toy_manifest(
+        coupling_wells=["A", "B"], wells=[{"net": "A", "box": wells[1]}, {"net": "B", "box": wells[0]}]))
+    assert swapped["A"] == pytest.approx(found["B"])
+    assert swapped["B"] == pytest.approx(found["A"])
+
+
+def test_coupling_well_missing_from_gds_or_manifest_fails(tmp_path):
+    gds = toy_layout(tmp_path / "toy.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    with pytest.raises(extract.ExtractError, match="no n-well in the GDS"):
+        extract.well_capacitance(layout, layout.cell("toy"),
+                                 toy_manifest(coupling_wells=["A"], wells=[{"net": "A", "box": [0, 50, 10, 54]}]))
+    with pytest.raises(extract.ExtractError, match="no well in the manifest"):
+        extract.well_capacitance(layout, layout.cell("toy"), toy_manifest(coupling_wells=["A"]))
+
+
+# manifest and schematic
+
+def test_spiral_instance_must_join_the_terminals_in_the_model_order():
+    ports, elements = extract.read_subckts(SCHEMATIC)["toy"]
+    spiral = toy_manifest()["spirals"][0]
+    assert extract.spiral_instance(elements, spiral).startswith("XL1 LA LC LB VSS inductor3")
+    swapped = extract.read_subckts(SCHEMATIC.replace("LA LC LB VSS inductor3", "LA LB LC VSS inductor3"))
+    with pytest.raises(extract.ExtractError, match="not an inductor3"):
+        extract.spiral_instance(swapped["toy"][1], spiral)
+    with pytest.raises(extract.ExtractError, match="no instance XL2"):
+        extract.spiral_instance(elements, dict(spiral, name="L2"))
+
+
+@pytest.mark.parametrize("change", [
+    {"spirals": "L1"},
+    {"spirals": [{"name": "L1", "marker": MARKER, "terminals": TERMINALS}]},
+    {"spirals": [{"name": "L1", "marker": MARKER, "terminals": {"LA": "LA"}, "pins": PINS}]},
+    {"spirals": [{"name": "L1", "marker": [1, 1, 0, 0], "terminals": TERMINALS, "pins": PINS}]},
+    {"spirals": [{"name": "L1", "marker": MARKER, "terminals": TERMINALS,
+                  "pins": dict(PINS, LC=["Metal9", [0, 0, 1, 1]])}]},
+])
+def test_garbled_spiral_in_manifest_fails(tmp_path, change):
+    path = write(tmp_path, "toy.json", toy_manifest(**change))
+    with pytest.raises(extract.ExtractError):
+        extract.read_manifest(path, "toy")
+
+
+def test_cli_fails_on_missing_inputs(tmp_path, capsys):
+    manifest = write(tmp_path, "toy.json", toy_manifest())
+    schematic = write(tmp_path, "toy.spice", SCHEMATIC)
+    gds = toy_layout(tmp_path / "toy.gds")
+    common = ["--out", str(tmp_path / "out.spice"), "--work", str(tmp_path / "work")]
+    assert extract.main(["--gds", str(tmp_path / "none.gds"), "--manifest", str(manifest),
+                         "--schematic", str(schematic), "--cell", "toy"] + common) == 1
+    assert extract.main(["--gds", str(gds), "--manifest", str(tmp_path / "none.json"),
+                         "--schematic", str(schematic)] + common) == 1
+    assert extract.main(["--gds", str(gds), "--manifest", str(write(tmp_path, "bad.json", "{cell")),
+                         "--schematic", str(schematic)] + common) == 1
+    assert extract.main(["--gds", str(gds), "--manifest", str(manifest),
+                         "--schematic", str(tmp_path / "none.spice")] + common) == 1
+    assert "error:" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+# magic
+
+@magic
+def test_magic_that_stops_early_fails(tmp_path):
+    script = write(tmp_path, "broken.tcl", "puts \"Error: deliberate\"\nquit -noprompt\n")
+    gds = toy_layout(tmp_path / "toy.gds")
+    with pytest.raises(extract.ExtractError, match="stopped early.*deliberate"):
+        extract.run_magic(gds, "toy", tmp_path / "run", script)
+    with pytest.raises(extract.ExtractError, match="script .* is missing"):
+        extract.run_magic(gds, "toy", tmp_path / "run", tmp_path / "none.tcl")
+
+
+@magic
+def test_extraction_of_the_built_spiral(built, tmp_path):
+    out = tmp_path / "spiral.spice"
+    spirals, wells, elements = extract.extract(built / "gds" / "spiral.gds", built / "manifest" / "spiral.json",
+                                               built / "schematic" / "spiral.spice", out, tmp_path / "work")
+    ports, lines = extract.read_subckts(out.read_text())["spiral"]
+    assert ports == ["LA", "LB", "LC", "VSS"]
+    instance = [fields for fields in lines if fields[0] == "XL1"]
+    assert len(instance) == 1 and instance[0][1:6] == ["LA", "LC", "LB", "VSS", "inductor3"]
+    turns = {fields[1]: extract.spice_value(fields[3]) for fields in lines if fields[0].startswith("Cturns_")}
+    assert sorted(turns) == ["LA", "LB", "LC"]
+    assert all(fields[2] == "VSS" for fields in lines if fields[0].startswith("Cturns_"))
+    (_, _, total), = spirals
+    assert turns["LA"] == turns["LB"] == turns["LC"] == pytest.approx(total / 3, rel=1e-5)
+    assert wells == {}
+
+    # the turns' capacitance against area and perimeter at the kit's Magic rules, by hand; Magic
+    # comes out lower, since the turns shield each other's fringe and TopMetal2 covers TopMetal1
+    layout = db.Layout()
+    layout.read(str(tmp_path / "work" / "spiral_L1_turns.gds"))
+    top = layout.top_cell()
+    hand = 0.0
+    for name, (area_cap, perimeter_cap) in TOP_METAL_TO_SUBSTRATE.items():
+        region = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+        hand += (region.area() * 1e-6 * area_cap + region.perimeter() * 1e-3 * perimeter_cap) * 1e-18
+    assert 0.7 * hand < total < 1.05 * hand
+
+
+def test_magic_script_is_committed():
+    assert (ROOT / "magic" / "extract.tcl").is_file()
+    assert extract.MAGIC_SCRIPT == ROOT / "magic" / "extract.tcl"
