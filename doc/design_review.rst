@@ -289,6 +289,50 @@ Faults found while drawing the cells.
        its own tied to VDD.
      - ``tests/test_primitives.py::test_coupling_wells_carry_equal_area``,
        on both cells.
+   * - 2
+     - Magic treats the kit's inductor3 as plain metal, so its extraction of
+       the spiral joins LA, LC and LB into one net through the turns, and
+       the tank would lose its inductor in every post-layout run.
+     - corrupts every tank figure
+     - The project extracts cells that hold a spiral itself (*Layout
+       methods*, *Extraction*), and ``signoff`` takes that netlist as the
+       cell's ``extracted`` view and runs LVS with the kit's KLayout deck.
+     - ``tests/test_extract.py``, and signoff's lvs and pex on ``spiral`` in
+       every CI run.
+   * - 3
+     - The kit's LVS deck extracts inductor3 with four terminals (LA, LC, LB
+       and the substrate), while the model of the schematic issue had three,
+       so no cell with a spiral could match its schematic.
+     - blocks sign-off
+     - The model and every instance take the kit's order, with nothing on
+       the substrate terminal. The spiral cell ties the substrate to VSS.
+     - ``tests/test_passives.py`` (pin order), and signoff's lvs on
+       ``spiral``.
+   * - 4
+     - The kit's DRC and LVS decks have no rule that a guard ring closes
+       around a coupling well, so a ring left out of a cell is not caught by
+       them.
+     - degrades coupling
+     - The geometric check reads the rings from the GDS and fails any
+       coupling well outside a closed ring (*Layout methods*, *Geometric
+       check*).
+     - ``tests/test_geometry.py`` (a one-grid gap), and the fault
+       ``deleted_guard_ring`` in every CI run.
+   * - 5
+     - Via3 and Via4 arrays of more than 3 by 3 cuts at 0.22 um break rule
+       Vn.b1 (0.29 um), which the straps of the MIM array need on every
+       unit.
+     - blocks sign-off
+     - The cut rule spaces those arrays at 0.29 um.
+     - signoff's drc on ``mim_pair``.
+   * - 6
+     - The MIM units are netlisted one by one, and their perimeter term
+       (CJSW, 40 aF/um) adds about 9 fF, or 0.8 %, to each C1 over the
+       schematic's single unit of the sized area.
+     - small tank offset, equal on both sides
+     - None. The offset is common to all four C1, so it moves the frequency
+       by less than 0.4 % and adds no offset between the cores.
+     - signoff's lvs on ``mim_pair`` compares the units as drawn.
 
 After the first landing
 -----------------------

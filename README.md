@@ -14,7 +14,8 @@ On a machine with the tools below:
     make setup    # Python environment in .venv, with the pinned packages from PyPI
     make check    # builds every view, runs the tests and signs off
 
-`make` alone builds the views under `build/`, runs the characterisation of
+`make` alone builds the views under `build/`, runs the geometric check on
+every cell and the project's extraction of the spiral, runs the characterisation of
 the kit's devices (`make char`, from the decks in `benches/char/`) and the
 hand sizing of the QVCO (`make sizing`), and prints the sizing table. `make
 views` copies what the build derived into the committed files that signoff
@@ -54,9 +55,11 @@ and fault that is not met or not built yet.
 
 | Path | Content |
 |---|---|
-| `routedtank/primitives/` | guard ring, PMOS pair, varactor array |
-| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair` and `varactor_pair`, and the schematic of the whole QVCO |
+| `routedtank/primitives/` | guard ring, PMOS pair, varactor array, MIM array, spiral and the mirrored router |
+| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair`, `varactor_pair`, `mim_pair` and `spiral`, and the schematic of the whole QVCO |
 | `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell |
+| `routedtank/geometry.py` | the geometric check of guard rings, matched groups and route pairs, run by `make` on every cell |
+| `routedtank/extract.py`, `magic/extract.tcl` | the project's extraction of cells that hold a spiral, into `build/pex/` |
 | `routedtank/characterise/` | ngspice characterisation runs of the kit's devices |
 | `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit) and `inductor.py` (spiral model) |
 | `routedtank/measure.py` | the post script of the tran and tune benches |
@@ -69,4 +72,4 @@ and fault that is not met or not built yet.
 | `views/char/` | characterisation tables written by `make views`, compared the same way |
 | `signoff/` | `lo.toml`, the locked `lo.limits.toml` and `pending` |
 | `tests/` | tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design description, design review, the records of the design attempts in `doc/attempts/`, and the generated tables `varactor_card.rst` and `sizing.txt` |
+| `doc/` | design description, layout methods, design review, the records of the design attempts in `doc/attempts/`, and the generated tables `varactor_card.rst` and `sizing.txt` |
