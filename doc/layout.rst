@@ -71,7 +71,10 @@ cell's ``extracted`` view (``build/pex/CELL.spice``). The extraction:
 The extraction stops with an error where Magic stops early or finds a
 device, where a port of the schematic has no net in Magic's netlist, where
 the schematic's spiral instance does not join the manifest's terminal nets
-in the model's order, and where a spiral has no IND marker or no turns.
+in the model's order, and where a spiral has no IND marker or no turns. It
+also stops where anything inside a marker is not one net of TopMetal1,
+TopVia2 and TopMetal2, as the turns are, because the copy would cut a wire
+of another net that crosses the spiral.
 Devices are not mapped yet, because every device on a tank or coupling net
 must keep its drawn instance on rfmode=1.
 

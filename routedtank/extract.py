@@ -36,6 +36,8 @@ SPIRAL_TERMINALS = ["LA", "LC", "LB", "B"]
 # every metal and via that the turns may use
 CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
               "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+# the layers that inductor3 draws its turns in
+TURN_LAYERS = ["TopMetal1", "TopVia2", "TopMetal2"]
 LABEL_LAYERS = {"TopMetal1": "TopMetal1.text", "TopMetal2": "TopMetal2.text"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -173,8 +175,37 @@ def split_layout(gds, manifest):
             cell.shapes(index).insert(kept)
         if turns_cell.bbox().empty():
             raise ExtractError(f"spiral {spiral['name']} has no metal inside its IND marker")
+        stray = stray_metal(turns, turns_cell)
+        if stray:
+            raise ExtractError(f"spiral {spiral['name']}: {stray} inside the IND marker would be cut from the copy")
         alone.append((spiral, turns, turns_cell.name))
     return layout, cell, alone
+
+
+def stray_metal(layout, cell):
+    """What inside a marker is not one net of TopMetal1, TopVia2 and TopMetal2, as the turns are."""
+    regions = {}
+    for name in CONDUCTORS:
+        index = layout.find_layer(*tech.LAYERS[name])
+        regions[name] = db.Region(cell.shapes(index)).merged() if index is not None else db.Region()
+    others = [name for name in CONDUCTORS if name not in TURN_LAYERS and not regions[name].is_empty()]
+    if others:
+        return " and ".join(others)
+
+    # grow one net from a piece of TopMetal2 through the vias
+    upper = regions["TopMetal2"]
+    if upper.is_empty():
+        return "turns without TopMetal2"
+    net = {"TopMetal2": db.Region(next(iter(upper.each()))), "TopMetal1": db.Region(), "TopVia2": db.Region()}
+    size = -1
+    while size != sum(region.count() for region in net.values()):
+        size = sum(region.count() for region in net.values())
+        net["TopVia2"] = regions["TopVia2"].interacting(net["TopMetal1"] + net["TopMetal2"])
+        for name in ("TopMetal1", "TopMetal2"):
+            net[name] = regions[name].interacting(net["TopVia2"]) + net[name]
+            net[name] = regions[name].interacting(net[name])
+    left = [name for name in TURN_LAYERS if not (regions[name] - net[name]).is_empty()]
+    return f"{' and '.join(left)} apart from the turns" if left else ""
 
 
 def well_capacitance(layout, cell, manifest):

@@ -35,7 +35,7 @@ def toy_manifest(**changes):
     return manifest
 
 
-def toy_layout(path, wells=()):
+def toy_layout(path, wells=(), extra=()):
     """A square 'turn' on TopMetal2 inside the marker, leads to the pins, and n-wells."""
     layout = db.Layout()
     layout.dbu = tech.DBU
@@ -47,8 +47,12 @@ def toy_layout(path, wells=()):
     draw("IND", MARKER)
     for box in ([-15, 30, 15, 35], [-15, 5, -10, 35], [10, 5, 15, 35]):
         draw("TopMetal2", box)
-    draw("TopMetal1", [-10, -1, -6, 6])
-    draw("TopMetal1", [6, -1, 10, 6])
+    for x in (-10, 6):
+        draw("TopMetal1", [x, -1, x + 4, 8])
+        draw("TopVia2", [x + 1, 5, x + 3, 7])
+        draw("TopMetal2", [x, 4, x + 4, 8])
+    for box in extra:
+        draw(*box)
     draw("TopMetal2", [-2, -1, 2, 30])
     draw("TopMetal1", [30, 0, 40, 5])
     for box in wells:
@@ -131,8 +135,19 @@ def test_copy_keeps_pads_and_outside_metal_and_turns_hold_the_rest(tmp_path):
     (spiral, turns, name), = alone
     turns_cell = turns.cell(name)
     # the turns without the pads: three 150 um2 bars that overlap by 50 um2, and the centre lead
-    assert area(turns, turns_cell, "TopMetal1") == pytest.approx(2 * 4 * 5)
-    assert area(turns, turns_cell, "TopMetal2") == pytest.approx(3 * 150 - 50 + 4 * 29)
+    assert area(turns, turns_cell, "TopMetal1") == pytest.approx(2 * 4 * 7)
+    assert area(turns, turns_cell, "TopMetal2") == pytest.approx(3 * 150 - 50 + 4 * 29 + 2 * 16)
+
+
+@pytest.mark.parametrize("extra,found", [
+    ([("Metal3", [-30, 20, 30, 21])], "Metal3"),
+    ([("TopMetal2", [4, 12, 8, 14])], "TopMetal2 apart from the turns"),
+    ([("TopMetal1", [-5, 12, 5, 14]), ("TopVia2", [-4, 12.5, -3, 13.5])], "TopMetal1 and TopVia2 apart"),
+])
+def test_metal_of_another_net_under_the_spiral_fails(tmp_path, extra, found):
+    gds = toy_layout(tmp_path / "toy.gds", extra=extra)
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.split_layout(gds, toy_manifest())
 
 
 def test_spiral_without_marker_or_turns_fails(tmp_path):
