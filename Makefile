@@ -8,7 +8,7 @@ SOURCES := $(shell find routedtank -name '*.py') $(PARAMS)
 CHAR := build/char/varactor_card.rst build/char/varactor_cv.csv build/char/pmos_bias.csv
 SIZING := build/sizing/qvco_sizes.toml
 # every cell with a layout, and those that the project extracts itself because they hold a spiral
-LAYOUT_CELLS := switch_pair varactor_pair mim_pair spiral
+LAYOUT_CELLS := switch_pair varactor_pair mim_pair spiral cg_pair
 EXTRACTED := build/pex/spiral.spice
 # the cores that this process may use, so that a run pinned with taskset starts no more
 # test workers than it has cores; each file's tests stay in one worker
@@ -51,13 +51,14 @@ sizing: $(SIZING)
 $(SIZING): $(SOURCES) $(wildcard benches/char/*.sp) build/char/pmos_bias.csv
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.sizing --params $(PARAMS) --char build/char --out build/sizing > /dev/null
 
-# the lock, offset and coupling studies of the schematic, outside CI (about an
+# the lock, offset, coupling and spiral studies of the schematic, outside CI (about an
 # hour on 3 cores with 50 ns lock runs); the coupling study fails while a variant
 # it runs does not oscillate
 study: build/views.stamp
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.lock --out build/study/lock --stop-ns 50
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.offset --out build/study/offset
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.coupling --out build/study/coupling
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.analysis.spirals --out build/study/spirals --spacings 1.2,2,3,4
 
 setup: $(VENV)/installed.stamp
 

@@ -7,12 +7,13 @@ import pytest
 from conftest import ROOT, manifest_of, run_script
 from layout_checks import flat_region, read, unringed_wells, wells_per_hole
 from routedtank import params, tech
-from routedtank.blocks.qvco import MIM_PAIR_PORTS, SPIRAL_PORTS, SWITCH_PAIR_PORTS, VARACTOR_PAIR_PORTS
+from routedtank.blocks.qvco import (CG_PAIR_PORTS, MIM_PAIR_PORTS, SPIRAL_PORTS, SWITCH_PAIR_PORTS,
+                                    VARACTOR_PAIR_PORTS)
 
 SIZED = params.load(ROOT / "params" / "qvco.toml")
 
 CELLS = {"switch_pair": SWITCH_PAIR_PORTS, "varactor_pair": VARACTOR_PAIR_PORTS,
-         "mim_pair": MIM_PAIR_PORTS, "spiral": SPIRAL_PORTS}
+         "mim_pair": MIM_PAIR_PORTS, "spiral": SPIRAL_PORTS, "cg_pair": CG_PAIR_PORTS}
 
 
 def centroid(boxes):

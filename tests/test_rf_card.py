@@ -9,6 +9,7 @@ from routedtank.netlist import NetlistError, Subckt, off_rf_card
 TANK_AND_COUPLING = {
     "switch_pair": ["XP", "XN", "A", "B"],
     "varactor_pair": ["IP", "IN", "C", "D"],
+    "cg_pair": ["IP", "IN", "XP", "XN"],
     "qvco": ["IP", "IN", "QP", "QN", "X1P", "X1N", "X2P", "X2N", "A", "B", "C", "D", "T1", "T2", "VB1", "VB2"],
 }
 
@@ -53,6 +54,7 @@ def test_the_mirror_and_its_follower_stay_on_the_default_card(built):
     ("varactor_pair", "c_var0", " rfmode=0"),
     ("switch_pair", "A_right", ""),
     ("switch_pair", "B_left", " rfmode=0"),
+    ("cg_pair", "M2_right", ""),
 ])
 def test_a_device_left_on_the_default_card_is_found(built, tmp_path, cell, device, edit):
     lines = (built / "schematic" / f"{cell}.spice").read_text().splitlines()

@@ -12,10 +12,12 @@ SWITCH_PAIR_PORTS = ["VDD", "VSS", "XP", "XN", "A", "B"]
 VARACTOR_PAIR_PORTS = ["VTUNE", "IP", "IN", "C", "D", "VSS"]
 MIM_PAIR_PORTS = ["IP", "IN", "XP", "XN", "VSS"]
 SPIRAL_PORTS = ["LA", "LB", "LC", "VSS"]
+CG_PAIR_PORTS = ["IP", "IN", "XP", "XN", "VB", "VSS"]
 
 # tank and coupling nets, whose devices take the kit's RF card
 SWITCH_PAIR_RF_NETS = ["XP", "XN", "A", "B"]
 VARACTOR_PAIR_RF_NETS = ["IP", "IN", "C", "D"]
+CG_PAIR_RF_NETS = ["IP", "IN", "XP", "XN"]
 
 ARRAY_GAP = 2.0
 
@@ -66,6 +68,33 @@ def switch_pair(layout, params):
     subckt.instances = list(pair.subckt.instances)
     use_rf_card(subckt, SWITCH_PAIR_RF_NETS)
     manifest.update({"cell": "switch_pair", "ports": SWITCH_PAIR_PORTS})
+    return Drawn(top, subckt, manifest)
+
+
+def cg_pair(layout, params):
+    """M1 and M2 of one core, each in n-wells tied to its own source: M1 on XP, M2 on XN."""
+    gate = params["common_gate"]
+    if gate["instances"] != 2:
+        raise ValueError(f"cg_pair draws each device as two halves, not {gate['instances']} instances")
+    switch = params["switch"]
+    sizes = {"w": gate["w"], "l": switch["l"], "finger_w": switch["finger_w"],
+             "dummy_fingers": switch["dummy_fingers"]}
+    # the dummies and their wells go on VB rather than XP or XN, so that both
+    # sources carry the same load
+    pair = pmos_pair(layout, "cg_pair_devices",
+                     {"label": "M1", "drain": "IP", "gate": "VB", "source": "XP", "bulk": "XP"},
+                     {"label": "M2", "drain": "IN", "gate": "VB", "source": "XN", "bulk": "XN"},
+                     None, sizes, params["layout"], split_wells=True, dummy="VB")
+    top = layout.create_cell("cg_pair")
+    place(top, pair.cell)
+    manifest = dict(pair.manifest, coupling_wells=[])
+    label_tracks(top, manifest["tracks"], ["IP", "IN", "XP", "XN", "VB"])
+    ring_label(top, manifest["rings"][0])
+
+    subckt = Subckt("cg_pair", CG_PAIR_PORTS)
+    subckt.instances = list(pair.subckt.instances)
+    use_rf_card(subckt, CG_PAIR_RF_NETS)
+    manifest.update({"cell": "cg_pair", "ports": CG_PAIR_PORTS})
     return Drawn(top, subckt, manifest)
 
 
@@ -221,7 +250,8 @@ def spiral(layout, params):
     return drawn
 
 
-CELLS = {"switch_pair": switch_pair, "varactor_pair": varactor_pair, "mim_pair": mim_pair, "spiral": spiral}
+CELLS = {"switch_pair": switch_pair, "varactor_pair": varactor_pair, "mim_pair": mim_pair, "spiral": spiral,
+         "cg_pair": cg_pair}
 
 
 QVCO_PORTS = ["VDD", "VSS", "EN", "IBIAS", "VTUNE", "IP", "IN", "QP", "QN"]

@@ -20,8 +20,8 @@ the kit's devices (`make char`, from the decks in `benches/char/`) and the
 hand sizing of the QVCO (`make sizing`), and prints the sizing table. `make
 views` copies what the build derived into the committed files that signoff
 compares (`views/`, `doc/sizing.txt`, `doc/varactor_card.rst` and
-`params/qvco_sizes.toml`). `make study` runs the lock, offset and coupling
-studies of the QVCO schematic, outside CI. `make check` ends with
+`params/qvco_sizes.toml`). `make study` runs the lock, offset, coupling and
+spiral coupling studies of the QVCO schematic, outside CI. `make check` ends with
 `signoff run signoff/lo.toml`, whose last line is the verdict. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `.ci/run` prints first.
@@ -56,14 +56,14 @@ and fault that is not met or not built yet.
 | Path | Content |
 |---|---|
 | `routedtank/primitives/` | guard ring, PMOS pair, varactor array, MIM array, spiral and the mirrored router |
-| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair`, `varactor_pair`, `mim_pair` and `spiral`, and the schematic of the whole QVCO |
+| `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair`, `cg_pair`, `varactor_pair`, `mim_pair` and `spiral`, and the schematic of the whole QVCO |
 | `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell |
 | `routedtank/geometry.py` | the geometric check of guard rings, matched groups and route pairs, run by `make` on every cell |
 | `routedtank/extract.py`, `magic/extract.tcl` | the project's extraction of cells that hold a spiral, into `build/pex/` |
 | `routedtank/characterise/` | ngspice characterisation runs of the kit's devices |
-| `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit) and `inductor.py` (spiral model) |
+| `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit), `inductor.py` (spiral model) and `mutual.py` (mutual inductance of two spirals) |
 | `routedtank/measure.py` | the post script of the tran and tune benches |
-| `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, the coupling, lock and offset studies of the schematic, the split variant of the schematic, and the tables of the design attempts' runs |
+| `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, the coupling, lock, offset and spiral coupling studies of the schematic, the split variant of the schematic, and the tables of the design attempts' runs |
 | `benches/` | the signoff benches `tran.sp` and `tune.sp` |
 | `benches/char/`, `benches/study/` | the ngspice decks of the characterisation, the sizing and the studies |
 | `params/qvco.toml` | inputs of the sizing and layout settings of the QVCO |
