@@ -1,7 +1,8 @@
-# Magic R and C extraction of one flat cell, for routedtank.extract.
+# Magic device, R and C extraction of one flat cell, for routedtank.extract.
 # Reads the GDS and the cell named by the environment variables RT_GDS and
 # RT_TOP, writes RT_TOP.spice in the working folder, and prints
-# "ROUTEDTANK EXTRACT DONE" only when every step has run.
+# "ROUTEDTANK EXTRACT DONE" only when every step has run. RT_TOP.ext and
+# RT_TOP.res.ext stay beside it, because they give each device's position.
 crashbackups stop
 if {[catch {
     drc off

@@ -6,6 +6,10 @@ spiral comes back as its model's instance between its terminal nets. Its own
 capacitance to the substrate, from Magic's extraction of the turns alone, is
 split evenly over its three terminals. Each coupling well gets its n-well to
 substrate capacitance, which neither Magic nor the kit's models give.
+
+Magic writes one device for each finger on the kit's default card. Each drawn
+device comes back instead as the schematic's instance, with its fingers and
+its RF card, on the nodes of one of its fingers in Magic's R network.
 """
 
 import argparse
@@ -15,7 +19,9 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -39,6 +45,17 @@ CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "V
 # the layers that inductor3 draws its turns in
 TURN_LAYERS = ["TopMetal1", "TopVia2", "TopMetal2"]
 LABEL_LAYERS = {"TopMetal1": "TopMetal1.text", "TopMetal2": "TopMetal2.text"}
+
+# the device models that Magic extracts on this kit, the manifest box that holds each,
+# and the orders in which Magic's nodes may meet the model's terminals; drain and
+# source are interchangeable, the plates of a MIM capacitor are not
+MODELS = {
+    "sg13_lv_pmos": ("activ", [(0, 1, 2, 3), (2, 1, 0, 3)]),
+    "sg13_lv_nmos": ("activ", [(0, 1, 2, 3), (2, 1, 0, 3)]),
+    "cap_cmim": ("mim", [(0, 1)]),
+}
+# micrometres between the size of a drawn device and its schematic instance
+SIZE_TOLERANCE_UM = 1e-3
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -112,8 +129,21 @@ def two_terminal(fields):
     return fields[0], fields[1], fields[2], spice_value(fields[3])
 
 
+class Device(NamedTuple):
+    """One device of Magic's, at the centre of the corner box that its .ext line gives, in um."""
+    model: str
+    x: float
+    y: float
+    nodes: tuple
+    w: float
+    l: float
+
+    def where(self):
+        return f"{self.model} at ({self.x:.3f}, {self.y:.3f}) um"
+
+
 def magic_netlist(path, top):
-    """Ports and R and C elements of Magic's netlist of top."""
+    """Ports, R and C elements, and the device lines of Magic's netlist of top."""
     try:
         subckts = read_subckts(Path(path).read_text())
     except FileNotFoundError:
@@ -122,11 +152,107 @@ def magic_netlist(path, top):
     if len(matches) != 1:
         raise ExtractError(f"Magic's netlist {path} has no subcircuit {top}")
     ports, elements = subckts[matches[0]]
-    devices = [fields[0] for fields in elements if fields[0][0].upper() not in "RC"]
-    if devices:
-        raise ExtractError(f"Magic found {len(devices)} devices in {top} ({', '.join(devices[:3])}); "
-                           "the project's extraction maps no devices yet")
-    return ports, [two_terminal(fields) for fields in elements]
+    others = [fields[0] for fields in elements if fields[0][0].upper() not in "RCX"]
+    if others:
+        raise ExtractError(f"Magic wrote {len(others)} elements in {top} that are neither R, C nor a subcircuit "
+                           f"device ({', '.join(others[:3])})")
+    devices = [fields for fields in elements if fields[0][0].upper() == "X"]
+    return ports, [two_terminal(fields) for fields in elements if fields[0][0].upper() != "X"], devices
+
+
+def ext_unit(text, path):
+    """Micrometres in one unit of a .ext file, from its scale line (the third figure is in centimicrons)."""
+    scales = [line.split() for line in text.splitlines() if line.startswith("scale ")]
+    try:
+        unit = float(scales[0][3]) / 100
+    except (IndexError, ValueError):
+        unit = math.nan
+    if not (math.isfinite(unit) and unit > 0):
+        raise ExtractError(f"{path} has no readable scale line")
+    return unit
+
+
+def ext_records(text, path):
+    """{(model, box): (parameters, node names in Magic's netlist order)} of the device lines of a .ext file."""
+    records = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "device":
+            continue
+        if len(fields) < 8:
+            raise ExtractError(f"{path}: device line '{line}' is cut short")
+        kind, model = fields[1], fields[2]
+        if model not in MODELS:
+            raise ExtractError(f"Magic found a {model} in {path}, which the project's extraction does not handle "
+                               f"(only {', '.join(MODELS)})")
+        try:
+            box = tuple(int(value) for value in fields[3:7])
+        except ValueError:
+            raise ExtractError(f"{path}: device line '{line}' has no box") from None
+        rest = fields[7:]
+        parameters = {}
+        while rest and not rest[0].startswith('"'):
+            key, _, value = rest.pop(0).partition("=")
+            parameters[key] = value
+        if not rest or (len(rest) - 1) % 3:
+            raise ExtractError(f"{path}: device line '{line}' has no substrate or a cut terminal")
+        substrate, terminals = rest[0].strip('"'), [name.strip('"') for name in rest[1::3]]
+        # Magic's netlist writes a MOS as its second diffusion, gate, first diffusion and body, and a
+        # capacitor as its two plates
+        if kind == "msubckt" and len(terminals) == 3:
+            nodes = (terminals[2], terminals[0], terminals[1], substrate)
+        elif kind == "csubckt" and len(terminals) == 2 and substrate == "None":
+            nodes = tuple(terminals)
+        else:
+            raise ExtractError(f"{path}: the {model} line '{line}' is not a {kind} as expected")
+        if (model, box) in records:
+            raise ExtractError(f"{path} holds two {model} at {box}")
+        records[(model, box)] = (parameters, nodes)
+    return records
+
+
+def ext_devices(folder, top, netlist_devices):
+    """Magic's devices of top, from its .ext file with the R network's node names from its .res.ext."""
+    path = Path(folder) / f"{top}.ext"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ExtractError(f"Magic wrote no {path}") from None
+    unit = ext_unit(text, path)
+    renamed = {}
+    resistance = path.with_suffix(".res.ext")
+    if resistance.is_file():
+        renamed = ext_records(resistance.read_text(), resistance)
+
+    devices = []
+    for (model, box), (parameters, nodes) in ext_records(text, path).items():
+        if (model, box) in renamed:
+            nodes = renamed[(model, box)][1]
+        try:
+            w, l = (float(parameters[key]) * unit for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise ExtractError(f"{path}: the {model} at {box} has no w and l") from None
+        devices.append(Device(model, (box[0] + box[2]) / 2 * unit, (box[1] + box[3]) / 2 * unit, nodes, w, l))
+
+    # the netlist must hold the same devices on the same nodes, drain and source either way round
+    def either_way(model, nodes):
+        if model not in MODELS or any(len(order) != len(nodes) for order in MODELS[model][1]):
+            return model, tuple(nodes)
+        return model, min(tuple(nodes[k] for k in order) for order in MODELS[model][1])
+
+    written = Counter()
+    for fields in netlist_devices:
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if len(nodes) < 2:
+            raise ExtractError(f"Magic's device line '{' '.join(fields)}' names no model")
+        written[either_way(nodes[-1], nodes[:-1])] += 1
+    drawn = Counter(either_way(device.model, device.nodes) for device in devices)
+    if written != drawn:
+        extra = sorted((written - drawn).elements())[:2]
+        lost = sorted((drawn - written).elements())[:2]
+        raise ExtractError(f"Magic's netlist of {top} and {path} disagree: only in the netlist {extra}, "
+                           f"only in the .ext {lost}")
+    return devices
 
 
 # layout
@@ -281,6 +407,173 @@ def spiral_instance(elements, spiral):
     return " ".join(fields)
 
 
+# devices
+
+def place_devices(devices, manifest):
+    """{manifest device: its Magic devices}, each Magic device inside exactly one box of its kind."""
+    found = {name: [] for name in manifest["devices"]}
+    outside = []
+    for device in devices:
+        kind = MODELS[device.model][0]
+        holders = [name for name, entry in manifest["devices"].items()
+                   if entry["kind"] == kind and entry["box"][0] <= device.x <= entry["box"][2]
+                   and entry["box"][1] <= device.y <= entry["box"][3]]
+        if len(holders) > 1:
+            raise ExtractError(f"Magic's {device.where()} lies in the {kind} boxes of {' and '.join(holders)}")
+        if holders:
+            found[holders[0]].append(device)
+        else:
+            outside.append(device)
+    if outside:
+        raise ExtractError(f"{len(outside)} of Magic's devices lie in no device box of the manifest: "
+                           f"{', '.join(device.where() for device in outside[:3])}")
+    missing = [name for name, fingers in found.items() if not fingers]
+    if missing:
+        raise ExtractError(f"Magic found no device in the box of {', '.join(missing)}")
+    return found
+
+
+def magic_nets(ports, elements, devices):
+    """{node: net} of Magic's netlist, where a net holds the nodes that its resistors join.
+
+    A net is named by its first port, or else by its first node in sorted order.
+    """
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for node in ports:
+        root(node)
+    for device in devices:
+        for node in device.nodes:
+            root(node)
+    for name, first, second, _ in elements:
+        if name[0].upper() == "R":
+            parent[root(first)] = root(second)
+        else:
+            for node in (first, second):
+                root(node)
+    members = {}
+    for node in sorted(parent):
+        members.setdefault(root(node), []).append(node)
+    names = {}
+    for nodes in members.values():
+        named = [port for port in ports if port in nodes]
+        for node in nodes:
+            names[node] = named[0] if named else nodes[0]
+    return names
+
+
+class Binding:
+    """Which of Magic's nets carries each schematic net; no Magic net carries two."""
+
+    def __init__(self, nets):
+        self.nets = nets
+        self.carrier = {}
+
+    def clash(self, net, node):
+        """Why node cannot carry the schematic's net, or '' where it can."""
+        if node not in self.nets:
+            return f"Magic's netlist has no node {node}"
+        magic = self.nets[node]
+        if net in self.carrier and self.carrier[net] != magic:
+            return f"{node} is on Magic's net {magic}, but {net} is on {self.carrier[net]}"
+        others = [other for other, carrier in self.carrier.items() if carrier == magic and other != net]
+        if others:
+            return f"{node} is on Magic's net {magic}, which carries {others[0]}"
+        return ""
+
+    def bind(self, net, node, where):
+        problem = self.clash(net, node)
+        if problem:
+            raise ExtractError(f"{where}: schematic net {net}: {problem}")
+        self.carrier[net] = self.nets[node]
+
+    def fit(self, device, nets):
+        """Magic's nodes of device in the order of the schematic's nets, or the reasons that no order fits."""
+        reasons = []
+        for order in MODELS[device.model][1]:
+            nodes = [device.nodes[k] for k in order]
+            trial = Binding(self.nets)
+            trial.carrier = dict(self.carrier)
+            problems = []
+            for net, node in zip(nets, nodes):
+                problem = trial.clash(net, node)
+                if problem:
+                    problems.append(f"{net}: {problem}")
+                else:
+                    trial.carrier[net] = self.nets[node]
+            if not problems:
+                self.carrier = trial.carrier
+                return nodes, []
+            reasons.append(", ".join(problems))
+        return None, reasons
+
+
+def parameters_of(fields):
+    return {key.lower(): value for key, _, value in (field.partition("=") for field in fields if "=" in field)}
+
+
+def check_size(instance, fields, fingers):
+    """The fingers that Magic found must add up to the schematic's w, l and ng."""
+    parameters = parameters_of(fields)
+    try:
+        w, l = (spice_value(parameters[key]) * 1e6 for key in ("w", "l"))
+    except KeyError:
+        raise ExtractError(f"the schematic's {instance} has no w or l") from None
+    fingers_wanted = spice_value(parameters.get("ng", "1"))
+    if fingers_wanted != int(fingers_wanted) or fingers_wanted < 1:
+        raise ExtractError(f"the schematic's {instance} has ng={parameters['ng']}, not a whole number of fingers")
+    fingers_wanted = int(fingers_wanted)
+    drawn = sum(finger.w for finger in fingers)
+    lengths = sorted({round(finger.l, 4) for finger in fingers})
+    if (len(fingers) != fingers_wanted or abs(drawn - w) > SIZE_TOLERANCE_UM
+            or any(abs(length - l) > SIZE_TOLERANCE_UM for length in lengths)):
+        raise ExtractError(f"{instance} is w={w:.4g}u l={l:.4g}u ng={fingers_wanted} in the schematic, but Magic "
+                           f"found {len(fingers)} fingers, w={drawn:.4g}u in all, l={' and '.join(map(str, lengths))}u")
+
+
+def centre_finger(fingers, box):
+    """The finger nearest the centre of the device's box, the lower and then the left one on a tie."""
+    x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    return min(fingers, key=lambda finger: (round(math.hypot(finger.x - x, finger.y - y), 6), finger.y, finger.x))
+
+
+def device_instances(found, manifest, elements, binding):
+    """The schematic's line of each drawn device, on the nodes of its centre finger."""
+    lines = {fields[0].upper(): fields for fields in elements}
+    written = []
+    for name, fingers in found.items():
+        instance = f"X{name}"
+        fields = lines.get(instance.upper())
+        if fields is None:
+            raise ExtractError(f"the schematic has no instance {instance} of the drawn device {name}")
+        model = fingers[0].model
+        count = len(fingers[0].nodes)
+        nets, rest = fields[1:1 + count], fields[1 + count:]
+        if len(nets) < count or any("=" in net for net in nets) or not rest or rest[0] != model:
+            raise ExtractError(f"the schematic's {instance} is '{' '.join(fields)}', not the {model} that is drawn")
+        check_size(instance, fields, fingers)
+
+        # the centre finger first, so that it sets the nets, then every finger against them
+        chosen = centre_finger(fingers, manifest["devices"][name]["box"])
+        nodes = None
+        for finger in [chosen] + [finger for finger in fingers if finger is not chosen]:
+            placed, reasons = binding.fit(finger, nets)
+            if placed is None:
+                turned = f"; with drain and source swapped, {reasons[1]}" if len(reasons) > 1 else ""
+                raise ExtractError(f"{instance} ({' '.join(nets)}): Magic's {finger.where()} does not fit the "
+                                   f"schematic's nets ({reasons[0]}{turned})")
+            nodes = nodes or placed
+        written.append(" ".join([fields[0], *nodes, *rest]))
+    return written
+
+
 # magic
 
 def run_magic(gds, top, folder, script=MAGIC_SCRIPT):
@@ -294,7 +587,8 @@ def run_magic(gds, top, folder, script=MAGIC_SCRIPT):
     if not Path(script).is_file():
         raise ExtractError(f"the Magic script {script} is missing")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{top}.spice").unlink(missing_ok=True)
+    for suffix in (".spice", ".ext", ".res.ext"):
+        (folder / f"{top}{suffix}").unlink(missing_ok=True)
     env = dict(os.environ, RT_GDS=str(Path(gds).resolve()), RT_TOP=top, PDK="ihp-sg13g2")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())]
     try:
@@ -314,7 +608,9 @@ def run_magic(gds, top, folder, script=MAGIC_SCRIPT):
 
 def turns_capacitance(path, top):
     """Capacitance of the turns alone, all of it to the substrate since the turns are one net."""
-    _, elements = magic_netlist(path, top)
+    _, elements, devices = magic_netlist(path, top)
+    if devices:
+        raise ExtractError(f"Magic found devices on the turns of {top}")
     farads = sum(value for name, first, second, value in elements if name[0].upper() == "C" and first != second)
     if farads <= 0:
         raise ExtractError(f"Magic found no capacitance on the turns of {top}")
@@ -323,13 +619,15 @@ def turns_capacitance(path, top):
 
 # netlist
 
-def netlist(cell, ports, magic_elements, spirals, wells, substrate, sources):
+def netlist(cell, ports, magic_elements, devices, spirals, wells, substrate, sources):
     lines = [f"* {cell}, extracted by routedtank.extract from {sources}",
-             "* Magic's R and C of the layout without the spiral turns, the spiral's model instance,",
-             "* the turns' own capacitance split over their terminals, and the coupling wells' junctions",
+             "* Magic's R and C of the layout without the spiral turns, each drawn device as its schematic",
+             "* instance, the spiral's model instance, the turns' own capacitance split over their terminals,",
+             "* and the coupling wells' junctions",
              f".subckt {cell} {' '.join(ports)}"]
     for name, first, second, value in magic_elements:
         lines.append(f"{name} {first} {second} {value:.6g}")
+    lines.extend(devices)
     for spiral, instance, farads in spirals:
         lines.append(instance)
         for terminal in SPIRAL_TERMINALS[:3]:
@@ -341,11 +639,25 @@ def netlist(cell, ports, magic_elements, spirals, wells, substrate, sources):
     return "\n".join(lines) + "\n"
 
 
+def bind_nets(binding, ports, spirals):
+    for port in ports:
+        binding.bind(port, port, f"port {port}")
+    for spiral in spirals:
+        for terminal in SPIRAL_TERMINALS:
+            net = spiral["terminals"][terminal]
+            binding.bind(net, net, f"spiral {spiral['name']} terminal {terminal}")
+
+
 def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS", script=MAGIC_SCRIPT):
     cell = cell or Path(gds).stem
     manifest = read_manifest(manifest_path, cell)
     ports, elements = schematic_of(schematic, cell)
     instances = [spiral_instance(elements, spiral) for spiral in manifest["spirals"]]
+    drawn = {f"X{name}".upper() for name in manifest["devices"]} | {f"X{spiral['name']}".upper()
+                                                                     for spiral in manifest["spirals"]}
+    undrawn = [fields[0] for fields in elements if fields[0].upper() not in drawn]
+    if undrawn:
+        raise ExtractError(f"the schematic's {', '.join(undrawn)} stand for no device or spiral of the manifest")
 
     layout, top, alone = split_layout(gds, manifest)
     wells = well_capacitance(layout, top, manifest)
@@ -360,16 +672,22 @@ def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS"
         turns.write(str(path))
         spirals.append((spiral, instance, turns_capacitance(run_magic(path, name, work / name, script), name)))
 
-    magic_ports, magic_elements = magic_netlist(run_magic(copy, cell, work / cell, script), cell)
+    magic_ports, magic_elements, magic_lines = magic_netlist(run_magic(copy, cell, work / cell, script), cell)
+    devices = ext_devices(work / cell, cell, magic_lines)
     nodes = set(magic_ports) | {node for _, first, second, _ in magic_elements for node in (first, second)}
     lost = [port for port in ports if port not in nodes]
     if lost:
         raise ExtractError(f"Magic's netlist of {cell} has no net {', '.join(lost)}")
 
-    text = netlist(cell, ports, magic_elements, spirals, wells, substrate, f"{gds} and {manifest_path}")
+    found = place_devices(devices, manifest)
+    binding = Binding(magic_nets(magic_ports, magic_elements, devices))
+    bind_nets(binding, ports, manifest["spirals"])
+    kept = device_instances(found, manifest, elements, binding)
+
+    text = netlist(cell, ports, magic_elements, kept, spirals, wells, substrate, f"{gds} and {manifest_path}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
-    return spirals, wells, magic_elements
+    return spirals, wells, magic_elements, kept
 
 
 def main(argv=None):
@@ -384,13 +702,14 @@ def main(argv=None):
     parser.add_argument("--magic-script", default=str(MAGIC_SCRIPT))
     args = parser.parse_args(argv)
     try:
-        spirals, wells, magic_elements = extract(args.gds, args.manifest, args.schematic, args.out, args.work,
-                                                 args.cell, args.substrate, args.magic_script)
+        spirals, wells, magic_elements, kept = extract(args.gds, args.manifest, args.schematic, args.out,
+                                                       args.work, args.cell, args.substrate, args.magic_script)
     except (ExtractError, geometry.CheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     wiring = sum(value for name, first, second, value in magic_elements if name[0].upper() == "C" and first != second)
-    print(f"{args.out}: {len(magic_elements)} R and C from Magic ({wiring * 1e15:.4g} fF)")
+    print(f"{args.out}: {len(magic_elements)} R and C from Magic ({wiring * 1e15:.4g} fF), "
+          f"{len(kept)} devices as their schematic instances")
     for spiral, _, farads in spirals:
         print(f"  spiral {spiral['name']}: turns {farads * 1e15:.4g} fF to {spiral['terminals']['B']}, "
               f"{farads / 3 * 1e15:.4g} fF on each terminal")

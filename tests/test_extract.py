@@ -4,7 +4,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, manifest_of
 from routedtank import extract, tech
 
 # the kit's Magic extraction rules for the top metals to substrate, in aF/um2 and aF/um
@@ -95,9 +95,13 @@ def test_broken_netlist_fails(text):
         extract.read_subckts(text)
 
 
-def test_magic_devices_are_refused(tmp_path):
-    path = write(tmp_path, "toy.spice", ".subckt toy A B\nC0 A B 1f\nXM1 A B A A sg13_lv_pmos w=1u l=0.13u\n.ends\n")
-    with pytest.raises(extract.ExtractError, match="maps no devices"):
+def test_magic_netlist_keeps_device_lines_and_refuses_other_elements(tmp_path):
+    path = write(tmp_path, "toy.spice", ".subckt toy A B\nC0 A B 1f\nX0 A B A A sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    ports, elements, devices = extract.magic_netlist(path, "toy")
+    assert elements == [("C0", "A", "B", pytest.approx(1e-15))]
+    assert devices == [["X0", "A", "B", "A", "A", "sg13_lv_pmos", "w=1u", "l=0.13u"]]
+    path = write(tmp_path, "diode.spice", ".subckt toy A B\nD0 A B dantenna\n.ends\n")
+    with pytest.raises(extract.ExtractError, match="neither R, C nor"):
         extract.magic_netlist(path, "toy")
 
 
@@ -226,6 +230,146 @@ def test_garbled_spiral_in_manifest_fails(tmp_path, change):
         extract.read_manifest(path, "toy")
 
 
+# devices
+
+EXT = """scale 1000 1 0.5
+device msubckt sg13_lv_pmos 200 300 201 301 l=26 w=800 "B" "G" 52 0 "D" 800 0 "S" 800 30400,876
+device csubckt cap_cmim 1000 -1000 1001 -999 w=1868 l=1868 "None" "P" 6960 0 "M" 0 4443664,21872
+"""
+RES_EXT = """scale 1000 1 0.5
+device msubckt sg13_lv_pmos 200 300 201 301  "B.t0" "G.t0" 52 0 "D.t0" 800 0 "S.t0" 800 30400,876
+"""
+NETLIST_DEVICES = [["X0", "S.t0", "G.t0", "D.t0", "B.t0", "sg13_lv_pmos", "w=4u", "l=0.13u"],
+                   ["X1", "P", "M", "cap_cmim", "w=9.34u", "l=9.34u"]]
+
+DEVICES = """* toy
+.subckt toy D G S B
+XM1 D G S B sg13_lv_pmos w=2u l=0.13u ng=2 rfmode=1
+XM2 S G D B sg13_lv_pmos w=1u l=0.13u rfmode=1
+.ends toy
+"""
+NETWORK = [("R0", "D", "D.t0", 1.0), ("R1", "D", "D.t1", 1.0), ("R2", "G", "G.t0", 1.0),
+           ("R3", "S", "S.t0", 1.0), ("R4", "S", "S.t1", 1.0), ("R5", "B", "B.t0", 1.0), ("C0", "D", "S", 1e-15)]
+
+
+def finger(x, nodes, w=1.0, model="sg13_lv_pmos"):
+    return extract.Device(model, x, 1.0, tuple(nodes.split()), w, 0.13)
+
+
+def fingers(**changes):
+    drawn = {"left": finger(0.7, "D.t0 G.t0 S.t0 B.t0"), "right": finger(1.5, "S.t1 G.t0 D.t1 B.t0"),
+             "M2": finger(5.0, "S.t0 G.t0 D.t0 B.t0")}
+    drawn.update(changes)
+    return [device for device in drawn.values() if device is not None]
+
+
+def keep(devices, schematic=DEVICES, network=NETWORK):
+    manifest = {"devices": {"M1": {"group": "", "kind": "activ", "box": [0.0, 0.0, 2.0, 2.0]},
+                            "M2": {"group": "", "kind": "activ", "box": [4.0, 0.0, 6.0, 2.0]}}}
+    ports, elements = extract.read_subckts(schematic)["toy"]
+    found = extract.place_devices(devices, manifest)
+    binding = extract.Binding(extract.magic_nets(ports, network, devices))
+    extract.bind_nets(binding, ports, [])
+    return extract.device_instances(found, manifest, elements, binding)
+
+
+def test_ext_gives_position_size_and_the_r_network_nodes(tmp_path):
+    write(tmp_path, "toy.ext", EXT)
+    write(tmp_path, "toy.res.ext", RES_EXT)
+    mos, cap = extract.ext_devices(tmp_path, "toy", NETLIST_DEVICES)
+    # 0.005 um a unit; the netlist puts the second diffusion first
+    assert mos == ("sg13_lv_pmos", pytest.approx(1.0025), pytest.approx(1.5025), ("S.t0", "G.t0", "D.t0", "B.t0"),
+                   pytest.approx(4.0), pytest.approx(0.13))
+    assert cap == ("cap_cmim", pytest.approx(5.0025), pytest.approx(-4.9975), ("P", "M"), pytest.approx(9.34),
+                   pytest.approx(9.34))
+
+
+@pytest.mark.parametrize("ext,lines,found", [
+    (None, NETLIST_DEVICES, "wrote no"),
+    (EXT.replace("scale 1000 1 0.5", "scale 1000 1"), NETLIST_DEVICES, "no readable scale"),
+    (EXT.replace(' 4443664,21872', ""), NETLIST_DEVICES, "cut terminal"),
+    (EXT.replace("w=800 ", ""), NETLIST_DEVICES, "no w and l"),
+    (EXT, NETLIST_DEVICES[:1], "disagree"),
+    (EXT, NETLIST_DEVICES[:1] + [["X1", "M", "P", "cap_cmim"]], "disagree"),
+])
+def test_missing_or_garbled_ext_fails(tmp_path, ext, lines, found):
+    if ext is not None:
+        write(tmp_path, "toy.ext", ext)
+        write(tmp_path, "toy.res.ext", RES_EXT)
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.ext_devices(tmp_path, "toy", lines)
+
+
+@pytest.mark.parametrize("line", ['device rsubckt rppd 0 0 1 1 w=100 l=400 "None" "A" 10 0 "B" 10 0',
+                                  'device msubckt sg13_hv_nmos 0 0 1 1 l=90 w=200 "VSS" "G" 1 0 "D" 1 0 "S" 1 0'])
+def test_unknown_device_kind_fails(tmp_path, line):
+    write(tmp_path, "toy.ext", EXT + line + "\n")
+    with pytest.raises(extract.ExtractError, match="does not handle"):
+        extract.ext_devices(tmp_path, "toy", NETLIST_DEVICES)
+
+
+def test_drawn_devices_keep_their_schematic_lines_on_the_centre_finger():
+    lines = keep(fingers())
+    assert lines == ["XM1 D.t0 G.t0 S.t0 B.t0 sg13_lv_pmos w=2u l=0.13u ng=2 rfmode=1",
+                     "XM2 S.t0 G.t0 D.t0 B.t0 sg13_lv_pmos w=1u l=0.13u rfmode=1"]
+    assert keep(fingers()[::-1]) == lines
+
+    # the finger at 1.5 um is now the nearer to the centre at 1 um, in either order
+    moved = fingers(left=finger(0.4, "D.t0 G.t0 S.t0 B.t0"))
+    assert keep(moved)[0] == keep(moved[::-1])[0] == "XM1 D.t1 G.t0 S.t1 B.t0 sg13_lv_pmos w=2u l=0.13u ng=2 rfmode=1"
+    tied = fingers(left=finger(0.5, "D.t0 G.t0 S.t0 B.t0"))
+    assert keep(tied)[0] == keep(tied[::-1])[0] == lines[0]
+
+
+def test_magic_device_outside_every_box_fails():
+    with pytest.raises(extract.ExtractError, match="in no device box.*3.000, 1.000"):
+        keep(fingers(stray=finger(3.0, "D.t0 G.t0 S.t0 B.t0")))
+    with pytest.raises(extract.ExtractError, match="in no device box"):
+        keep(fingers(M2=finger(5.0, "P M", model="cap_cmim")))
+
+
+def test_device_that_magic_did_not_find_fails():
+    with pytest.raises(extract.ExtractError, match="no device in the box of M2"):
+        keep(fingers(M2=None))
+
+
+def test_schematic_instance_missing_or_unlike_the_drawing_fails():
+    with pytest.raises(extract.ExtractError, match="no instance XM2"):
+        keep(fingers(), DEVICES.replace("XM2", "XM3"))
+    with pytest.raises(extract.ExtractError, match="not the sg13_lv_pmos"):
+        keep(fingers(), DEVICES.replace("B sg13_lv_pmos w=1u", "B sg13_lv_nmos w=1u"))
+    with pytest.raises(extract.ExtractError, match="ng=3 in the schematic, but Magic found 2 fingers,"):
+        keep(fingers(), DEVICES.replace("ng=2", "ng=3"))
+    with pytest.raises(extract.ExtractError, match="ng=1 in the schematic, but Magic found 1 fingers, w=2u"):
+        keep(fingers(M2=finger(5.0, "S.t0 G.t0 D.t0 B.t0", w=2.0)))
+    with pytest.raises(extract.ExtractError, match="not a whole number"):
+        keep(fingers(), DEVICES.replace("ng=2", "ng=1.5"))
+
+
+def test_schematic_element_without_a_drawn_device_fails(tmp_path):
+    manifest = write(tmp_path, "toy.json", toy_manifest())
+    extra = SCHEMATIC.replace(".ends", "XM9 LA LB LC VSS sg13_lv_pmos w=1u l=0.13u\n.ends")
+    schematic = write(tmp_path, "toy.spice", extra)
+    with pytest.raises(extract.ExtractError, match="XM9 stand for no device"):
+        extract.extract(toy_layout(tmp_path / "toy.gds"), manifest, schematic, tmp_path / "out.spice",
+                        tmp_path / "work")
+
+
+@pytest.mark.parametrize("devices,network,found", [
+    # gate and drain swapped on one finger
+    (fingers(right=finger(1.5, "S.t1 D.t1 G.t0 B.t0")), NETWORK, "XM1 .*at \\(1.500, 1.000\\) um does not fit"),
+    # the body on the source
+    (fingers(M2=finger(5.0, "S.t0 G.t0 D.t0 S.t1")), NETWORK, "XM2 .*does not fit"),
+    # a resistor that joins drain and source
+    (fingers(), NETWORK + [("R6", "D.t1", "S.t1", 1.0)], "port S: schematic net S: S is on Magic's net D"),
+    # a drain that Magic's network leaves apart from the port
+    (fingers(), NETWORK[1:], "XM1 .*D.t0 is on Magic's net D.t0, but D is on D"),
+])
+def test_terminals_joined_wrongly_fail(devices, network, found):
+    with pytest.raises(extract.ExtractError, match=found):
+        keep(devices, network=network)
+
+
 def test_cli_fails_on_missing_inputs(tmp_path, capsys):
     manifest = write(tmp_path, "toy.json", toy_manifest())
     schematic = write(tmp_path, "toy.spice", SCHEMATIC)
@@ -258,8 +402,9 @@ def test_magic_that_stops_early_fails(tmp_path):
 @magic
 def test_extraction_of_the_built_spiral(built, tmp_path):
     out = tmp_path / "spiral.spice"
-    spirals, wells, elements = extract.extract(built / "gds" / "spiral.gds", built / "manifest" / "spiral.json",
-                                               built / "schematic" / "spiral.spice", out, tmp_path / "work")
+    spirals, wells, elements, kept = extract.extract(built / "gds" / "spiral.gds",
+                                                     built / "manifest" / "spiral.json",
+                                                     built / "schematic" / "spiral.spice", out, tmp_path / "work")
     ports, lines = extract.read_subckts(out.read_text())["spiral"]
     assert ports == ["LA", "LB", "LC", "VSS"]
     instance = [fields for fields in lines if fields[0] == "XL1"]
@@ -269,7 +414,7 @@ def test_extraction_of_the_built_spiral(built, tmp_path):
     assert all(fields[2] == "VSS" for fields in lines if fields[0].startswith("Cturns_"))
     (_, _, total), = spirals
     assert turns["LA"] == turns["LB"] == turns["LC"] == pytest.approx(total / 3, rel=1e-5)
-    assert wells == {}
+    assert wells == {} and kept == []
 
     # the turns' capacitance against area and perimeter at the kit's Magic rules, by hand; Magic
     # comes out lower, since the turns shield each other's fringe and TopMetal2 covers TopMetal1
@@ -286,3 +431,34 @@ def test_extraction_of_the_built_spiral(built, tmp_path):
 def test_magic_script_is_committed():
     assert (ROOT / "magic" / "extract.tcl").is_file()
     assert extract.MAGIC_SCRIPT == ROOT / "magic" / "extract.tcl"
+
+
+@magic
+@pytest.mark.parametrize("cell,count,wells", [("switch_pair", 6, ["A", "B"]), ("varactor_pair", 30, ["C", "D"])])
+def test_extraction_keeps_every_drawn_device(built, tmp_path, cell, count, wells):
+    out = tmp_path / f"{cell}.spice"
+    *_, kept = extract.extract(built / "gds" / f"{cell}.gds", built / "manifest" / f"{cell}.json",
+                              built / "schematic" / f"{cell}.spice", out, tmp_path / "work")
+    _, lines = extract.read_subckts(out.read_text())[cell]
+    _, schematic = extract.read_subckts((built / "schematic" / f"{cell}.spice").read_text())[cell]
+
+    # exactly the schematic's instances, with its model and parameters, on nodes of Magic's network
+    instances = {fields[0]: fields for fields in lines if fields[0].startswith("X")}
+    assert len(instances) == len(kept) == len(schematic) == count
+    resistor_nodes = {node for fields in lines if fields[0].startswith("R") for node in fields[1:3]}
+    for fields in schematic:
+        line = instances[fields[0]]
+        assert line[5:] == fields[5:] and line[5] == "sg13_lv_pmos"
+        assert set(line[1:5]) <= resistor_nodes
+    tank = [fields for fields in instances.values() if not fields[0].startswith("Xdummy")]
+    assert tank and all(extract.parameters_of(fields)["rfmode"] == "1" for fields in tank)
+    assert {extract.parameters_of(fields)["ng"] for fields in tank} == {"16" if cell == "switch_pair" else "4"}
+
+    # the coupling wells' junctions against their manifest boxes, by hand
+    for net in wells:
+        boxes = [well["box"] for well in manifest_of(built, cell)["wells"] if well["net"] == net]
+        area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes)
+        perimeter = sum(2 * (x1 - x0 + y1 - y0) for x0, y0, x1, y1 in boxes)
+        (line,) = [fields for fields in lines if fields[0] == f"Cwell_{net}"]
+        assert line[1:3] == [net, "VSS"]
+        assert extract.spice_value(line[3]) == pytest.approx(area * 70.13e-18 + perimeter * 471.3e-18, rel=1e-5)
