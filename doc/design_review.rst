@@ -213,12 +213,18 @@ of the specification, is in place. Each case is listed in
        amplitude_mismatch limit. The extraction replaces the turns by two
        independent spiral instances, and Magic extracts no inductance.
      - blocks amplitude match and quadrature
-     - The mutual inductance is computed from the drawn spirals and included
-       as a coupling element between the two spiral models in the schematic
-       and extracted simulations. The spirals are spaced or reshaped until
-       the amplitude and quadrature rows pass with it.
-     - Not yet run. The spiral, the floorplan and the project's extraction
-       bring it (``cell:spiral``).
+     - The mutual inductance is computed from the drawn spirals
+       (``routedtank/mutual.py``). The spiral study adds it to the lock deck
+       and finds the phase pulled far more than the amplitudes (*QVCO*,
+       *Magnetic coupling of the spirals*). Spacing alone cannot close it,
+       so the floorplan needs spirals whose mutual inductance cancels. The
+       schematic and the extraction do not carry the coupling yet, because
+       ngspice 45 refuses a K inside a subcircuit that names the inductors
+       of an instance within it.
+     - ``tests/test_mutual.py`` (closed form and dipole field),
+       ``tests/test_spirals.py`` (the K elements in ngspice) and
+       ``doc/spirals.txt``. The floorplan of the QVCO brings the fix
+       (``cell:qvco``).
    * - 14
      - Mismatch is simulated only at VTUNE 0.6 V, because the Monte Carlo
        rows run there, and never at 1.2 V where the coupling is weakest. The
@@ -333,6 +339,15 @@ Faults found while drawing the cells.
      - None. The offset is common to all four C1, so it moves the frequency
        by less than 0.4 % and adds no offset between the cores.
      - signoff's lvs on ``mim_pair`` compares the units as drawn.
+   * - 7
+     - In ``cg_pair`` the IN track runs next to the VB track, so signoff's
+       extraction of the cell on e7dfd37 gives 36.4 fF of wiring on IP and
+       38.8 fF on IN (IN to VB 12.1 fF, IP to VB 7.8 fF). Each core's P and N sides differ by about 2.4 fF.
+     - small differential offset, equal in both cores
+     - None yet. Both cores use the same cell, so the I and Q tanks stay
+       equal. The track order of the PMOS pair is to be balanced when the
+       QVCO is routed.
+     - signoff's pex on ``cg_pair`` gives the wiring of each net.
 
 After the first landing
 -----------------------

@@ -54,6 +54,70 @@ to 1.2 V, because the inverted channel shields the well. The coupling is
 therefore weakest at the top of the tuning range, and quadrature is judged
 at both ends of it.
 
+Magnetic coupling of the spirals
+--------------------------------
+
+The two tank spirals also couple through their mutual inductance, which no
+extractor sees. ``routedtank/mutual.py`` computes it by Neumann's formula
+over the centrelines of the drawn rings, with 16 Gauss-Legendre points on
+each side of each octagon, for two spirals side by side in one plane.
+``tests/test_mutual.py`` holds the sum against the closed form of parallel
+filaments on square loops, and against the dipole far field at four outer
+diameters (within 10 %). Coplanar spirals wound alike give a negative M, and
+a mirrored second spiral a positive one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15
+
+   * - Centre spacing
+     - IND footprints
+     - M (mirrored)
+     - k
+   * - 301 um
+     - 1.0
+     - 38.7 pH
+     - 0.0194
+   * - 361 um
+     - 1.2
+     - 19.0 pH
+     - 0.0095
+   * - 451 um
+     - 1.5
+     - 8.7 pH
+     - 0.0043
+   * - 602 um
+     - 2.0
+     - 3.4 pH
+     - 0.0017
+
+The spiral study (``routedtank/analysis/spirals.py``, ``make study``) adds
+the coupling to the lock deck as four K elements at the top level, between
+the halves La and Lb of the two inductor3 models (k / 2 each, with the sign
+of their current directions). ``tests/test_spirals.py`` checks in ngspice
+that these elements give an open-circuit voltage of jωkL across the second
+spiral. The K elements sit at the top level of the deck because ngspice 45
+refuses a K inside a subcircuit that names the inductors of an instance
+within it, so neither the schematic nor an extracted netlist carries the
+coupling yet.
+
+The table below is ``doc/spirals.txt``, from 50 ns runs at tt with Q
+started 80 deg ahead of I, on the schematic of e7dfd37 with mirrored
+spirals (``python3 -m routedtank.analysis.spirals --spacings 1.2,2,3,4``).
+Without coupling every point settles within 0.7 deg of quadrature. At 1.2
+footprints the coupling pulls the phase to 137 and 158 deg at VTUNE 0 and
+0.6 V, and Q lags at 1.2 V. At 2 footprints the phase still leaves
+quadrature by 9 to 19 deg, at 3 footprints by up to 5.4 deg and at 4
+footprints (1.2 mm between centres) by 2.3 deg at VTUNE 0.6 V. The coupling
+of two LC tanks through M acts on the tank voltages with a phase of 0 or 180
+deg, so it pulls the cores towards in-phase or anti-phase lock, against the
+bulk coupling. Spacing alone therefore cannot meet the 2 deg row, and the
+floorplan needs spirals whose mutual inductance cancels (design review, case
+13).
+
+.. include:: spirals.txt
+   :literal:
+
 Bias of the common-gate devices
 -------------------------------
 
@@ -81,14 +145,16 @@ the capacitor are sized with the schematic.
 Cells
 -----
 
-Four cells are drawn, each with its layout, schematic netlist and manifest:
-``switch_pair``, ``varactor_pair``, ``mim_pair`` and ``spiral``. All four
-pass DRC, LVS and extraction in the signoff run of ``make check``, and the
-geometric check of *Layout methods* passes on each. The whole QVCO exists as
-a schematic only, which instantiates the first two cells and is described,
-with its benches and runs, in *QVCO schematic*. Its schematic still holds C1
-and C2 as one cap_cmim each and the spiral as one inductor3; the layout of
-the whole block will take ``mim_pair`` and ``spiral`` in their place.
+Five cells are drawn, each with its layout, schematic netlist and manifest:
+``switch_pair``, ``cg_pair``, ``varactor_pair``, ``mim_pair`` and
+``spiral``. All five pass DRC, LVS and extraction in the signoff run of
+``make check``, and the geometric check of *Layout methods* passes on each.
+The whole QVCO exists as a schematic only, which instantiates
+``switch_pair`` and ``varactor_pair`` and is described, with its benches and
+runs, in *QVCO schematic*. Its schematic still holds each of M1 to M4 as two
+sg13_lv_pmos, C1 and C2 as one cap_cmim each and the spiral as one
+inductor3. The layout of the whole block will take ``cg_pair``,
+``mim_pair`` and ``spiral`` in their place.
 
 switch_pair
 ~~~~~~~~~~~
@@ -127,6 +193,44 @@ Core 2 uses the same cell, with y+, y-, c and d on XP, XN, A and B.
      - n-wells of Msw1 (net a in core 1)
    * - B
      - n-well of Msw2 (net b in core 1)
+
+cg_pair
+~~~~~~~
+
+``cg_pair`` contains the common-gate devices M1 and M2 of one core. It is
+drawn by the same primitive as ``switch_pair``. Each device is drawn as two
+halves of w / 2 in common-centroid order (M1, M2, M2, M1), each half in an
+n-well of its own, with a dummy in a well of its own at each end. The row
+sits in one p+ guard ring tied to VSS.
+
+The n-well of each half is tied to the source of its device, as in the
+schematic, so the M1 wells are on XP and the M2 wells on XN. These wells
+carry no coupling, but their capacitance to the substrate loads XP and XN,
+and both nets carry the same well area. The dummies have every terminal and
+their wells on VB, so that they load XP and XN equally. The drains and VB
+run on Metal2 tracks above the ring, and XP and XN below it.
+
+Core 2 uses the same cell, with Q+, Q-, y+, y- and VB2 on IP, IN, XP, XN
+and VB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60
+
+   * - Port
+     - Description
+   * - IP
+     - drains of M1 (I+ in core 1)
+   * - IN
+     - drains of M2 (I- in core 1)
+   * - XP
+     - sources and n-wells of M1 (x+ in core 1)
+   * - XN
+     - sources and n-wells of M2 (x- in core 1)
+   * - VB
+     - gates of M1 and M2, and the dummies (VB1 in core 1)
+   * - VSS
+     - p+ guard ring
 
 varactor_pair
 ~~~~~~~~~~~~~
@@ -258,6 +362,10 @@ the committed sizes.
    * - ``switch.dummy_fingers``
      - 2
      - fingers of each dummy (8 um)
+   * - ``common_gate.w``, ``common_gate.instances``
+     - 128 um, 2
+     - width of each of M1 and M2, derived, drawn as two halves of 64 um
+       in ``cg_pair``, which takes ``switch.l`` and ``switch.finger_w``
    * - ``varactor.l``
      - 0.26 um
      - varactor length, derived
@@ -292,7 +400,7 @@ the committed sizes.
      - 204.61 um
      - inner diameter of the spiral, derived for 2 nH
 
-The sizing also writes the sizes of parts not drawn yet: M1 to M4, the side
+The sizing also writes the sizes of parts not drawn yet: the side
 current, the level shift and the resistor from each coupling well to VTUNE.
 
 Device models at 5 GHz
@@ -316,14 +424,20 @@ netlist writer sets it from each cell's list of those nets.
      - XP, XN, A, B
      - the four switch halves. The dummies, with every terminal on VDD, keep
        the default card.
+   * - ``cg_pair``
+     - IP, IN, XP, XN
+     - the four halves of M1 and M2. The dummies, with every terminal on VB,
+       keep the default card.
    * - ``varactor_pair``
      - IP, IN, C, D
      - all thirty varactors
 
 ``tests/test_rf_card.py`` reads every built netlist and the committed views
 against its own copy of these lists, and finds a device left on the default
-card. Signoff's Magic extraction of both cells carries rfmode=1 over to
-every finger of those devices.
+card. Signoff's Magic extraction of these cells carries rfmode=1 over to
+every finger of those devices. It takes the card over by gate net, so the
+dummies of ``cg_pair``, whose gates share VB with M1 and M2, are extracted
+with rfmode=1 as well.
 
 Varactor on both cards
 ~~~~~~~~~~~~~~~~~~~~~~
