@@ -58,16 +58,18 @@ cell's ``extracted`` view (``build/pex/CELL.spice``). The extraction:
 1. flattens the cell and removes every metal and via inside each spiral's
    IND marker, except the terminal pads that the PCell marks as pins, and
    labels each pad with its terminal's net;
-2. runs Magic's device, R and C extraction (``magic/extract.tcl``) on that
-   copy;
-3. runs the same extraction on the removed turns alone, which form one net,
-   so that all of their capacitance is to the substrate;
+2. runs Magic (``magic/extract.tcl``) twice on that copy, once for the
+   devices and the capacitance and once with resistance extraction for the
+   R network;
+3. runs Magic's capacitance extraction on the removed turns alone, which
+   form one net, so that all of their capacitance is to the substrate;
 4. replaces Magic's devices by the schematic's instances, as described
    below;
-5. writes Magic's R and C of the copy, the device instances, the spiral's
-   instance from the schematic between its terminal nets (LA, LC, LB and
-   the substrate), and one third of the turns' capacitance from each of LA,
-   LC and LB to the substrate net;
+5. writes the R network of the copy with the capacitance spread over it, as
+   described below, the device instances, the spiral's instance from the
+   schematic between its terminal nets (LA, LC, LB and the substrate), and
+   one third of the turns' capacitance from each of LA, LC and LB to the
+   substrate net;
 6. adds, on every coupling net, the n-well to substrate junction of its
    wells as drawn, from their area and perimeter.
 
@@ -142,9 +144,9 @@ these values overstate the well capacitance. A sensitivity case at three
 times them is run outside CI once the QVCO is extracted.
 
 For the spiral cell (2 turns of 8 um at 2.1 um, inner diameter 204.61 um),
-Magic gives 127.0 fF on the turns alone, 42.34 fF on each terminal, and
-1.46 fF on the terminal pads and the tie (``make build/pex/spiral.spice`` on
-commit 18931d2). Area and perimeter
+Magic gives 127.0 fF on the turns alone and 42.34 fF on each terminal
+(``make build/pex/spiral.spice`` on commit 18931d2, with the former single
+run of Magic). Area and perimeter
 capacitance of the turns at the kit's Magic values for TopMetal1 and
 TopMetal2 give 149 fF by hand. Magic's figure is lower because neighbouring
 turns shield each other's fringe and TopMetal2 covers the TopMetal1
@@ -153,17 +155,63 @@ crossings. ``tests/test_extract.py`` holds the built spiral's figure between
 rectangle to its area and perimeter by hand. ``signoff`` checks that the
 netlist matches the schematic and holds at least half of the capacitance
 that Magic finds on the whole cell, and reported 128.5 fF of wiring on it
-in ``signoff run signoff/lo.toml --only drc,lvs,pex`` of the same tree.
+in ``signoff run signoff/lo.toml --only drc,lvs,pex`` of the same tree
+(128.35 fF with the two runs described below).
 
-For switch_pair, Magic's C elements in this netlist add up to 287.0 fF,
-against 116.6 fF in ``signoff``'s own capacitance-only extraction of the
-same GDS. Magic's resistance extraction adds a capacitor to the substrate
-at every node of a net's R network, and these add up, net by net, to 0.86
-to 1.0 times the net's coupling capacitance, which the netlist also holds
-between the nets. They make up 166.1 fF of the 287.0 fF (134.4 fF of
-254.8 fF for varactor_pair, against 112.9 fF), so the netlist overstates
-the wiring capacitance by about that much. In a scratch configuration with ``extracted`` set
-for switch_pair and varactor_pair (``signoff run --only lvs,pex`` on the
-tree of commit e7dfd37 with this extraction), ``signoff`` passed lvs (6 and 30 devices match) and pex on
-these netlists, where it counts 378.8 and 401.1 fF of wiring, the well
-junctions included.
+Magic's resistance extraction (extresist) puts a capacitor to the substrate
+on every node of a net's R network. Net by net, these add up to 0.86 to 1.0
+times the net's coupling capacitance to the other nets, which ext2spice
+also keeps, so a single run holds most of the wiring capacitance twice. The
+copy is therefore extracted twice by the same script, with
+``RT_RESISTANCE`` set to 0 and then to 1, so that both runs share every
+other setting. The C elements of the first run, net to net and net to
+substrate, are the capacitance of record. The second run gives the R
+network and the devices' terminal nodes, and its C elements are dropped.
+
+Each capacitor of record is split into four equal pieces. The ends of the
+pieces are taken at even steps through the resistor nodes of each of its
+two nets, sorted by name with numbers in numeric order (XP.n2 before
+XP.n10), and pieces that fall on the same pair of nodes are joined. A net
+without resistors keeps its one node. The substrate has no R network of its
+own, so every end on the substrate net stays on the substrate node (VSS)
+rather than on the resistors of the metal that taps it.
+
+A net of the first run is matched to a net of the second by its name,
+which carries the labels and ports, and by the terminals of the devices,
+which both runs find at the same places. The first run's substrate node
+goes to the substrate net. The extraction stops where a net of the first
+run matches no net or two nets of the second, where a net of the second
+would take two nets of the first, where a capacitor would join a net to
+itself, and where the two runs find different devices, so that no
+capacitance is lost or merged unseen.
+
+The wiring capacitance of the netlists, without the well junctions, was
+compared with ``signoff``'s own extraction of the same GDS (``signoff run
+signoff/lo.toml --only pex``) and with the former netlist, which took R and
+C from the run with resistance extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 20
+
+   * - Cell
+     - Netlist (fF)
+     - ``signoff`` (fF)
+     - Former (fF)
+   * - switch_pair
+     - 116.6
+     - 116.6
+     - 287.0
+   * - varactor_pair
+     - 112.9
+     - 112.9
+     - 254.8
+
+The spiral cell's netlist holds 128.35 fF, against 128.47 fF in the former
+one. Its turns keep 127.0 fF, and its pads and tie carry 1.34 fF in the
+run without resistance extraction, against 1.46 fF before. With
+``extracted`` set for switch_pair and varactor_pair in a scratch copy of
+``signoff/lo.toml``, ``signoff run --only lvs,pex`` passed lvs (6 and 30
+devices match) and pex, where it counts 208.4 and 259.2 fF of wiring with
+the well junctions. Both runs were made on commit ff226f6 with this
+extraction as an uncommitted change on top.

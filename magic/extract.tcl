@@ -1,10 +1,14 @@
-# Magic device, R and C extraction of one flat cell, for routedtank.extract.
-# Reads the GDS and the cell named by the environment variables RT_GDS and
-# RT_TOP, writes RT_TOP.spice in the working folder, and prints
-# "ROUTEDTANK EXTRACT DONE" only when every step has run. RT_TOP.ext and
-# RT_TOP.res.ext stay beside it, because they give each device's position.
+# Magic device and C extraction of one flat cell, with its R network where
+# RT_RESISTANCE is 1, for routedtank.extract. Reads the GDS and the cell named
+# by RT_GDS and RT_TOP, writes RT_TOP.spice in the working folder, and prints
+# "ROUTEDTANK EXTRACT DONE" only when every step has run. RT_TOP.ext, and
+# RT_TOP.res.ext where the R network is extracted, stay beside it, because
+# they give each device's position and terminal nodes.
 crashbackups stop
 if {[catch {
+    if {![info exists env(RT_RESISTANCE)] || $env(RT_RESISTANCE) ni {0 1}} {
+        error "RT_RESISTANCE must be 0 or 1"
+    }
     drc off
     gds readonly true
     gds read $env(RT_GDS)
@@ -19,10 +23,15 @@ if {[catch {
     ext2spice cthresh 0
     port makeall
     extract all
-    extresist threshold 0
-    extresist tolerance 1e-6
-    extresist all
-    ext2spice extresist on
+
+    # extresist also puts a capacitor to the substrate on every node of the
+    # network, on top of the coupling capacitors, so only this run's R is used
+    if {$env(RT_RESISTANCE)} {
+        extresist threshold 0
+        extresist tolerance 1e-6
+        extresist all
+        ext2spice extresist on
+    }
     ext2spice -o $env(RT_TOP).spice
 } problem]} {
     puts "Error: $problem"

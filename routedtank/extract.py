@@ -7,6 +7,12 @@ capacitance to the substrate, from Magic's extraction of the turns alone, is
 split evenly over its three terminals. Each coupling well gets its n-well to
 substrate capacitance, which neither Magic nor the kit's models give.
 
+Magic extracts the copy twice, because its resistance extraction puts a
+capacitor to the substrate on every node of the R network on top of the
+coupling capacitors. The run without it gives the capacitance, which is split
+over nodes of the network, and the run with it gives the R network and the
+devices' terminal nodes.
+
 Magic writes one device for each finger on the kit's default card. Each drawn
 device comes back instead as the schematic's instance, with its fingers and
 its RF card, on the nodes of one of its fingers in Magic's R network.
@@ -56,6 +62,9 @@ MODELS = {
 }
 # micrometres between the size of a drawn device and its schematic instance
 SIZE_TOLERANCE_UM = 1e-3
+
+# pieces of each capacitor of Magic's C run, spread over the nodes of its two nets
+PIECES = 4
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -253,6 +262,18 @@ def ext_devices(folder, top, netlist_devices):
         raise ExtractError(f"Magic's netlist of {top} and {path} disagree: only in the netlist {extra}, "
                            f"only in the .ext {lost}")
     return devices
+
+
+def ext_substrate(folder, top):
+    """Name of the substrate node in Magic's .ext file of top."""
+    path = Path(folder) / f"{top}.ext"
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.startswith("substrate ")]
+    except FileNotFoundError:
+        raise ExtractError(f"Magic wrote no {path}") from None
+    if len(lines) != 1 or len(lines[0]) < 2:
+        raise ExtractError(f"{path} has no substrate line")
+    return lines[0][1].strip('"')
 
 
 # layout
@@ -576,8 +597,11 @@ def device_instances(found, manifest, elements, binding):
 
 # magic
 
-def run_magic(gds, top, folder, script=MAGIC_SCRIPT):
-    """Magic's R and C netlist of top, written in folder."""
+def run_magic(gds, top, folder, resistance, script=MAGIC_SCRIPT):
+    """Magic's netlist of top, written in folder, with the R network where resistance is true."""
+    flag = {False: "0", True: "1"}.get(resistance)
+    if flag is None:
+        raise ExtractError(f"resistance extraction must be on or off, not {resistance!r}")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise ExtractError("PDK_ROOT is not set")
@@ -589,7 +613,7 @@ def run_magic(gds, top, folder, script=MAGIC_SCRIPT):
     folder.mkdir(parents=True, exist_ok=True)
     for suffix in (".spice", ".ext", ".res.ext"):
         (folder / f"{top}{suffix}").unlink(missing_ok=True)
-    env = dict(os.environ, RT_GDS=str(Path(gds).resolve()), RT_TOP=top, PDK="ihp-sg13g2")
+    env = dict(os.environ, RT_GDS=str(Path(gds).resolve()), RT_TOP=top, RT_RESISTANCE=flag, PDK="ihp-sg13g2")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())]
     try:
         run = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
@@ -617,13 +641,115 @@ def turns_capacitance(path, top):
     return farads
 
 
+# capacitance on the R network
+
+def magic_run(folder, top):
+    """Ports, R and C elements, devices and substrate node of one of Magic's runs of top."""
+    ports, elements, lines = magic_netlist(Path(folder) / f"{top}.spice", top)
+    return ports, elements, ext_devices(folder, top, lines), ext_substrate(folder, top)
+
+
+def natural(name):
+    """Sort key that puts XP.n2 before XP.n10."""
+    return [int(part) if k % 2 else part for k, part in enumerate(re.split(r"(\d+)", name))]
+
+
+def net_map(capacitance, resistance, substrate):
+    """{net of the C run: net of the R run}, by name and by the devices' terminals, and {node: net} of the R run.
+
+    The C run's substrate node goes to the net of substrate.
+    """
+    c_ports, c_elements, c_devices, c_substrate = capacitance
+    r_ports, r_elements, r_devices, _ = resistance
+    r_nets = magic_nets(r_ports, r_elements, r_devices)
+
+    c_nets = set(c_ports) | {node for _, first, second, _ in c_elements for node in (first, second)}
+    c_nets |= {node for device in c_devices for node in device.nodes}
+    found = {net: {r_nets[net]} if net in r_nets else set() for net in c_nets}
+
+    # the same device in both runs joins its terminal nets
+    places = {(device.model, device.x, device.y): device for device in r_devices}
+    lost = [device for device in c_devices if (device.model, device.x, device.y) not in places]
+    if lost or len(c_devices) != len(r_devices):
+        where = lost[0].where() if lost else f"{len(c_devices)} against {len(r_devices)} devices"
+        raise ExtractError(f"Magic's C and R runs found different devices ({where})")
+    for device in c_devices:
+        for node, other in zip(device.nodes, places[(device.model, device.x, device.y)].nodes):
+            found[node].add(r_nets[other])
+
+    mapping = {}
+    for net in sorted(c_nets - {c_substrate}, key=natural):
+        if not found[net]:
+            raise ExtractError(f"net {net} of Magic's C run has no net in its R run, by name or by a device's "
+                               f"terminal")
+        if len(found[net]) > 1:
+            raise ExtractError(f"net {net} of Magic's C run lands on the R run's nets "
+                               f"{' and '.join(sorted(found[net], key=natural))}")
+        mapping[net] = found[net].pop()
+    carried = {}
+    for net, target in mapping.items():
+        carried.setdefault(target, []).append(net)
+    shared = [(target, nets) for target, nets in carried.items() if len(nets) > 1]
+    if shared:
+        target, nets = shared[0]
+        raise ExtractError(f"the R run's net {target} carries the C run's nets {' and '.join(nets)}")
+    mapping[c_substrate] = r_nets.get(substrate, substrate)
+    return mapping, r_nets
+
+
+def spread_capacitance(elements, mapping, r_nets, resistors, substrate, pieces=PIECES):
+    """The C run's capacitors, each split evenly over pieces node pairs of the R network of its two nets.
+
+    A net's nodes are taken at even steps through its resistors' nodes in natural order. A net without
+    resistors has its one node, and pieces that fall on the same pair are joined.
+    """
+    network = {}
+    for _, first, second, _ in resistors:
+        for node in (first, second):
+            network.setdefault(r_nets[node], set()).add(node)
+
+    # the substrate has no R network of its own, so its end stays on the substrate node rather than
+    # on the resistors of the metal that taps it
+    network[r_nets.get(substrate, substrate)] = {substrate}
+
+    def chosen(net):
+        nodes = sorted(network.get(net, {net}), key=natural)
+        return [nodes[k * len(nodes) // pieces] for k in range(pieces)]
+
+    placed = []
+    for name, first, second, value in elements:
+        nets = [mapping[first], mapping[second]]
+        if nets[0] == nets[1]:
+            raise ExtractError(f"Magic's {name} joins {first} and {second}, which are both on the R run's net "
+                               f"{nets[0]}")
+        pairs = Counter(zip(chosen(nets[0]), chosen(nets[1])))
+        for k, ((one, other), count) in enumerate(pairs.items()):
+            placed.append((f"{name}_{k}", one, other, value * count / pieces))
+    return placed
+
+
+def combine_runs(capacitance_folder, resistance_folder, top, substrate):
+    """Ports, R and C elements and devices of the R run, with the C run's capacitance in place of its own."""
+    capacitance = magic_run(capacitance_folder, top)
+    resistance = magic_run(resistance_folder, top)
+    others = [name for name, *_ in capacitance[1] if name[0].upper() != "C"]
+    if others:
+        raise ExtractError(f"Magic's C run of {top} holds {len(others)} elements other than capacitors "
+                           f"({', '.join(others[:3])})")
+    mapping, r_nets = net_map(capacitance, resistance, substrate)
+    resistors = [element for element in resistance[1] if element[0][0].upper() == "R"]
+    placed = spread_capacitance(capacitance[1], mapping, r_nets, resistors, substrate)
+    return resistance[0], resistors + placed, resistance[2]
+
+
 # netlist
 
 def netlist(cell, ports, magic_elements, devices, spirals, wells, substrate, sources):
     lines = [f"* {cell}, extracted by routedtank.extract from {sources}",
-             "* Magic's R and C of the layout without the spiral turns, each drawn device as its schematic",
-             "* instance, the spiral's model instance, the turns' own capacitance split over their terminals,",
-             "* and the coupling wells' junctions",
+             "* Magic's R network of the layout without the spiral turns, the C of Magic's run without",
+             "* resistance extraction spread over that network, each drawn device as its schematic instance,",
+             "* the spiral's model instance, the turns' own capacitance split over their terminals, and the",
+             "* coupling wells' junctions",
              f".subckt {cell} {' '.join(ports)}"]
     for name, first, second, value in magic_elements:
         lines.append(f"{name} {first} {second} {value:.6g}")
@@ -670,10 +796,13 @@ def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS"
     for (spiral, turns, name), instance in zip(alone, instances):
         path = work / f"{name}.gds"
         turns.write(str(path))
-        spirals.append((spiral, instance, turns_capacitance(run_magic(path, name, work / name, script), name)))
+        spirals.append((spiral, instance, turns_capacitance(run_magic(path, name, work / name, False, script),
+                                                            name)))
 
-    magic_ports, magic_elements, magic_lines = magic_netlist(run_magic(copy, cell, work / cell, script), cell)
-    devices = ext_devices(work / cell, cell, magic_lines)
+    runs = work / cell
+    for folder, resistance in (("capacitance", False), ("resistance", True)):
+        run_magic(copy, cell, runs / folder, resistance, script)
+    magic_ports, magic_elements, devices = combine_runs(runs / "capacitance", runs / "resistance", cell, substrate)
     nodes = set(magic_ports) | {node for _, first, second, _ in magic_elements for node in (first, second)}
     lost = [port for port in ports if port not in nodes]
     if lost:
@@ -707,9 +836,9 @@ def main(argv=None):
     except (ExtractError, geometry.CheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    wiring = sum(value for name, first, second, value in magic_elements if name[0].upper() == "C" and first != second)
-    print(f"{args.out}: {len(magic_elements)} R and C from Magic ({wiring * 1e15:.4g} fF), "
-          f"{len(kept)} devices as their schematic instances")
+    capacitors = [value for name, _, _, value in magic_elements if name[0].upper() == "C"]
+    print(f"{args.out}: {len(magic_elements) - len(capacitors)} R from Magic's R run, {sum(capacitors) * 1e15:.4g} fF "
+          f"from its C run in {len(capacitors)} pieces, {len(kept)} devices as their schematic instances")
     for spiral, _, farads in spirals:
         print(f"  spiral {spiral['name']}: turns {farads * 1e15:.4g} fF to {spiral['terminals']['B']}, "
               f"{farads / 3 * 1e15:.4g} fF on each terminal")

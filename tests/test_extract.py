@@ -1,5 +1,8 @@
 import json
+import os
 import shutil
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -21,6 +24,11 @@ XL1 LA LC LB VSS inductor3 w=8u s=2.1u d=20u nr_r=2
 """
 
 magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
+
+
+def farads(value, rel=1e-6):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any capacitance."""
+    return pytest.approx(value, rel=rel, abs=0)
 
 
 def um(box):
@@ -70,11 +78,11 @@ def write(tmp_path, name, text):
 # spice reading
 
 def test_spice_values():
-    assert extract.spice_value("0.12732p") == pytest.approx(1.2732e-13)
-    assert extract.spice_value("3.086e-17") == pytest.approx(3.086e-17)
+    assert extract.spice_value("0.12732p") == farads(1.2732e-13)
+    assert extract.spice_value("3.086e-17") == farads(3.086e-17)
     assert extract.spice_value("10k") == pytest.approx(1e4)
     assert extract.spice_value("1Meg") == pytest.approx(1e6)
-    assert extract.spice_value("2.5fF") == pytest.approx(2.5e-15)
+    assert extract.spice_value("2.5fF") == farads(2.5e-15)
 
 
 @pytest.mark.parametrize("text", ["abc", "1.2.3", "", "p1", "1e999"])
@@ -98,7 +106,7 @@ def test_broken_netlist_fails(text):
 def test_magic_netlist_keeps_device_lines_and_refuses_other_elements(tmp_path):
     path = write(tmp_path, "toy.spice", ".subckt toy A B\nC0 A B 1f\nX0 A B A A sg13_lv_pmos w=1u l=0.13u\n.ends\n")
     ports, elements, devices = extract.magic_netlist(path, "toy")
-    assert elements == [("C0", "A", "B", pytest.approx(1e-15))]
+    assert elements == [("C0", "A", "B", farads(1e-15))]
     assert devices == [["X0", "A", "B", "A", "A", "sg13_lv_pmos", "w=1u", "l=0.13u"]]
     path = write(tmp_path, "diode.spice", ".subckt toy A B\nD0 A B dantenna\n.ends\n")
     with pytest.raises(extract.ExtractError, match="neither R, C nor"):
@@ -182,14 +190,14 @@ def test_well_capacitance_is_area_and_perimeter_at_the_stated_values(tmp_path):
     # 10 x 4 um and 6 x 10 um, by hand
     assert found["A"][:2] == pytest.approx((40.0, 28.0))
     assert found["B"][:2] == pytest.approx((60.0, 32.0))
-    assert found["A"][2] == pytest.approx(40 * 70.13e-18 + 28 * 471.3e-18)
-    assert found["B"][2] == pytest.approx(60 * 70.13e-18 + 32 * 471.3e-18)
+    assert found["A"][2] == farads(40 * 70.13e-18 + 28 * 471.3e-18)
+    assert found["B"][2] == farads(60 * 70.13e-18 + 32 * 471.3e-18)
     assert found["B"][2] > found["A"][2]
 
     swapped = extract.well_capacitance(layout, layout.cell("toy"), toy_manifest(
         coupling_wells=["A", "B"], wells=[{"net": "A", "box": wells[1]}, {"net": "B", "box": wells[0]}]))
-    assert swapped["A"] == pytest.approx(found["B"])
-    assert swapped["B"] == pytest.approx(found["A"])
+    assert swapped["A"] == farads(found["B"])
+    assert swapped["B"] == farads(found["A"])
 
 
 def test_coupling_well_missing_from_gds_or_manifest_fails(tmp_path):
@@ -387,6 +395,103 @@ def test_cli_fails_on_missing_inputs(tmp_path, capsys):
     assert not (tmp_path / "out.spice").exists()
 
 
+# two runs of magic
+
+C_EXT = """scale 1000 1 0.5
+substrate "VSS" 0 0 0 0 space 0 0 0 0
+device msubckt sg13_lv_pmos 200 300 201 301 l=26 w=800 "B" "G" 52 0 "D" 800 0 "S" 800 30400,876
+device csubckt cap_cmim 1000 -1000 1001 -999 w=1868 l=1868 "None" "a_5_6#" 6960 0 "M" 0 4443664,21872
+"""
+C_RUN = """.subckt toy D G S B
+X0 S G D B sg13_lv_pmos w=4u l=0.13u
+X1 a_5_6# M cap_cmim w=9.34u l=9.34u
+C0 D G 1.2f
+C1 S D 2.5f
+C2 G VSS 0.7f
+C3 a_5_6# M 3.3f
+C4 M VSS 0.9f
+C5 B VSS 1.1f
+.ends
+"""
+R_RES_EXT = """scale 1000 1 0.5
+device msubckt sg13_lv_pmos 200 300 201 301  "B.t0" "G.t0" 52 0 "D.t0" 800 0 "S.t0" 800 30400,876
+device csubckt cap_cmim 1000 -1000 1001 -999  "None" "a_5_6#.t0" 6960 0 "M.t0" 0 4443664,21872
+"""
+R_RUN = """.subckt toy D G S B
+X0 S.t0 G.t0 D.t0 B.t0 sg13_lv_pmos w=4u l=0.13u
+X1 a_5_6#.t0 M.t0 cap_cmim w=9.34u l=9.34u
+R0 D D.n2 1
+R1 D.n2 D.n10 1
+R2 D.n10 D.t0 1
+R3 D.t0 D.n1 1
+R4 G G.t0 1
+R5 S S.t0 1
+R6 a_5_6#.t0 a_5_6#.n0 1
+R7 M M.t0 1
+R8 B B.t0 1
+R9 VSS VSS.n0 1
+C0 D G 1.2f
+C1 D.n10 VSS 0.9f $ **FLOATING
+C2 D.t0 VSS 0.4f $ **FLOATING
+.ends
+"""
+
+
+def combined(tmp_path, c_run=C_RUN, c_ext=C_EXT, substrate="VSS"):
+    for folder, run, ext in (("c", c_run, c_ext), ("r", R_RUN, C_EXT)):
+        (tmp_path / folder).mkdir(exist_ok=True)
+        write(tmp_path / folder, "toy.spice", run)
+        write(tmp_path / folder, "toy.ext", ext)
+    write(tmp_path / "r", "toy.res.ext", R_RES_EXT)
+    return extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", substrate)
+
+
+def test_c_run_capacitance_is_placed_once_on_the_r_network(tmp_path):
+    ports, elements, devices = combined(tmp_path)
+    assert [element[0] for element in elements[:10]] == [f"R{k}" for k in range(10)]
+    text = extract.netlist("toy", ports, elements, [], [], {}, "VSS", "two toy runs")
+    _, lines = extract.read_subckts(text)["toy"]
+    total = sum(extract.spice_value(fields[3]) for fields in lines if fields[0].startswith("C"))
+    assert total == farads(9.7e-15)
+    assert [device.nodes for device in devices] == [("S.t0", "G.t0", "D.t0", "B.t0"), ("a_5_6#.t0", "M.t0")]
+
+    # four pieces at even steps through each net's nodes, D.n2 before D.n10; pieces on one pair are joined
+    placed = {name: (first, second, value) for name, first, second, value in elements if name.startswith("C")}
+    assert [placed[f"C0_{k}"][:2] for k in range(4)] == [("D", "G"), ("D.n1", "G"), ("D.n2", "G.t0"),
+                                                         ("D.n10", "G.t0")]
+    assert all(placed[f"C0_{k}"][2] == farads(0.3e-15) for k in range(4))
+    # the substrate end stays on VSS itself
+    assert placed["C2_0"] == ("G", "VSS", farads(0.35e-15))
+    assert placed["C2_1"] == ("G.t0", "VSS", farads(0.35e-15))
+    assert "C2_2" not in placed
+
+    # a net without a label lands through the capacitor's plate
+    assert placed["C3_0"] == ("a_5_6#.n0", "M", farads(1.65e-15))
+    assert placed["C3_1"] == ("a_5_6#.t0", "M.t0", farads(1.65e-15))
+    assert "C3_2" not in placed
+
+
+@pytest.mark.parametrize("c_run,c_ext,substrate,found", [
+    (C_RUN.replace(".ends", "C6 a_9_9# VSS 0.1f\n.ends"), C_EXT, "VSS", "a_9_9# of Magic's C run has no net"),
+    (C_RUN.replace("X0 S G D B", "X0 S G S B"), C_EXT.replace('"D" 800 0', '"S" 800 0'), "VSS",
+     "net S of Magic's C run lands on the R run's nets D and S"),
+    (C_RUN.replace("X1 a_5_6# M", "X1 a_5_6# a_7_8#"), C_EXT.replace('"M" 0', '"a_7_8#" 0'), "VSS",
+     "net M carries the C run's nets M and a_7_8#"),
+    (C_RUN, C_EXT.replace("1000 -1000 1001", "1002 -1000 1003"), "VSS", "found different devices"),
+    (C_RUN, C_EXT.replace('substrate "VSS" 0 0 0 0 space 0 0 0 0\n', ""), "VSS", "no substrate line"),
+    (C_RUN.replace(".ends", "R0 D G 5\n.ends"), C_EXT, "VSS", "elements other than capacitors"),
+    (C_RUN, C_EXT, "G", "C2 joins G and VSS, which are both on the R run's net G"),
+    (None, C_EXT, "VSS", "wrote no netlist"),
+])
+def test_c_run_that_cannot_be_placed_fails(tmp_path, c_run, c_ext, substrate, found):
+    if c_run is None:
+        with pytest.raises(extract.ExtractError, match=found):
+            extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", substrate)
+        return
+    with pytest.raises(extract.ExtractError, match=found):
+        combined(tmp_path, c_run, c_ext, substrate)
+
+
 # magic
 
 @magic
@@ -394,9 +499,28 @@ def test_magic_that_stops_early_fails(tmp_path):
     script = write(tmp_path, "broken.tcl", "puts \"Error: deliberate\"\nquit -noprompt\n")
     gds = toy_layout(tmp_path / "toy.gds")
     with pytest.raises(extract.ExtractError, match="stopped early.*deliberate"):
-        extract.run_magic(gds, "toy", tmp_path / "run", script)
+        extract.run_magic(gds, "toy", tmp_path / "run", False, script)
     with pytest.raises(extract.ExtractError, match="script .* is missing"):
-        extract.run_magic(gds, "toy", tmp_path / "run", tmp_path / "none.tcl")
+        extract.run_magic(gds, "toy", tmp_path / "run", False, tmp_path / "none.tcl")
+    with pytest.raises(extract.ExtractError, match="on or off, not 'yes'"):
+        extract.run_magic(gds, "toy", tmp_path / "run", "yes")
+
+
+@magic
+@pytest.mark.parametrize("flag", [None, "2"])
+def test_magic_script_refuses_a_missing_or_garbled_resistance_flag(tmp_path, flag):
+    gds = toy_layout(tmp_path / "toy.gds")
+    env = dict(os.environ, RT_GDS=str(gds), RT_TOP="toy", PDK="ihp-sg13g2")
+    env.pop("RT_RESISTANCE", None)
+    if flag is not None:
+        env["RT_RESISTANCE"] = flag
+    rcfile = Path(os.environ["PDK_ROOT"]) / extract.MAGIC_RC
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(extract.MAGIC_SCRIPT)],
+                         cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300,
+                         stdin=subprocess.DEVNULL)
+    assert "Error: RT_RESISTANCE must be 0 or 1" in run.stdout
+    assert extract.MAGIC_DONE not in run.stdout.splitlines()
+    assert not (tmp_path / "toy.spice").exists()
 
 
 @magic
@@ -413,7 +537,7 @@ def test_extraction_of_the_built_spiral(built, tmp_path):
     assert sorted(turns) == ["LA", "LB", "LC"]
     assert all(fields[2] == "VSS" for fields in lines if fields[0].startswith("Cturns_"))
     (_, _, total), = spirals
-    assert turns["LA"] == turns["LB"] == turns["LC"] == pytest.approx(total / 3, rel=1e-5)
+    assert turns["LA"] == turns["LB"] == turns["LC"] == farads(total / 3, rel=1e-5)
     assert wells == {} and kept == []
 
     # the turns' capacitance against area and perimeter at the kit's Magic rules, by hand; Magic
@@ -426,6 +550,17 @@ def test_extraction_of_the_built_spiral(built, tmp_path):
         region = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
         hand += (region.area() * 1e-6 * area_cap + region.perimeter() * 1e-3 * perimeter_cap) * 1e-18
     assert 0.7 * hand < total < 1.05 * hand
+
+    # 127.0 fF on the turns and 128.5 fF in all, as when Magic's R and C came from one run
+    assert total == farads(127.0e-15, rel=1e-3)
+    capacitors = [extract.spice_value(fields[3]) for fields in lines if fields[0].startswith("C")]
+    assert sum(capacitors) == farads(128.5e-15, rel=0.01)
+
+    # the copy has no resistors, so each of Magic's capacitors stays one piece on its nets
+    pieces = [fields[:3] for fields in lines if fields[0].startswith("C") and not fields[0].startswith("Cturns_")]
+    assert all(name.endswith("_0") for name, *_ in pieces)
+    assert sorted(sorted(nodes) for _, *nodes in pieces) == [["LA", "LC"], ["LA", "VSS"], ["LB", "LC"],
+                                                             ["LB", "VSS"], ["LC", "VSS"]]
 
 
 def test_magic_script_is_committed():
@@ -461,4 +596,22 @@ def test_extraction_keeps_every_drawn_device(built, tmp_path, cell, count, wells
         perimeter = sum(2 * (x1 - x0 + y1 - y0) for x0, y0, x1, y1 in boxes)
         (line,) = [fields for fields in lines if fields[0] == f"Cwell_{net}"]
         assert line[1:3] == [net, "VSS"]
-        assert extract.spice_value(line[3]) == pytest.approx(area * 70.13e-18 + perimeter * 471.3e-18, rel=1e-5)
+        assert extract.spice_value(line[3]) == farads(area * 70.13e-18 + perimeter * 471.3e-18, rel=1e-5)
+
+
+@magic
+@pytest.mark.parametrize("cell,signoff_fF", [("switch_pair", 116.6), ("varactor_pair", 112.9)])
+def test_wiring_capacitance_is_counted_once(built, tmp_path, cell, signoff_fF):
+    out = tmp_path / f"{cell}.spice"
+    extract.extract(built / "gds" / f"{cell}.gds", built / "manifest" / f"{cell}.json",
+                    built / "schematic" / f"{cell}.spice", out, tmp_path / "work")
+    ports, lines = extract.read_subckts(out.read_text())[cell]
+    wiring = [fields for fields in lines if fields[0].startswith("C") and not fields[0].startswith("Cwell_")]
+    total = sum(extract.spice_value(fields[3]) for fields in wiring)
+    _, record, _ = extract.magic_netlist(tmp_path / "work" / cell / "capacitance" / f"{cell}.spice", cell)
+    assert total == farads(sum(value for *_, value in record), rel=0.05)
+    assert total < 1.2 * signoff_fF * 1e-15
+
+    # every piece sits on the R network
+    resistor_nodes = {node for fields in lines if fields[0].startswith("R") for node in fields[1:3]}
+    assert {node for fields in wiring for node in fields[1:3]} <= resistor_nodes | set(ports)
