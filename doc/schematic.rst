@@ -345,6 +345,12 @@ took 2624 s while the lock study and two long tracks ran on five other
 cores; its spec figures are those of section *Runs*, and the spec table of
 the ca78678 run is the same line for line.
 
+With the five cells of the layout, the project's extraction of the spiral
+and the fault ``deleted_guard_ring``, the timed run of 29e9ff8 passed in
+2610 s (43.5 minutes), ending ``SIGNOFF OPEN``, with 1197 tests passed and
+26 listed misses. Its tests took 90 s, drc, lvs and pex of the five cells
+about 340 s, the spec check 2152 s and the two faults 254 s.
+
 Lock
 ----
 
