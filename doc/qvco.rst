@@ -64,7 +64,9 @@ each side of each octagon, for two spirals side by side in one plane.
 ``tests/test_mutual.py`` holds the sum against the closed form of parallel
 filaments on square loops, and against the dipole far field at four outer
 diameters (within 10 %). Coplanar spirals wound alike give a negative M, and
-a mirrored second spiral a positive one.
+a mirrored second spiral a positive one. The table below gives M and k for
+the sized spiral, from ``mutual.mutual_inductance_nh`` and
+``mutual.coupling_factor`` of commit e7dfd37 (the module is unchanged since).
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,7 @@ Cells
 Five cells are drawn, each with its layout, schematic netlist and manifest:
 ``switch_pair``, ``cg_pair``, ``varactor_pair``, ``mim_pair`` and
 ``spiral``. All five pass DRC, LVS and extraction in the signoff run of
-``make check``, and the geometric check of *Layout methods* passes on each.
+``make check`` (the CI run of 55b3876), and the geometric check of *Layout methods* passes on each.
 The whole QVCO exists as a schematic only, which instantiates
 ``switch_pair`` and ``varactor_pair`` and is described, with its benches and
 runs, in *QVCO schematic*. Its schematic still holds each of M1 to M4 as two

@@ -46,8 +46,7 @@ WELL_PERIMETER_F_PER_UM = 471.3e-18
 
 SPIRAL_TERMINALS = ["LA", "LC", "LB", "B"]
 # every metal and via that the turns may use
-CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+CONDUCTORS = tech.CONDUCTORS
 # the layers that inductor3 draws its turns in
 TURN_LAYERS = ["TopMetal1", "TopVia2", "TopMetal2"]
 LABEL_LAYERS = {"TopMetal1": "TopMetal1.text", "TopMetal2": "TopMetal2.text"}

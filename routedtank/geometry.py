@@ -12,15 +12,8 @@ from routedtank import tech
 
 LAYERS = tech.LAYERS
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-VIAS = [
-    ("Via1", "Metal1", "Metal2"),
-    ("Via2", "Metal2", "Metal3"),
-    ("Via3", "Metal3", "Metal4"),
-    ("Via4", "Metal4", "Metal5"),
-    ("TopVia1", "Metal5", "TopMetal1"),
-    ("TopVia2", "TopMetal1", "TopMetal2"),
-]
+METALS = tech.METALS
+VIAS = [(via, lower, upper) for via, (lower, upper) in tech.VIA_METALS.items()]
 
 CENTROID_TOLERANCE_UM = 0.0005
 KINDS = {str: "a name", list: "a list", dict: "an object"}

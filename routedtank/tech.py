@@ -68,6 +68,9 @@ VIA_METALS = {
     "TopVia1": ("Metal5", "TopMetal1"),
     "TopVia2": ("TopMetal1", "TopMetal2"),
 }
+METALS = [lower for lower, _ in VIA_METALS.values()] + [list(VIA_METALS.values())[-1][1]]
+# metals and cuts from the bottom up
+CONDUCTORS = [layer for via, (lower, _) in VIA_METALS.items() for layer in (lower, via)] + METALS[-1:]
 
 RULES = {
     "poly_over_activ": 0.18,

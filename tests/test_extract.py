@@ -1,6 +1,5 @@
 import json
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,7 +22,6 @@ XL1 LA LC LB VSS inductor3 w=8u s=2.1u d=20u nr_r=2
 .ends toy
 """
 
-magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
 
 
 def farads(value, rel=1e-6):
@@ -494,7 +492,6 @@ def test_c_run_that_cannot_be_placed_fails(tmp_path, c_run, c_ext, substrate, fo
 
 # magic
 
-@magic
 def test_magic_that_stops_early_fails(tmp_path):
     script = write(tmp_path, "broken.tcl", "puts \"Error: deliberate\"\nquit -noprompt\n")
     gds = toy_layout(tmp_path / "toy.gds")
@@ -506,7 +503,6 @@ def test_magic_that_stops_early_fails(tmp_path):
         extract.run_magic(gds, "toy", tmp_path / "run", "yes")
 
 
-@magic
 @pytest.mark.parametrize("flag", [None, "2"])
 def test_magic_script_refuses_a_missing_or_garbled_resistance_flag(tmp_path, flag):
     gds = toy_layout(tmp_path / "toy.gds")
@@ -523,7 +519,6 @@ def test_magic_script_refuses_a_missing_or_garbled_resistance_flag(tmp_path, fla
     assert not (tmp_path / "toy.spice").exists()
 
 
-@magic
 def test_extraction_of_the_built_spiral(built, tmp_path):
     out = tmp_path / "spiral.spice"
     spirals, wells, elements, kept = extract.extract(built / "gds" / "spiral.gds",
@@ -568,7 +563,6 @@ def test_magic_script_is_committed():
     assert extract.MAGIC_SCRIPT == ROOT / "magic" / "extract.tcl"
 
 
-@magic
 @pytest.mark.parametrize("cell,count,wells", [("switch_pair", 6, ["A", "B"]), ("varactor_pair", 30, ["C", "D"])])
 def test_extraction_keeps_every_drawn_device(built, tmp_path, cell, count, wells):
     out = tmp_path / f"{cell}.spice"
@@ -599,7 +593,6 @@ def test_extraction_keeps_every_drawn_device(built, tmp_path, cell, count, wells
         assert extract.spice_value(line[3]) == farads(area * 70.13e-18 + perimeter * 471.3e-18, rel=1e-5)
 
 
-@magic
 @pytest.mark.parametrize("cell,signoff_fF", [("switch_pair", 116.6), ("varactor_pair", 112.9)])
 def test_wiring_capacitance_is_counted_once(built, tmp_path, cell, signoff_fF):
     out = tmp_path / f"{cell}.spice"

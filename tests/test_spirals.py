@@ -64,7 +64,6 @@ def test_cases_take_k_from_the_mutual_model_nearer_first_in_both_orders():
     assert translated == pytest.approx(-near[1])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_ngspice_sees_the_mutual_inductance_of_the_coupling_lines(tmp_path):
     # second calculation: 1 A at 1 GHz from LA to LB of XL1 opens jwM across XL2
     model = inductor.spice_model(*GEOMETRY)

@@ -58,16 +58,22 @@ def switch_pair(layout, params):
                      {"drain": "XP", "gate": "XN", "bulk": "A"},
                      {"drain": "XN", "gate": "XP", "bulk": "B"},
                      "VDD", params["switch"], params["layout"], split_wells=True)
-    top = layout.create_cell("switch_pair")
+    return pair_cell(layout, "switch_pair", pair, ["XP", "XN", "VDD", "A", "B"], SWITCH_PAIR_PORTS,
+                     SWITCH_PAIR_RF_NETS)
+
+
+def pair_cell(layout, name, pair, tracks, ports, rf_nets, **manifest):
+    """The top cell of a PMOS pair, with its tracks and ring labelled and its devices on the RF card."""
+    top = layout.create_cell(name)
     place(top, pair.cell)
-    manifest = dict(pair.manifest)
-    label_tracks(top, manifest["tracks"], ["XP", "XN", "VDD", "A", "B"])
+    manifest = dict(pair.manifest, **manifest)
+    label_tracks(top, manifest["tracks"], tracks)
     ring_label(top, manifest["rings"][0])
 
-    subckt = Subckt("switch_pair", SWITCH_PAIR_PORTS)
+    subckt = Subckt(name, ports)
     subckt.instances = list(pair.subckt.instances)
-    use_rf_card(subckt, SWITCH_PAIR_RF_NETS)
-    manifest.update({"cell": "switch_pair", "ports": SWITCH_PAIR_PORTS})
+    use_rf_card(subckt, rf_nets)
+    manifest.update({"cell": name, "ports": ports})
     return Drawn(top, subckt, manifest)
 
 
@@ -85,17 +91,8 @@ def cg_pair(layout, params):
                      {"label": "M1", "drain": "IP", "gate": "VB", "source": "XP", "bulk": "XP"},
                      {"label": "M2", "drain": "IN", "gate": "VB", "source": "XN", "bulk": "XN"},
                      None, sizes, params["layout"], split_wells=True, dummy="VB")
-    top = layout.create_cell("cg_pair")
-    place(top, pair.cell)
-    manifest = dict(pair.manifest, coupling_wells=[])
-    label_tracks(top, manifest["tracks"], ["IP", "IN", "XP", "XN", "VB"])
-    ring_label(top, manifest["rings"][0])
-
-    subckt = Subckt("cg_pair", CG_PAIR_PORTS)
-    subckt.instances = list(pair.subckt.instances)
-    use_rf_card(subckt, CG_PAIR_RF_NETS)
-    manifest.update({"cell": "cg_pair", "ports": CG_PAIR_PORTS})
-    return Drawn(top, subckt, manifest)
+    return pair_cell(layout, "cg_pair", pair, ["IP", "IN", "XP", "XN", "VB"], CG_PAIR_PORTS, CG_PAIR_RF_NETS,
+                     coupling_wells=[])
 
 
 def varactor_pair(layout, params):

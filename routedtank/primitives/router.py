@@ -35,8 +35,7 @@ class Route:
 
     def stack(self, rect, lower, upper):
         """Vias over rect from metal lower up to metal upper."""
-        order = [pair[0] for pair in tech.VIA_METALS.values()] + ["TopMetal2"]
-        start, stop = order.index(lower), order.index(upper)
+        start, stop = tech.METALS.index(lower), tech.METALS.index(upper)
         if stop <= start:
             raise RouteError(f"{self.net}: a stack must rise from {lower} to {upper}")
         names = list(tech.VIA_METALS)
