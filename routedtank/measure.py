@@ -593,6 +593,63 @@ def settled_phase(time, i_diff, q_diff, settled_from, line_i, line_q, centre):
     return fit, problems
 
 
+@dataclass(frozen=True)
+class Quadrature:
+    """The Q-to-I phase of a record: the outputs, their window and the settling fit after start-up.
+
+    q_output and fit are None for a beat, whose Q crossings leave a line.
+    problems holds the reasons (by check) why no settled phase is decided.
+    """
+    i_output: Output
+    q_output: Output = None
+    window: np.ndarray = None
+    i_fundamental: complex = 0j
+    q_fundamental: complex = 0j
+    phase: float = math.nan
+    fit: Settling = None
+    problems: dict = field(default_factory=dict)
+
+    @property
+    def decided(self):
+        return not self.problems
+
+    @property
+    def final(self):
+        """True where a longer run cannot decide the phase: the cores beat or the phase leaves quadrature."""
+        return "beat" in self.problems or "leaving" in self.problems
+
+
+def quadrature(time, i_diff, q_diff):
+    """The Quadrature of a record. An unreadable waveform, or crossings and fundamentals apart, fails."""
+    i_output = output("I", time, i_diff)
+    try:
+        q_output = output("Q", time, q_diff, (i_output.window[0], i_output.window[-1]))
+    except MeasureError as error:
+        # Q oscillates but its crossings wander off a line: a beat of cores that have not locked
+        if not str(error).startswith("Q: the rising crossings"):
+            raise
+        return Quadrature(i_output, problems={"beat": f"{error}, so the cores have not locked"})
+    start, stop = i_output.window[0], i_output.window[-1]
+    window = (time >= start) & (time <= stop)
+    points = np.count_nonzero(window) / (len(i_output.window) - 1)
+    if points < MIN_POINTS_PER_CYCLE:
+        raise MeasureError(f"{points:.3g} samples per cycle in the window, at least {MIN_POINTS_PER_CYCLE} needed")
+
+    # phase by crossings against the fundamental, over the window
+    centre = (start + stop) / 2
+    phase = phase_between(i_output.line, q_output.line, centre)
+    i_fundamental = fundamental(time, i_diff, start, stop, i_output.line.period, centre)
+    q_fundamental = fundamental(time, q_diff, start, stop, q_output.line.period, centre)
+    phase_fft = wrap(math.degrees(np.angle(q_fundamental) - np.angle(i_fundamental)))
+    if abs(wrap(phase - phase_fft)) > FFT_AGREEMENT_DEG:
+        raise MeasureError(f"the phase is {phase:.4g} deg by crossings and {phase_fft:.4g} deg by the fundamental, "
+                           f"over {FFT_AGREEMENT_DEG:g} deg apart")
+
+    settled_from = max(i_output.settled_from, q_output.settled_from)
+    fit, problems = settled_phase(time, i_diff, q_diff, settled_from, i_output.line, q_output.line, centre)
+    return Quadrature(i_output, q_output, window, i_fundamental, q_fundamental, phase, fit, problems)
+
+
 def tran(waveforms, manifest):
     """Figures of the tran bench from its waveforms and the QVCO's manifest.
 
@@ -613,41 +670,17 @@ def tran(waveforms, manifest):
     time = waveforms["time"]
     i_diff = waveforms["ip"] - waveforms["in"]
     q_diff = waveforms["qp"] - waveforms["qn"]
-    i_output = output("I", time, i_diff)
-    try:
-        q_output = output("Q", time, q_diff, (i_output.window[0], i_output.window[-1]))
-    except MeasureError as error:
-        # Q oscillates but its crossings wander off a line: a beat of cores that have not locked
-        if not str(error).startswith("Q: the rising crossings"):
-            raise
-        report = Report()
-        report.figures.update({"quadrature_error_deg": 90.0, "q_leads_i": 0,
-                               "frequency_ghz": 1e-9 / i_output.line.period})
-        report.problems["beat"] = f"{error}, so the cores have not locked"
-        return report
-    start, stop = i_output.window[0], i_output.window[-1]
-    window = (time >= start) & (time <= stop)
-    points = np.count_nonzero(window) / (len(i_output.window) - 1)
-    if points < MIN_POINTS_PER_CYCLE:
-        raise MeasureError(f"{points:.3g} samples per cycle in the window, at least {MIN_POINTS_PER_CYCLE} needed")
+    found = quadrature(time, i_diff, q_diff)
     report = Report()
     figures, problems = report.figures, report.problems
+    problems.update(found.problems)
+    if found.q_output is None:
+        figures.update({"quadrature_error_deg": 90.0, "q_leads_i": 0,
+                        "frequency_ghz": 1e-9 / found.i_output.line.period})
+        return report
 
-    # phase by crossings against the fundamental, over the window
-    centre = (start + stop) / 2
-    phase = phase_between(i_output.line, q_output.line, centre)
-    i_fundamental = fundamental(time, i_diff, start, stop, i_output.line.period, centre)
-    q_fundamental = fundamental(time, q_diff, start, stop, q_output.line.period, centre)
-    phase_fft = wrap(math.degrees(np.angle(q_fundamental) - np.angle(i_fundamental)))
-    if abs(wrap(phase - phase_fft)) > FFT_AGREEMENT_DEG:
-        raise MeasureError(f"the phase is {phase:.4g} deg by crossings and {phase_fft:.4g} deg by the fundamental, "
-                           f"over {FFT_AGREEMENT_DEG:g} deg apart")
-
-    # settled phase
-    settled_from = max(i_output.settled_from, q_output.settled_from)
-    fit, found = settled_phase(time, i_diff, q_diff, settled_from, i_output.line, q_output.line, centre)
-    problems.update(found)
-    if found:
+    fit = found.fit
+    if found.problems:
         figures["quadrature_error_deg"] = 90.0
         figures["q_leads_i"] = 0
     else:
@@ -658,8 +691,11 @@ def tran(waveforms, manifest):
         figures["phase_uncertainty_deg"] = fit.uncertainty
         figures["lock_tau_ns"] = 1e9 * fit.tau
         figures["remaining_deg"] = fit.remaining
-    figures["window_phase_deg"] = phase
-    figures["frequency_ghz"] = 1e-9 / i_output.line.period
+    figures["window_phase_deg"] = found.phase
+    figures["frequency_ghz"] = 1e-9 / found.i_output.line.period
+    i_output, q_output, window = found.i_output, found.q_output, found.window
+    start, stop = i_output.window[0], i_output.window[-1]
+    settled_from = max(i_output.settled_from, q_output.settled_from)
 
     # start-up, amplitude, current and device voltages, from a settled window only
     problem = envelope_problem((i_output, q_output))
@@ -674,7 +710,7 @@ def tran(waveforms, manifest):
     else:
         figures["startup_ns"] = 1e9 * (settled_from - enable[0])
     figures["swing_mvpp"] = 1e3 * min(np.ptp(i_diff[window]), np.ptp(q_diff[window]))
-    figures["iq_mismatch_db"] = abs(20 * math.log10(abs(i_fundamental) / abs(q_fundamental)))
+    figures["iq_mismatch_db"] = abs(20 * math.log10(abs(found.i_fundamental) / abs(found.q_fundamental)))
     figures["supply_current_ma"] = 1e3 * mean_between(time, waveforms["idd"], start, stop)
     figures["max_device_v"] = max(float(np.max(np.abs(gate[window] - other[window])))
                                   for gate, others in gates for other in others)

@@ -377,6 +377,41 @@ def test_the_frequency_limit_allows_for_the_fitted_approach(offset, refused):
     assert ("frequency" in problems) == refused
 
 
+def frequency_problem(columns):
+    time, i_diff, q_diff = columns["time"], columns["ip"] - columns["in"], columns["qp"] - columns["qn"]
+    found = measure.quadrature(time, i_diff, q_diff)
+    return "frequency" in found.problems
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_locked_pair_still_settling_at_20_ns_is_not_read_as_unlocked(sign):
+    # case 27 of the design review: tau of 20 ns, 1.5 deg from the settled phase at the end of the run
+    end = CYCLES * PERIOD
+    amplitude = sign * 1.5 * math.exp((end - 6e-9) / 20e-9)
+    assert not frequency_problem(record(grid(), phase=settle(90.0, amplitude, 20e-9)))
+
+
+def drifting(drift):
+    # case 27 of the design review: the Q frequency 0.02 % off the I frequency, with no settling
+    return record(grid(), phase=80.0, q_frequency=FREQUENCY * (1 + drift))
+
+
+@pytest.mark.parametrize("drift", [2e-4, -2e-4])
+def test_a_steady_drift_of_0p02_pct_is_refused(drift):
+    columns = drifting(drift)
+    found = measure.quadrature(columns["time"], columns["ip"] - columns["in"], columns["qp"] - columns["qn"])
+    assert not found.decided
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the settling fit takes a steady drift over the 26 ns track for an approach with tau at its bound of three "
+    "spans, whose rate the frequency test then allows for, so the run is refused as uncertain (and as leaving "
+    "where Q falls back) rather than as unlocked"))
+@pytest.mark.parametrize("drift", [2e-4, -2e-4])
+def test_a_steady_drift_of_0p02_pct_is_read_as_unlocked(drift):
+    assert frequency_problem(drifting(drift))
+
+
 @pytest.mark.parametrize("tau, decided", [(3e-9, True), (10e-9, False), (60e-9, False)])
 def test_settling_fit_of_a_noisy_exponential(tau, decided):
     times = 6e-9 + np.arange(130) * PERIOD

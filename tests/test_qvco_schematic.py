@@ -1,5 +1,4 @@
 import json
-import re
 
 import pytest
 
@@ -239,16 +238,6 @@ def test_level_shift_resistor_gives_the_sized_shift(netlist, manifest):
     assert shift == pytest.approx(SIZED["bias"]["level_shift_v"], rel=0.01)
 
 
-def test_every_net_that_the_measurement_reads_is_written_by_the_tran_bench(manifest):
-    deck = (ROOT / "benches" / "tran.sp").read_text()
-    written = re.search(r"^wrdata tran\.txt (.*)$", deck, re.M).group(1).split()
-    needed = {net for entry in manifest["gates"] for net in [entry["gate"], *entry["others"]]}
-    needed |= {net for entry in manifest["drains"] for net in (entry["drain"], entry["well"])}
-    needed |= set(manifest["wells"])
-    needed -= {"vss"}
-    assert {manifest["columns"][net] for net in needed} <= set(written)
-
-
 def test_manifest_lists_the_switches_and_varactors_on_the_block_nets(manifest):
     gates = {entry["device"]: entry for entry in manifest["gates"]}
     assert gates["SW1.A_left"]["gate"] == "x1n"
@@ -298,22 +287,3 @@ def test_spiral_model_follows_the_geometry_given_on_the_instance(tmp_path):
 def test_spiral_model_refuses_a_geometry_the_pcell_would_not_draw():
     with pytest.raises(inductor.InductorError):
         inductor.spice_model(2, 8.0, 2.1, 10.0)
-
-
-def run_length_block():
-    """The lines of the tran bench's control section from the first if to its end."""
-    deck = (ROOT / "benches" / "tran.sp").read_text()
-    found = re.search(r"^if \$temp.*?^end$", deck, re.M | re.S)
-    assert found, "the tran bench has no run length chosen by temperature"
-    return found.group(0)
-
-
-@pytest.mark.parametrize("temp, stop_ns", [(125, 22), (101, 22), (99, 20), (27, 20), (-40, 20)])
-def test_tran_bench_runs_longer_only_at_the_hot_corner(tmp_path, temp, stop_ns):
-    # the bench's own if block on a resistor, so that only the run length is tested
-    deck = tmp_path / "length.sp"
-    deck.write_text(f"* run length of the tran bench at {temp} C\n.temp {temp}\n"
-                    "V1 a 0 1\nR1 a 0 1k\n.control\n" + run_length_block() + "\n"
-                    "let last = time[length(time) - 1] * 1e9\nprint last\n.endc\n.end\n")
-    output = spice.run(deck, tmp_path / "run")
-    assert spice.figures(output, ["last"])["last"][0] == pytest.approx(stop_ns, abs=1e-6)

@@ -12,7 +12,7 @@ TUNE = "f_0p0_ghz = 6.2\nf_0p2_ghz = 6.19\nf_0p6_ghz = 6.1\nf_1p2_ghz = 5.25\ntu
 def spec_folder(tmp_path, tran=TRAN, tune=TUNE):
     for folder in schematic_runs.TRAN_FOLDERS.values():
         (tmp_path / "tran" / folder).mkdir(parents=True)
-        (tmp_path / "tran" / folder / "post.log").write_text(tran)
+        (tmp_path / "tran" / folder / "command.log").write_text(tran)
     (tmp_path / "tune" / "tt").mkdir(parents=True)
     (tmp_path / "tune" / "tt" / "post.log").write_text(tune)
     return tmp_path

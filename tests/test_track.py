@@ -1,17 +1,15 @@
 import math
-import re
 
 import numpy as np
 import pytest
 
-from routedtank import measure
+from routedtank import measure, tran
 from routedtank.analysis import track
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-# the tran bench's run length at tt, its else branch (the bench runs longer only over 100 C)
-BENCH_STOP_S = float(re.search(r"^else\n\s*tran \S+ (\d+(?:\.\d+)?)n$",
-                               (ROOT / "benches" / "tran.sp").read_text(), re.M).group(1)) * 1e-9
+# the tran bench's shortest run length at tt
+BENCH_STOP_S = tran.stops_ns(True, 27.0)[0] * 1e-9
 # 150 ns tracks at tt: of the schematic of a988b7f (before the 12 um CIB) and of attempt 1, the kept design
 TRACKS = ["track_tt_0v6.txt", "track_tt_1v2.txt", "track_a1_tt_0v6.txt", "track_a1_tt_1v2.txt"]
 SLOW_MODE = (
@@ -64,3 +62,54 @@ def test_a_garbled_track_fails(tmp_path, body):
     path.write_text("# generated\n# tt, VTUNE 0.6 V, start-up ends at 6.0 ns\n" + body)
     with pytest.raises(measure.MeasureError):
         track.read(path)
+
+
+# the nominal run's stops against long runs at VTUNE 1.2 V of the kept design, cut at each stop
+# and judged by the settling fit alone (the bench also compares the I and Q frequencies)
+LONG_TRACKS = ["track_a1_tt_1v2.txt", "track_a1_ff_cold_1v2.txt", "track_a1_ss_hot_1v2.txt"]
+EARLY_STOP_MISSES = {
+    "track_a1_ff_cold_1v2.txt": (
+        "at ff_cold the fit at the 30 ns stop decides 89.83 deg, uncertain by 0.18 deg, 0.19 deg from the end of "
+        "the 150 ns run"),
+    "track_a1_ss_hot_1v2.txt": (
+        "at ss_hot the phase still wanders by about 0.4 deg with a period of about 150 ns, and the fit at the 190 ns "
+        "stop decides 89.69 deg, uncertain by 0.19 deg, 0.22 deg from the end of the 300 ns run"),
+}
+
+
+def first_decided_stop(times, phases, temp):
+    for stop in tran.stops_ns(False, temp):
+        shown = times <= stop * 1e-9
+        fit = measure.settling_fit(times[shown], phases[shown])
+        if not measure.undecided(fit):
+            return stop, fit
+    return None, None
+
+
+def temperature(name):
+    return {"tt": 27.0, "ff_cold": -40.0, "ss_hot": 125.0}[name.split("_a1_")[1].rsplit("_", 1)[0]]
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=EARLY_STOP_MISSES[name]))
+    if name in EARLY_STOP_MISSES else name for name in LONG_TRACKS])
+def test_the_first_decided_stop_holds_the_end_of_the_long_run_within_its_uncertainty(name):
+    _, times, phases, end = long_run(name)
+    stop, fit = first_decided_stop(times, phases, temperature(name))
+    assert stop is not None
+    assert abs(measure.wrap(fit.settled) - end) <= fit.uncertainty
+
+
+@pytest.mark.parametrize("name", LONG_TRACKS)
+def test_the_first_decided_stop_and_the_end_of_the_long_run_meet_the_2_deg_row_alike(name):
+    _, times, phases, end = long_run(name)
+    stop, fit = first_decided_stop(times, phases, temperature(name))
+    assert stop is not None and stop < times[-1] * 1e9
+    assert abs(abs(measure.wrap(fit.settled)) - 90) <= 2 and abs(abs(end) - 90) <= 2
+
+
+@pytest.mark.parametrize("name, stop", [("track_a1_tt_1v2.txt", 50), ("track_a1_ff_cold_1v2.txt", 30),
+                                        ("track_a1_ss_hot_1v2.txt", 190)])
+def test_the_long_runs_are_decided_first_at_these_stops(name, stop):
+    _, times, phases, _ = long_run(name)
+    assert first_decided_stop(times, phases, temperature(name))[0] == stop

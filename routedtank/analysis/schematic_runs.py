@@ -2,7 +2,7 @@
 
     python3 -m routedtank.analysis.schematic_runs --spec build/signoff/lo/spec --run NAME --out FILE
 
-Each figure is read from the post script's output of one run folder.
+Each figure is read from what one run folder's command (tran) or post script (tune) printed.
 """
 
 import argparse
@@ -23,7 +23,7 @@ class RunsError(ValueError):
 
 
 def figures(path, names):
-    """The figures of names printed once each in the post script's log at path."""
+    """The figures of names printed once each in the log at path."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -55,7 +55,7 @@ def record(spec, run):
     for vtune, folder in TRAN_FOLDERS.items():
         lines.append(f"[tran_{str(vtune).replace('.', 'p')}]")
         lines.append(f"vtune = {vtune}")
-        for name, value in figures(spec / "tran" / folder / "post.log", TRAN_FIGURES).items():
+        for name, value in figures(spec / "tran" / folder / "command.log", TRAN_FIGURES).items():
             lines.append(f"{name} = {value:.7g}")
         lines.append("")
     lines.append("[tune]")

@@ -1,0 +1,246 @@
+"""The QVCO's tran bench, which signoff runs as a command at every corner and sample.
+
+    python3 -m routedtank.tran
+
+It writes a deck of benches/tran.sp with signoff's header and netlist in
+$SIGNOFF_DIR, runs it in ngspice up to a stop chosen from the sample and the
+phase, and prints the figures of routedtank.measure. A Monte Carlo sample
+stops at the shortest length. A nominal run goes on in steps until its phase
+is decided, leaves quadrature or beats, or reaches the longest length.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from routedtank import measure
+from routedtank.characterise.spice import SpiceError
+from routedtank.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+BODY = ROOT / "benches" / "tran.sp"
+DECK = "tran_run.sp"
+WAVEFORMS = "tran.txt"
+CHECKPOINT = "checkpoint.txt"
+LOG = "ngspice.out"
+STEP = "10p"
+
+# the amplitude window of the last 32 cycles must follow the settled envelope,
+# which settles last at 125 C (14.3 ns at ss_hot, VTUNE 0.6 V, in the timed CI
+# run of 282aef9) and by 11.6 ns at 27 and -40 C
+SHORT_NS = 20
+HOT_SHORT_NS = 22
+HOT_C = 100.0
+# near the top of the range the lock time constant is 10 ns at tt and 50 to
+# 150 ns at ss_hot, which decides its phase only from about 190 ns
+CHECK_STEP_NS = 10
+LONGEST_NS = 300
+
+OUTPUTS = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
+COLUMNS = {
+    "en": "v(EN)", "vtune": "v(VTUNE)", "vdd": "v(VDD)", "idd": "-i(Vdd)",
+    "ip": "v(IP)", "in": "v(IN)", "qp": "v(QP)", "qn": "v(QN)", "ibias": "v(IBIAS)",
+    "nb": "v(xdut.nb)", "dref": "v(xdut.dref)",
+    "well_a": "v(xdut.a)", "well_b": "v(xdut.b)", "well_c": "v(xdut.c)", "well_d": "v(xdut.d)",
+    "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)", "x2p": "v(xdut.x2p)", "x2n": "v(xdut.x2n)",
+    "t1": "v(xdut.t1)", "t2": "v(xdut.t2)", "s1": "v(xdut.s1)", "s2": "v(xdut.s2)",
+    "vb1": "v(xdut.vb1)", "vb2": "v(xdut.vb2)", "enb": "v(xdut.enb)", "enn": "v(xdut.enn)",
+}
+
+# ngspice keeps every internal node of the kit's devices unless told otherwise, about
+# 20 MB a nanosecond of this circuit, so only the vectors of the columns are saved
+VECTOR = re.compile(r"(?i)\b([vi])\(([^)]+)\)")
+
+# ngspice prints these and goes back to its prompt; a halt at a breakpoint
+# prints "simulation interrupted", which is not among them
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                     r"no such command|undefined parameter|unable to open|could not find|cannot open|"
+                     r"is not a valid .* line")
+MARKER = "routedtank-ngspice-ready"
+QUIT_TIMEOUT_S = 60
+# share of a stop by which the written record may fall short of it
+STOP_TOLERANCE = 1e-6
+
+
+def stops_ns(sample, temp):
+    """The stops (ns) of one run: the shortest length for a sample, then steps up to the longest for a nominal run."""
+    first = HOT_SHORT_NS if temp > HOT_C else SHORT_NS
+    if sample:
+        return [first]
+    later = range((first // CHECK_STEP_NS + 1) * CHECK_STEP_NS, LONGEST_NS + 1, CHECK_STEP_NS)
+    return [first, *later]
+
+
+def deck_text(header, netlist, body=BODY):
+    """The run deck: the title of body, signoff's header and netlist, and the circuit of body."""
+    lines = Path(body).read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SpiceError(f"{body}: does not end with .end")
+    if any(line.strip().lower().startswith(".control") for line in lines):
+        raise SpiceError(f"{body}: holds a control section, which routedtank.tran writes itself")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
+
+
+class Ngspice:
+    """One ngspice in pipe mode, given one command at a time, with everything it prints kept in a log."""
+
+    def __init__(self, deck, log):
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice is not on PATH")
+        deck = Path(deck)
+        self.log_path = Path(log)
+        self.log = open(self.log_path, "w", buffering=1)
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("", "loading the deck")
+
+    def command(self, text, what=None):
+        """Run text and return the lines that it printed. A failure, or ngspice ending, raises SpiceError."""
+        what = what or f"'{text}'"
+        try:
+            self.process.stdin.write(f"{text}\necho {MARKER}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice ended before {what}; see {self.log_path}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SpiceError(f"ngspice ended during {what}; see {self.log_path}")
+            self.log.write(line)
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        failed = [line.strip() for line in lines if FAILURE.search(line)]
+        if failed:
+            raise SpiceError(f"ngspice failed during {what} ({failed[0][:160]}); see {self.log_path}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                rest, _ = self.process.communicate("quit\n", timeout=QUIT_TIMEOUT_S)
+                self.log.write(rest or "")
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.communicate()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def saved(columns):
+    """The vectors that the expressions of columns read, by the names that ngspice's save takes."""
+    names = []
+    for expression in columns.values():
+        found = VECTOR.findall(expression)
+        if not found:
+            raise SpiceError(f"the column expression {expression!r} reads no v() or i()")
+        names += [name if kind.lower() == "v" else f"{name}#branch" for kind, name in found]
+    return list(dict.fromkeys(name.lower() for name in names))
+
+
+def written(simulator, path, columns, stop_s):
+    """The columns up to now, as wrdata writes them to path. A record that ends before stop_s fails."""
+    simulator.command(f"wrdata {path.name} {' '.join(columns)}")
+    record = measure.read_waveforms(path, [column.lower() for column in columns])
+    if record["time"][-1] < stop_s * (1 - STOP_TOLERANCE):
+        raise SpiceError(f"the run ends at {1e9 * record['time'][-1]:.4g} ns, before its stop at {1e9 * stop_s:.4g} ns")
+    return record
+
+
+def run(deck, stops, finished, columns, outputs=OUTPUTS):
+    """Run deck to the first stop (ns) at which finished(record of outputs) holds, or to the last stop.
+
+    columns maps names to the expressions that are written to WAVEFORMS
+    beside the deck. Returns the stop reached, in ns.
+    """
+    deck = Path(deck)
+    folder = deck.parent
+    unsaved = set(saved(dict(enumerate(outputs)))) - set(saved(columns))
+    if unsaved:
+        raise SpiceError(f"the outputs read {', '.join(sorted(unsaved))}, which no column saves")
+    with Ngspice(deck, folder / LOG) as simulator:
+        for setting in ("set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"save {' '.join(saved(columns))}"):
+            simulator.command(setting)
+        for index, stop in enumerate(stops):
+            last = index == len(stops) - 1
+            if not last:
+                simulator.command(f"stop when time > {stop}n")
+            simulator.command(f"tran {STEP} {stops[-1]}n" if index == 0 else "resume")
+            if last:
+                break
+            if finished(written(simulator, folder / CHECKPOINT, outputs, 1e-9 * stop)):
+                break
+            simulator.command("delete all")
+        for name, expression in columns.items():
+            simulator.command(f"let {name} = {expression}")
+        written(simulator, folder / WAVEFORMS, list(columns), 1e-9 * stop)
+    return stop
+
+
+def finished(record):
+    """True where a longer run cannot change the quadrature figure.
+
+    That is where the phase is decided, where the cores beat or the phase
+    leaves quadrature, and where the outputs cannot be read, which the
+    measurement of the whole record then refuses.
+    """
+    time = record["time"]
+    i_diff = record["v(ip)"] - record["v(in)"]
+    q_diff = record["v(qp)"] - record["v(qn)"]
+    try:
+        found = measure.quadrature(time, i_diff, q_diff)
+    except MeasureError:
+        return True
+    return found.decided or found.final
+
+
+def settings(environment):
+    """(folder, header, netlist, sample, temp) from signoff's variables."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_TEMP")
+               if name not in environment]
+    if missing:
+        raise SpiceError(f"{', '.join(missing)} not set; signoff runs this bench")
+    try:
+        temp = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_TEMP = {environment['SIGNOFF_TEMP']!r} is not a temperature") from None
+    if not math.isfinite(temp):
+        raise SpiceError(f"SIGNOFF_TEMP = {environment['SIGNOFF_TEMP']!r} is not a temperature")
+    seed = environment["SIGNOFF_SEED"].strip()
+    if seed and not seed.isdigit():
+        raise SpiceError(f"SIGNOFF_SEED = {seed!r} is not a seed")
+    return (Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+            bool(seed), temp)
+
+
+def main(argv=None, environment=None):
+    parser = measure.Parser(description=__doc__.splitlines()[0])
+    parser.add_argument("--manifest", default=str(measure.MANIFEST))
+    args = parser.parse_args(argv)
+    environment = os.environ if environment is None else environment
+    try:
+        folder, header, netlist, sample, temp = settings(environment)
+        manifest = measure.read_manifest(args.manifest)
+        deck = folder / DECK
+        deck.write_text(deck_text(header, netlist))
+        stop = run(deck, stops_ns(sample, temp), finished, COLUMNS)
+        report = measure.tran(measure.read_waveforms(folder / WAVEFORMS, measure.TRAN_COLUMNS), manifest)
+    except (SpiceError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"run_ns = {stop}")
+    return measure.print_report(report)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,233 @@
+import json
+import os
+
+import numpy as np
+import pytest
+
+from routedtank import measure, tran
+from routedtank.characterise.spice import SpiceError
+from conftest import ROOT
+from test_measure import FREQUENCY, grid, record, settle
+
+TOY = """* toy: a 1 GHz sine into an RC low-pass
+V1 a 0 sin(0 1 1g)
+R1 a b 1k
+C1 b 0 0.1p
+.end
+"""
+TOY_COLUMNS = {"a": "v(a)", "b": "v(b)"}
+
+
+def toy_deck(tmp_path, text=TOY):
+    deck = tmp_path / "toy.sp"
+    deck.write_text(text)
+    return deck
+
+
+def ends_at(path):
+    return measure.read_waveforms(path, ["a", "b"])["time"][-1]
+
+
+# stops
+
+@pytest.mark.parametrize("temp, stop", [(125, 22), (101, 22), (99, 20), (27, 20), (-40, 20)])
+def test_a_sample_runs_the_shortest_length_only(temp, stop):
+    assert tran.stops_ns(True, temp) == [stop]
+
+
+@pytest.mark.parametrize("temp, first", [(125, 22), (27, 20)])
+def test_a_nominal_run_is_checked_every_10_ns_up_to_300_ns(temp, first):
+    stops = tran.stops_ns(False, temp)
+    assert stops[0] == first and stops[1] == 30 and stops[-1] == 300
+    assert np.all(np.diff(stops[1:]) == 10)
+
+
+# driving ngspice
+
+def test_a_run_stops_at_the_first_stop_where_it_is_finished(tmp_path):
+    deck = toy_deck(tmp_path)
+    seen = []
+
+    def finished(found):
+        seen.append(found["time"][-1])
+        return found["time"][-1] > 25e-9
+
+    assert tran.run(deck, [10, 20, 30, 40], finished, TOY_COLUMNS, outputs=("v(b)",)) == 30
+    # each checkpoint holds the record up to the first step past its stop, at most the 10 ps step away
+    assert seen == pytest.approx([10e-9, 20e-9, 30e-9], abs=10e-12)
+    assert all(time >= stop for time, stop in zip(seen, [10e-9, 20e-9, 30e-9]))
+    assert ends_at(tmp_path / tran.WAVEFORMS) == pytest.approx(30e-9, abs=10e-12)
+
+
+def test_a_run_that_never_finishes_ends_at_its_last_stop(tmp_path):
+    deck = toy_deck(tmp_path)
+    assert tran.run(deck, [10, 20, 30], lambda found: False, TOY_COLUMNS, outputs=("v(b)",)) == 30
+    assert ends_at(tmp_path / tran.WAVEFORMS) == pytest.approx(30e-9, rel=1e-9)
+
+
+def test_a_run_in_steps_gives_the_waveform_of_one_run(tmp_path):
+    (tmp_path / "steps").mkdir()
+    (tmp_path / "once").mkdir()
+    tran.run(toy_deck(tmp_path / "steps"), [7, 13, 30], lambda found: False, TOY_COLUMNS, outputs=("v(b)",))
+    tran.run(toy_deck(tmp_path / "once"), [30], lambda found: False, TOY_COLUMNS, outputs=("v(b)",))
+    steps = measure.read_waveforms(tmp_path / "steps" / tran.WAVEFORMS, ["b"])
+    once = measure.read_waveforms(tmp_path / "once" / tran.WAVEFORMS, ["b"])
+    # a halt restarts the integration with a small step, so the two agree within the default reltol of 1e-3
+    assert np.interp(once["time"], steps["time"], steps["b"]) == pytest.approx(once["b"], abs=1e-3)
+
+
+def test_a_single_stop_writes_no_checkpoint(tmp_path):
+    tran.run(toy_deck(tmp_path), [20], lambda found: pytest.fail("a single stop is not checked"), TOY_COLUMNS,
+             outputs=("v(b)",))
+    assert not (tmp_path / tran.CHECKPOINT).exists()
+
+
+@pytest.mark.parametrize("body, where", [
+    ("X1 a b nosuchcell\n", "loading"),
+    ("V2 a 0 dc 2\n", "tran"),
+])
+def test_a_deck_that_ngspice_refuses_fails(tmp_path, body, where):
+    deck = toy_deck(tmp_path, TOY.replace(".end", body + ".end"))
+    with pytest.raises(SpiceError, match=f"during .*{where}"):
+        tran.run(deck, [10, 20], lambda found: False, TOY_COLUMNS, outputs=("v(b)",))
+
+
+def test_a_column_that_ngspice_cannot_write_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        tran.run(toy_deck(tmp_path), [10], lambda found: False, {"c": "v(nosuchnode)"}, outputs=("v(nosuchnode)",))
+
+
+def test_ngspice_missing_from_the_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="not on PATH"):
+        tran.run(toy_deck(tmp_path), [10], lambda found: False, TOY_COLUMNS, outputs=("v(b)",))
+
+
+def test_a_record_that_ends_before_its_stop_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text(" time b\n" + "".join(f" {k * 1e-10:.15e} {k:.15e}\n" for k in range(200)))
+
+    class Simulator:
+        def command(self, text):
+            return []
+
+    with pytest.raises(SpiceError, match="before its stop"):
+        tran.written(Simulator(), path, ["b"], 30e-9)
+
+
+def test_only_the_vectors_of_the_columns_are_saved():
+    assert tran.saved({"idd": "-i(Vdd)", "nb": "v(xdut.nb)", "sum": "v(a) + v(XDUT.NB)"}) == \
+        ["vdd#branch", "xdut.nb", "a"]
+
+
+def test_a_column_that_reads_no_vector_fails():
+    with pytest.raises(SpiceError, match="reads no"):
+        tran.saved({"half": "0.5"})
+
+
+def test_an_output_that_no_column_saves_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no column saves"):
+        tran.run(toy_deck(tmp_path), [10, 20], lambda found: False, {"a": "v(a)"}, outputs=("v(b)",))
+
+
+def test_every_output_is_saved():
+    assert set(tran.saved(dict(enumerate(tran.OUTPUTS)))) <= set(tran.saved(tran.COLUMNS))
+
+
+# the deck
+
+def test_the_deck_includes_the_header_and_netlist_after_the_title(tmp_path):
+    text = tran.deck_text("/run/header.spice", "/run/cells.spice").splitlines()
+    assert text[0].startswith("* tran:")
+    assert text[1:3] == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert text[-1] == ".end" and text.count(".end") == 1
+    assert any(line.startswith("Xdut ") and line.endswith(" qvco") for line in text)
+
+
+@pytest.mark.parametrize("body, message", [
+    ("* title\nR1 a 0 1k\n", "does not end with .end"),
+    ("* title\nR1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", "control section"),
+    ("", "does not end with .end"),
+])
+def test_a_body_without_end_or_with_its_own_control_fails(tmp_path, body, message):
+    path = tmp_path / "body.sp"
+    path.write_text(body)
+    with pytest.raises(SpiceError, match=message):
+        tran.deck_text("h", "n", path)
+
+
+def test_every_net_that_the_measurement_reads_is_written():
+    manifest = json.loads((ROOT / "build" / "manifest" / "qvco.json").read_text())
+    needed = {net for entry in manifest["gates"] for net in [entry["gate"], *entry["others"]]}
+    needed |= {net for entry in manifest["drains"] for net in (entry["drain"], entry["well"])}
+    needed |= set(manifest["wells"])
+    needed -= {"vss"}
+    assert {manifest["columns"][net] for net in needed} <= set(tran.COLUMNS)
+    assert set(measure.TRAN_COLUMNS) <= set(tran.COLUMNS)
+
+
+# signoff's variables
+
+SETTINGS = {"SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+            "SIGNOFF_SEED": "", "SIGNOFF_TEMP": "125"}
+
+
+@pytest.mark.parametrize("seed, sample", [("", False), ("  ", False), ("10002", True)])
+def test_an_empty_seed_is_a_nominal_run(seed, sample):
+    assert tran.settings(SETTINGS | {"SIGNOFF_SEED": seed})[3] == sample
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP not set"),
+    ({"SIGNOFF_SEED": None}, "SIGNOFF_SEED not set"),
+    ({"SIGNOFF_DIR": None, "SIGNOFF_NETLIST": None}, "SIGNOFF_DIR, SIGNOFF_NETLIST not set"),
+    ({"SIGNOFF_TEMP": "hot"}, "not a temperature"),
+    ({"SIGNOFF_TEMP": "nan"}, "not a temperature"),
+    ({"SIGNOFF_SEED": "x1"}, "not a seed"),
+])
+def test_a_missing_or_garbled_variable_fails(change, message):
+    environment = {name: value for name, value in (SETTINGS | change).items() if value is not None}
+    with pytest.raises(SpiceError, match=message):
+        tran.settings(environment)
+
+
+def test_the_command_outside_signoff_fails_and_says_why(capsys):
+    assert tran.main([], environment={}) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and "signoff runs this bench" in error
+
+
+def test_the_command_fails_on_a_missing_manifest(tmp_path, capsys):
+    environment = SETTINGS | {"SIGNOFF_DIR": str(tmp_path)}
+    assert tran.main(["--manifest", str(tmp_path / "none.json")], environment=environment) == 1
+    assert "cannot be read" in capsys.readouterr().err
+
+
+# when a nominal run may stop
+
+def checkpoint(columns):
+    return {"time": columns["time"], "v(ip)": columns["ip"], "v(in)": columns["in"],
+            "v(qp)": columns["qp"], "v(qn)": columns["qn"]}
+
+
+def test_a_decided_phase_finishes_the_run():
+    assert tran.finished(checkpoint(record(grid(), phase=settle(91.5, 11.5, 3e-9))))
+
+
+def test_a_slow_lock_goes_on():
+    assert not tran.finished(checkpoint(record(grid(132.25), phase=settle(92.8, 12.8, 60e-9))))
+
+
+@pytest.mark.parametrize("columns", [
+    record(grid(), phase=settle(75.0, -5.0, 5e-9)),
+    record(grid(), q_frequency=FREQUENCY * (1 + 5e-4)),
+    record(grid(), q_frequency=FREQUENCY * (1 - 5e-4)),
+], ids=["leaving", "beat above", "beat below"])
+def test_a_phase_leaving_quadrature_or_a_beat_finishes_the_run(columns):
+    assert tran.finished(checkpoint(columns))
+
+
+def test_outputs_that_cannot_be_read_finish_the_run():
+    columns = record(grid())
+    columns["qp"] = columns["qn"] = np.full_like(columns["time"], 0.2)
+    assert tran.finished(checkpoint(columns))

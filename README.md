@@ -62,9 +62,10 @@ and fault that is not met or not built yet.
 | `routedtank/extract.py`, `magic/extract.tcl` | the project's extraction of cells that hold a spiral, into `build/pex/` |
 | `routedtank/characterise/` | ngspice characterisation runs of the kit's devices |
 | `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit), `inductor.py` (spiral model) and `mutual.py` (mutual inductance of two spirals) |
-| `routedtank/measure.py` | the post script of the tran and tune benches |
+| `routedtank/tran.py` | the tran bench, which signoff runs as a command: a nominal run goes on in steps of 10 ns until its phase is decided |
+| `routedtank/measure.py` | the figures of the tran and tune benches, and the tune bench's post script |
 | `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, the coupling, lock, offset and spiral coupling studies of the schematic, the split variant of the schematic, and the tables of the design attempts' runs |
-| `benches/` | the signoff benches `tran.sp` and `tune.sp` |
+| `benches/` | the circuit of the tran bench (`tran.sp`) and the tune bench (`tune.sp`) |
 | `benches/char/`, `benches/study/` | the ngspice decks of the characterisation, the sizing and the studies |
 | `params/qvco.toml` | inputs of the sizing and layout settings of the QVCO |
 | `params/qvco_sizes.toml` | sizes derived by the sizing, read by the generators |
