@@ -236,9 +236,9 @@ of the specification, is in place. Each case is listed in
        their 30 fixed seeds at VTUNE 0, 0.6 and 1.2 V. ``make mc`` runs 300
        seeds at the same points, and the sizing budget uses the worst lock
        time constant over VTUNE.
-     - The locked rows themselves, copied into ``signoff/lo.limits.toml``.
-       Not yet run, because the tran bench is not written (``lo:spec``).
-       ``make mc`` is not written yet (``study:monte_carlo``).
+     - The locked rows themselves, copied into ``signoff/lo.limits.toml``
+       and run at the three points in every signoff run (*QVCO schematic*,
+       *Monte Carlo*). ``make mc`` is not written yet (``study:monte_carlo``).
    * - 15
      - Larger C1 and C2 cannot close the quadrature budget, because the tank
        fixes their size. With a lock time constant of 10 ns, omega0 times tau
@@ -267,8 +267,9 @@ of the specification, is in place. Each case is listed in
        the run length. The measurement refuses a window whose remaining
        movement, extrapolated from the drift and the time constant, exceeds
        0.2 deg.
-     - Not yet run. The QVCO tran bench and its measurement bring it
-       (``cell:qvco``).
+     - ``tests/test_measure.py::test_a_slow_lock_over_a_short_track_is_refused_as_uncertain``
+       refuses this approach over 20 ns of track. A nominal tran run goes on
+       until the fit decides the phase (case 28).
 
 Layout
 ------
@@ -939,3 +940,187 @@ the built schematic at the kit's corners.
      - A Q whose crossings leave a line, with a readable I, prints 90 deg as
        a beat.
      - ``tests/test_measure.py::test_a_beat_whose_q_crossings_leave_a_line_prints_90_deg``.
+
+Fourth review
+-------------
+
+Cases 25 to 29 of *Design review of the QVCO plan* came from a fresh reading
+of the revised plan: the floorplan of the spirals, the nominal row at the top
+of the range, phase noise and the budgets. The review also named the
+Monte Carlo quadrature row out of reach in the locked specification, after
+the three recorded attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - A figure eight of two 1 nH halves cancels the mutual inductance of
+       the rings, but each tank's current returns through C1, C2 and the
+       varactors via VSS and VTUNE. A return conductor 15 um off the
+       diagonal connection gives k of 1.8e-4 between the cores, and 30 um
+       gives 7.1e-4.
+     - blocks quadrature
+     - In the plan's floorplan: each core's return is routed under its own
+       connection, and the residual k is computed from closed loops.
+     - Not yet drawn. The QVCO's floorplan brings a test of the closed-loop
+       mutual inductance and the residual k (``cell:qvco``).
+   * - 26
+     - The two diagonal connections cross, so one core alone drops to
+       TopMetal1 there, which adds 0.5 to 1.3 pH and about 0.16 Ohm to one
+       tank.
+     - blocks quadrature
+     - In the plan's floorplan: a dummy underpass of the same length and via
+       count on the other connection, both under the router's equal-via
+       rule, and the cores a matched group.
+     - Not yet drawn (``cell:qvco``). The geometric check already fails a
+       pair of routes with unequal via counts.
+   * - 27
+     - A pair still settling from the 10 deg seed has a Q-to-I frequency
+       difference of up to 0.011 % at 18 ns after the kick, which a raw
+       0.01 % test would read as unlocked.
+     - false refusal
+     - None needed. The measurement takes the fitted settling rate off the
+       difference before it compares I and Q. A steady drift of 0.02 % is
+       refused as uncertain, and as leaving where Q falls back, but not
+       read as unlocked, because the fit takes the drift for an approach
+       with tau at its bound of three spans.
+     - ``tests/test_measure.py``: tau of 20 ns ending 1.5 deg off, in both
+       senses, is not read as unlocked; the 0.02 % drift in both senses is
+       refused, and its reading as unlocked is a listed miss.
+   * - 28
+     - The fit decides the phase from the seed only about 3.9 lock time
+       constants after the kick, about 50 ns at tt, so every point at VTUNE
+       1.2 V printed 90 deg in runs of 20 and 22 ns.
+     - blocks quadrature
+     - The tran bench is a command (``routedtank/tran.py``) that reads
+       signoff's seed. A Monte Carlo sample stops at the shortest length. A
+       nominal run halts every 10 ns and stops where the measurement decides
+       the phase, or finds that a longer run cannot, at 300 ns at the latest.
+     - ``tests/test_tran.py``, the stop rule on the long tracks at VTUNE
+       1.2 V in ``tests/test_track.py``, and the nominal row in every signoff
+       run (*QVCO schematic*, *Runs*).
+   * - 29
+     - The lock biases a phase-noise figure read from one output's timing by
+       up to 3 dB at short lags.
+     - false figure
+     - In the plan: the diffusion is read from the pair's common phase, and
+       the method is checked on one LC tank against its closed form first.
+     - Not yet run. The pnoise bench is not written (``study:noise_method``).
+
+Found in the fourth review's fix
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The plan put the lock time constant at ss_hot and VTUNE 1.2 V near
+       23 ns and its decision near 100 ns. From the bench's seed it is 50 to
+       150 ns, and the phase still wanders by about 0.4 deg with a period
+       near 150 ns after 300 ns. Cut at the bench's 10 ns steps the fit
+       decides the phase only at 190, 200 and 300 ns, so a fixed length would
+       decide it by chance.
+     - blocks quadrature, costs CI time
+     - A nominal run stops at the first step at which the fit decides, at
+       190 ns at ss_hot. On the track the stopped figure lies 0.22 deg from
+       the end of the 300 ns run, 0.02 deg beyond the stopped fit's
+       uncertainty, and a scratch ``signoff sim`` of the bench stopped there
+       with 0.28 deg of quadrature error. Moving the coupling's null above
+       1.2 V remains the design route.
+     - ``tests/cases/track_a1_ss_hot_1v2.txt`` (300 ns) in
+       ``tests/test_track.py``, with the miss listed.
+   * - N2
+     - ngspice keeps every internal vector of the kit's devices, about
+       20 MB of memory a nanosecond of the QVCO. A scratch run at ss_hot
+       held 2 GB at about 100 ns, so a run of 300 ns would hold about 6 GB.
+     - voids runs on a small machine
+     - The bench saves only the vectors of the columns that it writes. The
+       figures of a run at tt and VTUNE 1.2 V are unchanged by it.
+     - ``tests/test_tran.py`` (the save list and its outputs).
+
+Review of the tran bench
+------------------------
+
+The tran bench of case 28 was reviewed once, at commit 08e581a, by a
+reviewer who saw only the specification, the plan and its review, and the
+changed files. Its runs were ``signoff sim`` of the schematic with and
+without the in_phase_coupling fault, the stop rule on the committed tracks,
+and toy decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Stopping at the first decided step under-reads a slow approach. The
+       ss_hot track at VTUNE 1.2 V still rises by about 0.007 deg/ns at its
+       190 ns stop, where the fit reads 89.69 deg, 0.22 deg short of the end
+       at 300 ns. Shifted 2.2 deg beyond 90 deg, the same track reads 1.89
+       deg at that stop and ends at 2.10 deg.
+     - degrades margin
+     - None yet. A design that settles within about 0.3 deg beyond the
+       limit, on the far side from the seed, would pass. The kept design
+       reads 0.68, 0.28 and 0.08 deg at VTUNE 1.2 V.
+     - ``tests/test_track.py``, the shifted track as a listed miss.
+   * - T2
+     - At ss_hot and VTUNE 1.2 V the phase is decided only from 190 of the
+       300 ns. The same track slowed by 1.3 and 1.6 is decided first at 250
+       and 300 ns, so a lock slowed by extraction may leave the nominal row
+       undecided.
+     - blocks quadrature once extracted
+     - None in the bench. Moving the coupling's null above 1.2 V is the
+       design route (``cell:qvco``).
+     - ``tests/test_track.py`` (the track slowed by 1.3).
+   * - T3
+     - ngspice saves a node that does not exist without a word, and fails
+       only when the column is written. Once the QVCO is extracted, an inner
+       net that loses its schematic name would void every tran run after
+       its full length.
+     - voids runs
+     - The bench checks that the QVCO's subcircuit holds every inner net
+       that it probes, and fails before ngspice starts.
+     - ``tests/test_tran.py``. The extracted names remain to be mapped
+       (``cell:qvco``).
+   * - T4
+     - With the in_phase_coupling fault at tt and VTUNE 0.6 V the pair
+       starts near anti-phase, swings through -90 deg near 85 ns and is
+       still undecided at 300 ns, neither leaving nor beating, so the fault
+       check would spend a whole 300 ns run.
+     - costs CI time
+     - A nominal run also stops where the window's phase lies more than
+       20 deg from +90 deg, twice the seed's offset. With it every point
+       of the fault stops at its first step and prints 90 deg.
+     - ``tests/test_tran.py`` (69.5 and 110.5 deg stop, 70.5 and 109.5 deg
+       go on), and the fault in every signoff run.
+   * - T5
+     - The supply row's own points at VDD 1.2 V (ss_hot and ff_cold) run on
+       until their phase is decided, 90 and 50 ns, although only their
+       current is judged.
+     - costs CI time
+     - None. The bench's stop depends on its conditions and what the run
+       shows, not on which row asks.
+     - The timed CI run (*QVCO schematic*, *CI*).
+   * - T6
+     - A halt restarts ngspice's integration. Against one 50 ns run at tt
+       and VTUNE 1.2 V, a run halted at 20, 30 and 40 ns differs by at most
+       0.028 deg of phase, 89.320 against 89.300 deg settled.
+     - none
+     - None.
+     - ``tests/test_tran.py`` (a run in steps against one run of a toy deck).

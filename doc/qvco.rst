@@ -672,6 +672,14 @@ extraction inserts two independent spiral instances and Magic extracts no
 inductance. The spirals are spaced or reshaped until the amplitude and
 quadrature rows pass with the coupling in place.
 
+Floorplan (cases 25 and 26). Spacing alone cannot cancel that coupling, so
+each tank is split into two halves of opposite sense, placed on the
+diagonals of a square, and the residual coupling is computed from closed
+loops that include the connections and each core's return path. Each core's
+return runs under its own connection, and the connection that does not drop
+to TopMetal1 at the crossing gets a dummy underpass of the same length and
+via count.
+
 Monte Carlo (case 14). The locked Monte Carlo rows run their 30 fixed seeds
 at VTUNE 0, 0.6 and 1.2 V, because the coupling is weakest at the top of the
 tuning range. ``make mc`` runs 300 seeds at the same three points, and the
@@ -698,8 +706,8 @@ the phase after start-up and counts the movement that the fit extrapolates
 beyond the end of the run in the settled phase's uncertainty. Where that
 uncertainty or the fit's residual exceeds 0.2 deg, the run prints 90 deg,
 the largest possible error, with its reason (*QVCO schematic*, *Benches*).
-The run length is fixed by the corner, 22 ns at ss_hot and 20 ns at the
-others, from the envelope's settling and the CI time on two cores, not from
-the lock time constant at each VTUNE, because the slowest points, with time
-constants near 21 ns (ss_hot at VTUNE 0.6 and 1.2 V in the timed CI run of
-282aef9), would need about 100 ns. Those points print 90 deg.
+A Monte Carlo sample stops at the shortest length, 22 ns at ss_hot and
+20 ns elsewhere, from the envelope's settling and the CI time on two cores,
+so most samples print 90 deg. A nominal run goes on in steps of 10 ns until
+the fit decides the phase, up to 300 ns, because at VTUNE 1.2 V the lock
+time constant reaches 50 to 150 ns at ss_hot (*QVCO schematic*, *Benches*).

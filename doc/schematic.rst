@@ -175,8 +175,13 @@ that Q starts about 80 deg ahead of I. The period comes from a fit of the
 frequency over VTUNE at tt (6.172 - 0.135 VTUNE - 0.503 VTUNE^2 GHz, from
 the tune run of commit a988b7f), which is within 1.3 % at the other corners.
 Both benches run with ``klu``, Gear integration and a reltol of 3e-3, set in
-``signoff/lo.toml``, and write their waveforms with ``wrdata``.
-``python3 -m routedtank.measure`` reads them.
+``signoff/lo.toml``, and write their waveforms with ``wrdata``. The tune
+bench is a plain deck whose post script is ``python3 -m routedtank.measure
+tune``. The tran bench is a command, ``python3 -m routedtank.tran``, because
+its stop depends on what the run shows. It writes a deck of
+``benches/tran.sp`` with signoff's header and netlist, drives ngspice in pipe
+mode, saves only the vectors of the columns that it writes, and measures the
+record with ``routedtank.measure``.
 
 .. list-table::
    :header-rows: 1
@@ -186,17 +191,19 @@ Both benches run with ``klu``, Gear integration and a reltol of 3e-3, set in
      - Run
      - Figures
    * - tran
-     - 22 ns at 125 C (ss_hot), 20 ns at the other corners, at a fixed
-       VTUNE
-     - start-up, settled phase, its order and uncertainty, lock time
-       constant, swing, amplitude mismatch, supply current, largest device
-       voltage, the extremes of each coupling well, the outputs against the
-       wells of M1 to M4, frequency
+     - at a fixed VTUNE; a Monte Carlo sample stops at 18 ns (22 ns at
+       125 C); a nominal run halts at 20 ns (22 ns at 125 C) and every 10 ns
+       after, and stops at the first halt where its phase is decided or
+       cannot be, at 300 ns at the latest
+     - run length, start-up, settled phase, its order and uncertainty, lock
+       time constant, swing, amplitude mismatch, supply current, largest
+       device voltage, the extremes of each coupling well, the outputs
+       against the wells of M1 to M4, frequency
    * - tune
      - VTUNE 0 V for 16 ns, then 0.2 V steps of 6 ns up to 1.2 V (52 ns)
      - frequency at each step, tuning range, lowest and highest frequency
 
-The run length was chosen from the envelope's settling, timed on the 25 ns
+The shortest length was chosen from the envelope's settling, timed on the 25 ns
 runs of the timed CI run of 282aef9 (section *CI*) with a scratch script, not committed,
 that took the I envelope cycle by cycle and found the last cycle more than
 1 % away from the mean of the last 40 cycles. At ss_hot the envelope settles
@@ -206,12 +213,40 @@ ff_cold by 10.5 ns. The amplitude window of 32 cycles (about 5.5 ns) has to
 follow the settled envelope, so ss_hot needs about 20 ns and the others
 about 17 ns. The same waveforms cut at 18, 20 and 22 ns and measured again
 gave no amplitude figure at ss_hot and VTUNE 0.6 and 1.2 V at 18 ns, and
-every figure at 20 ns. The bench therefore runs 22 ns where the temperature
-is over 100 C, which leaves about 2 ns of margin at ss_hot, and 20 ns
-elsewhere, so the Monte Carlo samples (at tt) are among the shortest runs.
-Cut at 20 ns, the nominal tt and ff_cold runs decide the quadrature at the
-same points as at 25 ns. The Monte Carlo samples at VTUNE 0 decide 6 of 30
-instead of 22, and print 90 deg for the others.
+every figure at 20 ns. A run therefore lasts at least 22 ns where the
+temperature is over 100 C, which leaves about 2 ns of margin at ss_hot. The
+90 Monte Carlo samples of the signoff run of 08e581a (20 ns, at tt), cut
+at 16 to 19 ns and measured again, all gave their amplitude figures from
+17 ns on, and one had none at 16 ns. Their worst amplitude mismatch was
+0.129 dB at 18 ns against 0.119 dB at 20 ns, and they decided the phase in
+2 samples at 18 ns against 6 at 20 ns. To save CI time a sample stops at
+18 ns, and a nominal run has its first halt at 20 ns, where the nominal
+runs at VTUNE 0 and 0.6 V are decided.
+
+A nominal run goes on where its phase is still settling. At each halt the
+bench writes the four outputs and applies the measurement's own decision
+(``routedtank.measure.quadrature``). The run stops where the settled phase
+is decided, where it cannot be decided by running longer (the phase leaves
+quadrature or the cores beat), or where the outputs cannot be read, which
+the measurement of the whole record then refuses. Near the top of the range
+the lock is slow: in runs of 150 and 300 ns from the bench's seed (the lock
+deck on the schematic of 91bba4d, ``tests/cases/track_a1_*_1v2.txt``), the
+settling fit first decides the phase at 50 ns at tt, 30 ns at ff_cold and
+190 ns at ss_hot. At ss_hot the time constant is 50 to 150 ns and the phase
+still wanders by about 0.4 deg with a period near 150 ns at 300 ns, so a
+fixed length would decide it only at some lengths (190, 200 and 300 ns of
+the 10 ns steps). The stop rule holds the end of these runs within the
+fit's uncertainty at tt (89.30 deg at 50 ns against 89.28 deg at 150 ns).
+It misses the end by 0.19 deg at ff_cold and 0.22 deg at ss_hot, 0.01 and
+0.02 deg beyond the uncertainty of the stopped fit, and in every case the
+stopped figure and the end lie on the same side of the 2 deg limit
+(``tests/test_track.py``, with the two misses listed). Each halt restarts
+ngspice's integration with a small step, so a run in steps differs from one
+run within the simulator's tolerance. In ``signoff sim`` of the bench at
+VTUNE 1.2 V (scratch runs while writing the bench, on the schematic of
+91bba4d), tt stopped at 50 ns with
+89.32 deg, ff_cold at 40 ns rather than 30 ns, and ss_hot at 190 ns with
+89.72 deg.
 
 The phase of Q against I is read at every Q crossing after start-up, from
 the I crossings on either side. Its means over blocks of four cycles are
@@ -271,13 +306,13 @@ movement counts whole in the uncertainty.
 Two more runs of 150 ns at tt, of the kept design (the schematic of
 1682c99, unchanged since; ``tests/cases/track_a1_tt_0v6.txt`` and
 ``track_a1_tt_1v2.txt``), end at 90.03 and 89.28 deg. Stopped at the
-bench's 20 ns, the fit decides 90.03 deg, uncertain by 0.12 deg, at
-VTUNE 0.6 V, and refuses 1.2 V, uncertain by 2.1 deg. At 60 ns both are
+bench's shortest length of 20 ns, the fit decides 90.03 deg, uncertain by
+0.12 deg, at VTUNE 0.6 V, and refuses 1.2 V, uncertain by 2.1 deg. At 60 ns both are
 decided within 0.05 deg of the end. The slow mode of the a988b7f track
 does not show in the kept design, whose 12 um CIB settles IBIAS within
 start-up (case R13 of *Design review*). At tt and 1.2 V the kept design
 settles 0.72 deg from quadrature, within the limit, but only after about
-60 ns.
+60 ns, which is why a nominal run goes on past the shortest length.
 
 Design attempts
 ---------------
@@ -415,20 +450,22 @@ has not found (case F2 of *Design review*).
 Runs
 ----
 
-The figures below come from the signoff run inside the timed CI run of
-commit 28b98fc (section *CI*), which simulated every spec row on the
-schematic at the three corners of the locked specification, with tran runs
-of 22 ns at ss_hot and 20 ns elsewhere. The table was made from its run
-folders with ``routedtank.analysis.attempt_runs``. The supply current is
-that of the runs at 1.2 V, as the row asks; the other columns are from the
-runs at the corner's supply.
+The figures below come from the signoff run inside the CI run of commit
+08e581a (section *CI*), which simulated every spec row on the schematic at
+the three corners of the locked specification. The table was made from its
+run folders with ``routedtank.analysis.attempt_runs``. The supply current
+is that of the runs at 1.2 V, as the row asks; the other columns are from
+the runs at the corner's supply. At VTUNE 0 and 0.6 V every figure of the
+table equals that of the signoff run of 28b98fc, whose deck bench stopped
+at the same 20 and 22 ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 8 12 12 12 12 12 20
+   :widths: 11 8 8 10 10 10 12 11 20
 
    * - Corner
      - VTUNE (V)
+     - run (ns)
      - f (GHz)
      - start-up (ns)
      - swing (mVpp)
@@ -437,6 +474,7 @@ runs at the corner's supply.
      - quadrature error (deg)
    * - tt
      - 0
+     - 20
      - 6.16
      - 4.5
      - 3018
@@ -445,6 +483,7 @@ runs at the corner's supply.
      - 0.07
    * - tt
      - 0.6
+     - 20
      - 5.87
      - 5.1
      - 2606
@@ -453,14 +492,16 @@ runs at the corner's supply.
      - 0.03
    * - tt
      - 1.2
+     - 50
      - 5.28
      - 6.3
-     - 2630
+     - 2621
      - 4.61
-     - 12.2
-     - 90, uncertain by 2.1 deg
+     - 5.2
+     - 0.68
    * - ss_hot
      - 0
+     - 22
      - 6.13
      - 5.2
      - 2936
@@ -469,6 +510,7 @@ runs at the corner's supply.
      - 0.00
    * - ss_hot
      - 0.6
+     - 22
      - 5.80
      - 9.2
      - 2486
@@ -477,14 +519,16 @@ runs at the corner's supply.
      - 0.02
    * - ss_hot
      - 1.2
+     - 190
      - 5.25
      - 8.1
-     - 2571
-     - 4.71
-     - 8.9
-     - 90, uncertain by 1.2 deg
+     - 2568
+     - 4.70
+     - 44
+     - 0.28
    * - ff_cold
      - 0
+     - 20
      - 6.17
      - 4.0
      - 3056
@@ -493,6 +537,7 @@ runs at the corner's supply.
      - 0.04
    * - ff_cold
      - 0.6
+     - 20
      - 5.91
      - 4.2
      - 2697
@@ -501,23 +546,24 @@ runs at the corner's supply.
      - 0.02
    * - ff_cold
      - 1.2
+     - 40
      - 5.30
      - 5.6
-     - 2681
+     - 2679
      - 4.65
-     - 9.9
-     - 90, uncertain by 1.5 deg
+     - 6.9
+     - 0.08
 
 The tuning range is 15.34 % at tt, 15.45 % at ss_hot and 15.17 % at ff_cold,
 over 5.25 to 6.17 GHz. The largest gate voltage of a thin-oxide device is
-1.52 V (ss_hot, VTUNE 1.2 V), and the amplitude mismatch of the nominal runs
-is at most 0.02 dB. Start-up, current, swing, amplitude mismatch and tuning
-range meet their rows at every corner. Where the phase is decided, Q leads
-I and the error is at most 0.07 deg. At VTUNE 1.2 V the phase is still
-moving at the end of the run at every corner, so the run prints 90 deg with
-its reason and the row fails. By the 150 ns track at tt (section
-*Benches*), that point settles 0.72 deg from quadrature after about 60 ns.
-The outputs stay 0.04 to 0.13 V below the wells of M1 to M4 at their
+1.51 V (ss_hot, VTUNE 1.2 V), and the amplitude mismatch of the nominal runs
+is at most 0.005 dB. Start-up, current, swing, amplitude mismatch, tuning
+range and quadrature meet their rows at every corner, and Q leads I at
+every point. At VTUNE 1.2 V the nominal runs went on to 50 ns at tt, 190 ns
+at ss_hot and 40 ns at ff_cold before the phase was decided, and the supply
+row's own runs at 1.2 V to 90 ns at ss_hot and 50 ns at ff_cold. The lock
+time constant of 44 ns at ss_hot and VTUNE 1.2 V is the slowest of the
+range. The outputs stay 0.04 to 0.13 V below the wells of M1 to M4 at their
 highest, so no drain-to-well junction of M1 to M4 is forward biased.
 
 Monte Carlo
@@ -578,7 +624,7 @@ the pending list until the clean schematic passes the row.
 Against the specification
 -------------------------
 
-From the signoff run of 28b98fc.
+From the signoff run of 08e581a.
 
 .. list-table::
    :header-rows: 1
@@ -592,9 +638,7 @@ From the signoff run of 28b98fc.
      - met, 15.17 % at least
    * - quadrature_error
      - 2 deg or less
-     - missed: 90 deg at VTUNE 1.2 V at every corner, where the phase
-       cannot be decided in the run; 0.07 deg or less at the other six
-       points
+     - met, 0.68 deg at most (tt, VTUNE 1.2 V)
    * - quadrature_error_mc
      - 2 deg or less
      - missed: 87 of 90 samples over the limit, 90 deg where the phase
@@ -607,7 +651,7 @@ From the signoff run of 28b98fc.
      - met, 2486 mVpp at least
    * - amplitude_mismatch
      - 0.5 dB or less
-     - met, 0.02 dB at most
+     - met, 0.005 dB at most
    * - amplitude_mismatch_mc
      - 0.5 dB or less
      - met, 0.119 dB at most
@@ -616,7 +660,7 @@ From the signoff run of 28b98fc.
      - met, 9.2 ns at most (ss_hot, VTUNE 0.6 V)
    * - phase_order (stretch)
      - Q+ leads I+
-     - met where decided; the undecided points print 0
+     - met at every point
    * - band_low_edge (stretch)
      - 5.0 GHz or less
      - missed, 5.25 to 5.30 GHz
@@ -625,9 +669,10 @@ From the signoff run of 28b98fc.
      - met, 6.13 GHz at least
    * - device_voltage (stretch)
      - 1.65 V or less
-     - met, 1.52 V at most
+     - met, 1.51 V at most
 
-The sizing's estimates were compared with the tt runs of this signoff run
+The sizing's estimates were compared with the tt runs of the signoff run of
+28b98fc
 (``tests/cases/first_schematic_run.toml``, written by
 ``routedtank.analysis.schematic_runs``) in ``tests/test_sizing.py``: the
 frequencies within 4 % (the model has no spiral or wiring capacitance), the

@@ -6,7 +6,8 @@ It writes a deck of benches/tran.sp with signoff's header and netlist in
 $SIGNOFF_DIR, runs it in ngspice up to a stop chosen from the sample and the
 phase, and prints the figures of routedtank.measure. A Monte Carlo sample
 stops at the shortest length. A nominal run goes on in steps until its phase
-is decided, leaves quadrature or beats, or reaches the longest length.
+is decided, leaves quadrature, lies far from it or beats, or reaches the
+longest length.
 """
 
 import math
@@ -31,15 +32,24 @@ STEP = "10p"
 
 # the amplitude window of the last 32 cycles must follow the settled envelope,
 # which settles last at 125 C (14.3 ns at ss_hot, VTUNE 0.6 V, in the timed CI
-# run of 282aef9) and by 11.6 ns at 27 and -40 C
-SHORT_NS = 20
-HOT_SHORT_NS = 22
+# run of 282aef9) and by 11.6 ns at 27 and -40 C; the 90 samples of the CI run
+# of 08e581a, cut and measured again, all give their amplitude from 17 ns on
+# and one fails at 16 ns
+SAMPLE_NS = 18
+NOMINAL_NS = 20
+HOT_NS = 22
 HOT_C = 100.0
 # near the top of the range the lock time constant is 10 ns at tt and 50 to
 # 150 ns at ss_hot, which decides its phase only from about 190 ns
 CHECK_STEP_NS = 10
 LONGEST_NS = 300
 
+# a pair that has moved this far from the seed's side of quadrature is heading
+# for another lock; the in_phase_coupling fault at tt and VTUNE 0.6 V swings
+# from near anti-phase through -90 deg and is still undecided at 300 ns
+FAR_DEG = 20.0
+
+CELL = "qvco"
 OUTPUTS = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 COLUMNS = {
     "en": "v(EN)", "vtune": "v(VTUNE)", "vdd": "v(VDD)", "idd": "-i(Vdd)",
@@ -54,6 +64,7 @@ COLUMNS = {
 # ngspice keeps every internal node of the kit's devices unless told otherwise, about
 # 20 MB a nanosecond of this circuit, so only the vectors of the columns are saved
 VECTOR = re.compile(r"(?i)\b([vi])\(([^)]+)\)")
+PROBE = re.compile(r"(?i)\bv\(xdut\.([^)]+)\)")
 
 # ngspice prints these and goes back to its prompt; a halt at a breakpoint
 # prints "simulation interrupted", which is not among them
@@ -68,7 +79,10 @@ STOP_TOLERANCE = 1e-6
 
 def stops_ns(sample, temp):
     """The stops (ns) of one run: the shortest length for a sample, then steps up to the longest for a nominal run."""
-    first = HOT_SHORT_NS if temp > HOT_C else SHORT_NS
+    if temp > HOT_C:
+        first = HOT_NS
+    else:
+        first = SAMPLE_NS if sample else NOMINAL_NS
     if sample:
         return [first]
     later = range((first // CHECK_STEP_NS + 1) * CHECK_STEP_NS, LONGEST_NS + 1, CHECK_STEP_NS)
@@ -120,14 +134,20 @@ class Ngspice:
             raise SpiceError(f"ngspice failed during {what} ({failed[0][:160]}); see {self.log_path}")
         return lines
 
+    def quit(self):
+        """End ngspice. An exit code other than 0 raises SpiceError."""
+        try:
+            rest, _ = self.process.communicate("quit\n", timeout=QUIT_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"ngspice did not quit within {QUIT_TIMEOUT_S} s; see {self.log_path}") from None
+        self.log.write(rest or "")
+        if self.process.returncode != 0:
+            raise SpiceError(f"ngspice quit with exit code {self.process.returncode}; see {self.log_path}")
+
     def close(self):
         if self.process.poll() is None:
-            try:
-                rest, _ = self.process.communicate("quit\n", timeout=QUIT_TIMEOUT_S)
-                self.log.write(rest or "")
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.communicate()
+            self.process.kill()
+            self.process.communicate()
         self.log.close()
 
     def __enter__(self):
@@ -148,8 +168,26 @@ def saved(columns):
     return list(dict.fromkeys(name.lower() for name in names))
 
 
+def unprobed(netlist, columns, cell=CELL):
+    """The inner nets of instance xdut that columns probe and that cell's subcircuit in netlist does not hold.
+
+    ngspice saves a missing node without a word and fails only when the
+    column is written, at the end of the whole run, so they are found first.
+    """
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"{netlist}: cannot be read ({error})") from None
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
+    if not body:
+        raise SpiceError(f"{netlist}: no subcircuit {cell}")
+    words = set(body.group(1).replace("\n+", " ").lower().split())
+    return sorted({name.lower() for expression in columns.values() for name in PROBE.findall(expression)} - words)
+
+
 def written(simulator, path, columns, stop_s):
     """The columns up to now, as wrdata writes them to path. A record that ends before stop_s fails."""
+    path.unlink(missing_ok=True)
     simulator.command(f"wrdata {path.name} {' '.join(columns)}")
     record = measure.read_waveforms(path, [column.lower() for column in columns])
     if record["time"][-1] < stop_s * (1 - STOP_TOLERANCE):
@@ -184,6 +222,7 @@ def run(deck, stops, finished, columns, outputs=OUTPUTS):
         for name, expression in columns.items():
             simulator.command(f"let {name} = {expression}")
         written(simulator, folder / WAVEFORMS, list(columns), 1e-9 * stop)
+        simulator.quit()
     return stop
 
 
@@ -191,8 +230,9 @@ def finished(record):
     """True where a longer run cannot change the quadrature figure.
 
     That is where the phase is decided, where the cores beat or the phase
-    leaves quadrature, and where the outputs cannot be read, which the
-    measurement of the whole record then refuses.
+    leaves quadrature, where the window's phase lies more than FAR_DEG from
+    +90 deg, and where the outputs cannot be read, which the measurement of
+    the whole record then refuses.
     """
     time = record["time"]
     i_diff = record["v(ip)"] - record["v(in)"]
@@ -201,7 +241,8 @@ def finished(record):
         found = measure.quadrature(time, i_diff, q_diff)
     except MeasureError:
         return True
-    return found.decided or found.final
+    far = found.q_output is not None and abs(measure.wrap(found.phase - 90.0)) > FAR_DEG
+    return found.decided or found.final or far
 
 
 def settings(environment):
@@ -231,6 +272,9 @@ def main(argv=None, environment=None):
     try:
         folder, header, netlist, sample, temp = settings(environment)
         manifest = measure.read_manifest(args.manifest)
+        missing = unprobed(netlist, COLUMNS)
+        if missing:
+            raise SpiceError(f"{netlist}: {CELL} has no net {', '.join(missing)}, which the bench probes")
         deck = folder / DECK
         deck.write_text(deck_text(header, netlist))
         stop = run(deck, stops_ns(sample, temp), finished, COLUMNS)

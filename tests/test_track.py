@@ -8,8 +8,8 @@ from routedtank.analysis import track
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-# the tran bench's shortest run length at tt
-BENCH_STOP_S = tran.stops_ns(True, 27.0)[0] * 1e-9
+# the first stop of a nominal tran run at tt
+BENCH_STOP_S = tran.stops_ns(False, 27.0)[0] * 1e-9
 # 150 ns tracks at tt: of the schematic of a988b7f (before the 12 um CIB) and of attempt 1, the kept design
 TRACKS = ["track_tt_0v6.txt", "track_tt_1v2.txt", "track_a1_tt_0v6.txt", "track_a1_tt_1v2.txt"]
 SLOW_MODE = (
@@ -80,7 +80,11 @@ EARLY_STOP_MISSES = {
 def first_decided_stop(times, phases, temp):
     for stop in tran.stops_ns(False, temp):
         shown = times <= stop * 1e-9
-        fit = measure.settling_fit(times[shown], phases[shown])
+        try:
+            fit = measure.settling_fit(times[shown], phases[shown])
+        except measure.MeasureError:
+            # too short a track for a fit, which the bench also runs on from
+            continue
         if not measure.undecided(fit):
             return stop, fit
     return None, None
@@ -113,3 +117,24 @@ def test_the_first_decided_stop_and_the_end_of_the_long_run_meet_the_2_deg_row_a
 def test_the_long_runs_are_decided_first_at_these_stops(name, stop):
     _, times, phases, _ = long_run(name)
     assert first_decided_stop(times, phases, temperature(name))[0] == stop
+
+
+FAR_SIDE_MISS = (
+    "the first decided stop under-reads a slow approach: shifted 2.2 deg beyond 90, the ss_hot track reads "
+    "1.885 deg at its 190 ns stop and ends at 2.102 deg at 300 ns, so a design settling just beyond the 2 deg "
+    "limit on the far side from the seed would pass")
+
+
+@pytest.mark.parametrize("shift", [-2.2, pytest.param(2.2, marks=pytest.mark.xfail(strict=True, reason=FAR_SIDE_MISS))])
+def test_a_track_that_settles_just_past_the_limit_fails_at_its_first_decided_stop(shift):
+    _, times, phases, end = long_run("track_a1_ss_hot_1v2.txt")
+    assert abs(end + shift - 90) > 2
+    stop, fit = first_decided_stop(times, phases + shift, 125.0)
+    assert stop is None or abs(measure.wrap(fit.settled) - 90) > 2
+
+
+def test_a_lock_slowed_by_a_third_is_still_decided_within_300_ns():
+    _, times, phases, _ = long_run("track_a1_ss_hot_1v2.txt")
+    kick = 2e-9
+    stop, _ = first_decided_stop(kick + 1.3 * (times - kick), phases, 125.0)
+    assert stop is not None and stop > 190

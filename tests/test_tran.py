@@ -7,7 +7,7 @@ import pytest
 from routedtank import measure, tran
 from routedtank.characterise.spice import SpiceError
 from conftest import ROOT
-from test_measure import FREQUENCY, grid, record, settle
+from test_measure import CYCLES, FREQUENCY, PERIOD, grid, record, settle
 
 TOY = """* toy: a 1 GHz sine into an RC low-pass
 V1 a 0 sin(0 1 1g)
@@ -30,7 +30,7 @@ def ends_at(path):
 
 # stops
 
-@pytest.mark.parametrize("temp, stop", [(125, 22), (101, 22), (99, 20), (27, 20), (-40, 20)])
+@pytest.mark.parametrize("temp, stop", [(125, 22), (101, 22), (99, 18), (27, 18), (-40, 18)])
 def test_a_sample_runs_the_shortest_length_only(temp, stop):
     assert tran.stops_ns(True, temp) == [stop]
 
@@ -97,41 +97,65 @@ def test_a_column_that_ngspice_cannot_write_fails(tmp_path):
         tran.run(toy_deck(tmp_path), [10], lambda found: False, {"c": "v(nosuchnode)"}, outputs=("v(nosuchnode)",))
 
 
+def test_ngspice_that_ends_with_an_error_code_fails(tmp_path, monkeypatch):
+    # a stand-in that answers like ngspice and exits with 3 when it quits
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/usr/bin/env python3\nimport sys\n"
+                    "for line in sys.stdin:\n"
+                    "    if line.startswith('echo '):\n"
+                    "        print(line[5:].strip(), flush=True)\n"
+                    "    elif line.startswith('quit'):\n"
+                    "        sys.exit(3)\n"
+                    "    elif line.startswith('wrdata '):\n"
+                    "        name = line.split()[1]\n"
+                    "        rows = ''.join(f' {k * 1e-10:.15e} {k:.15e} {k:.15e}\\n' for k in range(201))\n"
+                    "        open(name, 'w').write(' time a b\\n' + rows)\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(SpiceError, match="exit code 3"):
+        tran.run(toy_deck(tmp_path), [20], lambda found: False, TOY_COLUMNS, outputs=("v(b)",))
+
+
 def test_ngspice_missing_from_the_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not on PATH"):
         tran.run(toy_deck(tmp_path), [10], lambda found: False, TOY_COLUMNS, outputs=("v(b)",))
 
 
-def test_a_record_that_ends_before_its_stop_fails(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text(" time b\n" + "".join(f" {k * 1e-10:.15e} {k:.15e}\n" for k in range(200)))
+class Writing:
+    """Stands in for ngspice: its wrdata writes the given text beside the record."""
 
-    class Simulator:
-        def command(self, text):
-            return []
+    def __init__(self, folder, text=None):
+        self.folder, self.text = folder, text
 
-    with pytest.raises(SpiceError, match="before its stop"):
-        tran.written(Simulator(), path, ["b"], 30e-9)
-
-
-def test_only_the_vectors_of_the_columns_are_saved():
-    assert tran.saved({"idd": "-i(Vdd)", "nb": "v(xdut.nb)", "sum": "v(a) + v(XDUT.NB)"}) == \
-        ["vdd#branch", "xdut.nb", "a"]
+    def command(self, text):
+        if text.startswith("wrdata ") and self.text is not None:
+            (self.folder / text.split()[1]).write_text(self.text)
+        return []
 
 
-def test_a_column_that_reads_no_vector_fails():
-    with pytest.raises(SpiceError, match="reads no"):
-        tran.saved({"half": "0.5"})
+@pytest.mark.parametrize("short, fails", [(0.5e-6, False), (2e-6, True)])
+def test_a_record_that_ends_before_its_stop_fails(tmp_path, short, fails):
+    end = 30e-9 * (1 - short)
+    simulator = Writing(tmp_path, " time b\n" + "".join(f" {end * k / 199:.15e} {k:.15e}\n" for k in range(200)))
+    if fails:
+        with pytest.raises(SpiceError, match="before its stop"):
+            tran.written(simulator, tmp_path / "record.txt", ["b"], 30e-9)
+    else:
+        assert tran.written(simulator, tmp_path / "record.txt", ["b"], 30e-9)["time"][-1] == pytest.approx(end)
 
 
-def test_an_output_that_no_column_saves_fails(tmp_path):
-    with pytest.raises(SpiceError, match="no column saves"):
-        tran.run(toy_deck(tmp_path), [10, 20], lambda found: False, {"a": "v(a)"}, outputs=("v(b)",))
+def test_a_garbled_record_fails(tmp_path):
+    simulator = Writing(tmp_path, " time b\n" + "".join(f" {k * 1e-10:.15e} x\n" for k in range(200)))
+    with pytest.raises(measure.MeasureError):
+        tran.written(simulator, tmp_path / "record.txt", ["b"], 1e-9)
 
 
-def test_every_output_is_saved():
-    assert set(tran.saved(dict(enumerate(tran.OUTPUTS)))) <= set(tran.saved(tran.COLUMNS))
+def test_a_stale_checkpoint_is_never_read(tmp_path):
+    (tmp_path / tran.CHECKPOINT).write_text(" time b\n" + "".join(f" {k * 1e-10:.15e} {k:.15e}\n" for k in range(200)))
+    with pytest.raises(measure.MeasureError, match="cannot be read"):
+        tran.written(Writing(tmp_path), tmp_path / tran.CHECKPOINT, ["b"], 1e-9)
 
 
 # the deck
@@ -231,3 +255,60 @@ def test_outputs_that_cannot_be_read_finish_the_run():
     columns = record(grid())
     columns["qp"] = columns["qn"] = np.full_like(columns["time"], 0.2)
     assert tran.finished(checkpoint(columns))
+
+
+def drifting_towards_quadrature(phase_at_window):
+    # 0.02 deg/ns towards 90 deg, slow enough to stay undecided and never leaving
+    sense = 1 if phase_at_window < 90 else -1
+    centre = (CYCLES - 0.25 - measure.WINDOW_CYCLES / 2) * PERIOD
+    return record(grid(), phase=lambda time: phase_at_window + sense * 0.02e9 * (time - centre))
+
+
+@pytest.mark.parametrize("phase, done", [(69.5, True), (70.5, False), (110.5, True), (109.5, False)])
+def test_a_phase_more_than_20_deg_from_quadrature_finishes_the_run(phase, done):
+    columns = checkpoint(drifting_towards_quadrature(phase))
+    found = measure.quadrature(columns["time"], columns["v(ip)"] - columns["v(in)"],
+                               columns["v(qp)"] - columns["v(qn)"])
+    assert not found.decided and not found.final
+    assert found.phase == pytest.approx(phase, abs=0.05)
+    assert tran.finished(columns) == done
+
+
+def test_a_pair_near_minus_90_deg_finishes_the_run():
+    assert tran.finished(checkpoint(drifting_towards_quadrature(-100.0)))
+
+
+# inner nets of the netlist
+
+def test_the_schematic_holds_every_inner_net_that_the_bench_probes():
+    assert tran.unprobed(ROOT / "build" / "schematic" / "qvco.spice", tran.COLUMNS) == []
+
+
+def test_an_inner_net_missing_from_the_netlist_is_named(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt qvco VDD VSS EN\nXM1 A NB VSS VSS sg13_lv_nmos w=1u l=1u\n"
+                       "+ ng=1\n.ends qvco\n.subckt other DREF\n.ends other\n")
+    columns = {"nb": "v(xdut.nb)", "dref": "v(xdut.dref)", "a": "v(xdut.a)", "en": "v(EN)"}
+    assert tran.unprobed(netlist, columns) == ["dref"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other A\n.ends\n"])
+def test_a_netlist_without_the_cell_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(SpiceError, match="no subcircuit qvco"):
+        tran.unprobed(netlist, tran.COLUMNS)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(SpiceError, match="cannot be read"):
+        tran.unprobed(tmp_path / "none.spice", tran.COLUMNS)
+
+
+def test_the_command_fails_before_ngspice_when_a_probed_net_is_missing(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt qvco VDD VSS EN IBIAS VTUNE IP IN QP QN\n.ends qvco\n")
+    environment = SETTINGS | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist)}
+    assert tran.main(["--manifest", str(ROOT / "build" / "manifest" / "qvco.json")], environment=environment) == 1
+    assert "qvco has no net" in capsys.readouterr().err
+    assert not (tmp_path / tran.DECK).exists()

@@ -82,15 +82,16 @@ def cell(values, name, digits):
 
 
 def nominal_table(found):
-    lines = [f"{'corner':>8} {'vdd':>5} {'vtune':>6} {'f_ghz':>7} {'start_ns':>8} {'swing':>7} {'idd_ma':>7} "
-             f"{'vmax':>6} {'tau_ns':>7} {'settled':>8} {'error':>7}  note"]
+    lines = [f"{'corner':>8} {'vdd':>5} {'vtune':>6} {'run_ns':>6} {'f_ghz':>7} {'start_ns':>8} {'swing':>7} "
+             f"{'idd_ma':>7} {'vmax':>6} {'tau_ns':>7} {'settled':>8} {'error':>7}  note"]
     for corner, vdd, vtune, sample, values, reasons in found:
         if sample is not None:
             continue
         note = "" if values.get("quadrature_error_deg") != 90.0 else "refused: " + "; ".join(reasons)
         if not values:
             note = reasons[0]
-        lines.append(f"{corner:>8} {vdd if vdd else '':>5} {vtune:6.1f} {cell(values, 'frequency_ghz', 4):>7} "
+        lines.append(f"{corner:>8} {vdd if vdd else '':>5} {vtune:6.1f} {cell(values, 'run_ns', 0):>6} "
+                     f"{cell(values, 'frequency_ghz', 4):>7} "
                      f"{cell(values, 'startup_ns', 2):>8} {cell(values, 'swing_mvpp', 0):>7} "
                      f"{cell(values, 'supply_current_ma', 3):>7} {cell(values, 'max_device_v', 3):>6} "
                      f"{cell(values, 'lock_tau_ns', 2):>7} {cell(values, 'settled_phase_deg', 2):>8} "
