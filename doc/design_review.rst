@@ -788,9 +788,11 @@ while changing the bias network.
        the chosen point misses where it cannot be decided in the run (20 ns,
        22 ns at ss_hot).
      - fault not shown caught
-     - The fault stays pending with that reason until the row passes or the
-       locked specification names it out of reach.
-     - The faults check of every signoff run.
+     - The fault stayed pending until the row passed. With the nominal runs
+       that go on until the phase is decided (case 28) the schematic meets
+       the row, and the fault is shown caught.
+     - The faults check of every signoff run, first caught in the timed CI
+       run of 4c41f8e.
    * - 24
      - The CI tally missed the supply row's own points and the fault runs.
      - blocks CI
@@ -1049,6 +1051,18 @@ Found in the fourth review's fix
      - The bench saves only the vectors of the columns that it writes. The
        figures of a run at tt and VTUNE 1.2 V are unchanged by it.
      - ``tests/test_tran.py`` (the save list and its outputs).
+   * - N3
+     - The timed CI run of 4c41f8e took 49.3 minutes on two cores, within
+       the 60-minute limit but over the plan's 45-minute budget. The nominal
+       runs at VTUNE 1.2 V take 40 to 190 ns and come last in signoff's
+       order.
+     - exceeds the CI budget
+     - The Monte Carlo samples stop at 18 ns instead of 20 ns, from the
+       settling of their amplitude. The supply row's own points and signoff's
+       second run of the tt points still go on (case T5). The additions still
+       to come in the plan's tally (the extracted QVCO, its faults, pnoise
+       and the mixer) cannot fit in 45 minutes without a change of the plan.
+     - The timed CI run (*QVCO schematic*, *CI*).
 
 Review of the tran bench
 ------------------------

@@ -706,8 +706,8 @@ the phase after start-up and counts the movement that the fit extrapolates
 beyond the end of the run in the settled phase's uncertainty. Where that
 uncertainty or the fit's residual exceeds 0.2 deg, the run prints 90 deg,
 the largest possible error, with its reason (*QVCO schematic*, *Benches*).
-A Monte Carlo sample stops at the shortest length, 22 ns at ss_hot and
-20 ns elsewhere, from the envelope's settling and the CI time on two cores,
+A Monte Carlo sample stops at the shortest length, 18 ns at tt, from the
+envelope's settling and the CI time on two cores,
 so most samples print 90 deg. A nominal run goes on in steps of 10 ns until
 the fit decides the phase, up to 300 ns, because at VTUNE 1.2 V the lock
 time constant reaches 50 to 150 ns at ss_hot (*QVCO schematic*, *Benches*).

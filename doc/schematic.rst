@@ -306,9 +306,9 @@ movement counts whole in the uncertainty.
 Two more runs of 150 ns at tt, of the kept design (the schematic of
 1682c99, unchanged since; ``tests/cases/track_a1_tt_0v6.txt`` and
 ``track_a1_tt_1v2.txt``), end at 90.03 and 89.28 deg. Stopped at the
-bench's shortest length of 20 ns, the fit decides 90.03 deg, uncertain by
-0.12 deg, at VTUNE 0.6 V, and refuses 1.2 V, uncertain by 2.1 deg. At 60 ns both are
-decided within 0.05 deg of the end. The slow mode of the a988b7f track
+first halt of a nominal run at 20 ns, the fit decides 90.03 deg, uncertain
+by 0.12 deg, at VTUNE 0.6 V, and refuses 1.2 V, uncertain by 2.1 deg. At
+60 ns both are decided within 0.05 deg of the end. The slow mode of the a988b7f track
 does not show in the kept design, whose 12 um CIB settles IBIAS within
 start-up (case R13 of *Design review*). At tt and 1.2 V the kept design
 settles 0.72 deg from quadrature, within the limit, but only after about
@@ -386,6 +386,23 @@ and the fault ``deleted_guard_ring``, the timed run of 29e9ff8 passed in
 26 listed misses. Its tests took 90 s, drc, lvs and pex of the five cells
 about 340 s, the spec check 2152 s and the two faults 254 s.
 
+With the tran bench as a command, the timed run of 4c41f8e passed in 2959 s
+(49.3 minutes), ending ``SIGNOFF OPEN``, with 1258 tests passed and 31
+listed misses. Its tests took 92 s, drc, lvs and pex ran beside the spec
+check, which took 2457 s, and the two faults took 290 s. Of the 111 tran
+runs the 90 Monte Carlo samples of 18 ns took 34.9 s each on average, 3138
+core-seconds in all. The nominal runs at VTUNE 1.2 V took 89 and 93 s at tt
+(50 ns), 334 s at ss_hot (190 ns), 72 s at ff_cold (40 ns), and the supply
+row's own runs there went on to 90 ns at ss_hot and 50 ns at ff_cold. The
+long runs come last in signoff's order, so they lengthen the run by more
+than their share of the two cores. The run is within the 60-minute limit
+but over the plan's 45-minute budget (*routedtank architecture*, *Budgets*),
+although the samples' length was cut from 20 to 18 ns, which saved about
+10 % of their time. A first run of 08e581a, before that cut and the 20 deg
+rule (case T4 of *Design review*), spent a whole 300 ns fault run at tt and
+VTUNE 0.6 V and was stopped in the faults check; its spec check took 2557 s
+while a review ran ngspice on other cores of the same machine.
+
 Lock
 ----
 
@@ -419,7 +436,8 @@ several with Q lagging. The 45 deg start, the nearest to the tran bench's
 seed of 80 deg, heads to Q leading everywhere, with time constants of 1 to
 15 ns where its phase still moves, but at ss_hot and 1.2 V it is at
 60.7 deg after 50 ns. The tran bench therefore measures the leading lock,
-and the upper part of the range settles slower than its 20 ns allow.
+and the upper part of the range settles slower than 20 ns allow, which is
+why a nominal run goes on until its phase is decided.
 
 Coupling gain
 -------------
@@ -450,10 +468,11 @@ has not found (case F2 of *Design review*).
 Runs
 ----
 
-The figures below come from the signoff run inside the CI run of commit
-08e581a (section *CI*), which simulated every spec row on the schematic at
-the three corners of the locked specification. The table was made from its
-run folders with ``routedtank.analysis.attempt_runs``. The supply current
+The figures below come from the signoff run inside the timed CI run of
+commit 4c41f8e (section *CI*), which simulated every spec row on the
+schematic at the three corners of the locked specification. The table was
+made from its run folders with ``routedtank.analysis.attempt_runs``, and
+the nominal runs of the CI run of 08e581a gave the same figures. The supply current
 is that of the runs at 1.2 V, as the row asks; the other columns are from
 the runs at the corner's supply. At VTUNE 0 and 0.6 V every figure of the
 table equals that of the signoff run of 28b98fc, whose deck bench stopped
@@ -570,7 +589,7 @@ Monte Carlo
 ~~~~~~~~~~~
 
 The 30 fixed seeds of the locked Monte Carlo rows ran at tt at VTUNE 0, 0.6
-and 1.2 V in the same signoff run, 20 ns each.
+and 1.2 V in the same signoff run, 18 ns each.
 
 .. list-table::
    :header-rows: 1
@@ -582,30 +601,31 @@ and 1.2 V in the same signoff run, 20 ns each.
      - median decided (deg)
      - largest amplitude mismatch (dB)
    * - 0
-     - 6 of 30
-     - 8.97
-     - 2.36
-     - 0.108
+     - 2 of 30
+     - 3.76
+     - 2.48
+     - 0.118
    * - 0.6
      - 0 of 30
      - none decided
      - none decided
-     - 0.119
+     - 0.129
    * - 1.2
      - 0 of 30
      - none decided
      - none decided
      - 0.100
 
-Every undecided sample prints 90 deg, so 87 of the 90 samples are over the
-2 deg limit, and 3 samples at VTUNE 0 are within it. In the 25 ns runs of
-attempt 1 on the same schematic, 22 of 30 samples at VTUNE 0 were decided,
-worst 9.3 deg (``doc/attempts/quadrature_1.rst``): the shorter run decides
-fewer samples but does not change the worst decided one much. The sizing's
+Every undecided sample prints 90 deg, so 89 of the 90 samples are over the
+2 deg limit, and one sample at VTUNE 0 is within it. The 20 ns samples of
+the signoff run of 08e581a decided 6 at VTUNE 0, worst 8.97 deg, and in the
+25 ns runs of attempt 1 on the same schematic 22 of 30 were decided, worst
+9.3 deg (``doc/attempts/quadrature_1.rst``): the shorter run decides fewer
+samples but does not change the worst decided one much. The sizing's
 budget, from the measured degrees per percent of tank offset, gives a worst
-of 30 of 14.1 deg at VTUNE 0 (*QVCO*, *Hand sizing*), against 8.97 deg for
-the worst of the six decided samples. The amplitude mismatch is figured in
-every sample and meets its row with 0.119 dB at most.
+of 30 of 14.1 deg at VTUNE 0 (*QVCO*, *Hand sizing*). The amplitude
+mismatch is figured in every sample and meets its row with 0.129 dB at
+most.
 
 Fault
 -----
@@ -615,16 +635,19 @@ and Q- varactors in the order of c and d, in the generator, so that both
 couplings are in phase. In a run of the patched schematic at tt and VTUNE
 0.6 V (50 ns, made while writing the patch) the cores locked in phase, 0.1
 deg from it at 45 ns, a quadrature error of 90 deg. The ``[[fault]]`` entry
-asks signoff to show that ``spec:quadrature_error`` fails with the patch,
-but the row already fails without it, because the three points at VTUNE
-1.2 V print 90 deg. signoff therefore reports that the fault can catch
-nothing (the faults check of the CI run of 28b98fc, 140 s), and it stays on
-the pending list until the clean schematic passes the row.
+asks signoff to show that ``spec:quadrature_error`` fails with the patch.
+Since the clean schematic meets the row, signoff shows the fault caught:
+in the faults check of the timed CI run of 4c41f8e every one of the nine
+points stopped at its first halt (20 or 22 ns), where the stop rule found
+that a longer run could not decide its phase, and printed 90 deg. The two
+faults took 290 s. Without the 20 deg rule the point at tt and VTUNE 0.6 V
+swung from near anti-phase through -90 deg and ran the whole 300 ns (case T4
+of *Design review*).
 
 Against the specification
 -------------------------
 
-From the signoff run of 08e581a.
+From the signoff run of 4c41f8e.
 
 .. list-table::
    :header-rows: 1
@@ -641,8 +664,8 @@ From the signoff run of 08e581a.
      - met, 0.68 deg at most (tt, VTUNE 1.2 V)
    * - quadrature_error_mc
      - 2 deg or less
-     - missed: 87 of 90 samples over the limit, 90 deg where the phase
-       cannot be decided; worst decided 8.97 deg at VTUNE 0
+     - missed: 89 of 90 samples over the limit, 90 deg where the phase
+       cannot be decided; worst decided 3.76 deg at VTUNE 0
    * - supply_current
      - 6 mA or less
      - met, 4.79 mA at most
@@ -654,7 +677,7 @@ From the signoff run of 08e581a.
      - met, 0.005 dB at most
    * - amplitude_mismatch_mc
      - 0.5 dB or less
-     - met, 0.119 dB at most
+     - met, 0.129 dB at most
    * - startup_time
      - 20 ns or less
      - met, 9.2 ns at most (ss_hot, VTUNE 0.6 V)

@@ -39,8 +39,8 @@ SAMPLE_NS = 18
 NOMINAL_NS = 20
 HOT_NS = 22
 HOT_C = 100.0
-# near the top of the range the lock time constant is 10 ns at tt and 50 to
-# 150 ns at ss_hot, which decides its phase only from about 190 ns
+# from the seed the phase at VTUNE 1.2 V is decided from about 50 ns at tt and,
+# with a lock time constant of 50 to 150 ns, from about 190 ns at ss_hot
 CHECK_STEP_NS = 10
 LONGEST_NS = 300
 
