@@ -1101,7 +1101,7 @@ and toy decks.
      - blocks quadrature once extracted
      - None in the bench. Moving the coupling's null above 1.2 V is the
        design route (``cell:qvco``).
-     - ``tests/test_track.py`` (the track slowed by 1.3).
+     - ``tests/test_track.py`` (the track slowed by 30 %).
    * - T3
      - ngspice saves a node that does not exist without a word, and fails
        only when the column is written. Once the QVCO is extracted, an inner

@@ -83,7 +83,7 @@ def first_decided_stop(times, phases, temp):
         try:
             fit = measure.settling_fit(times[shown], phases[shown])
         except measure.MeasureError:
-            # too short a track for a fit, which the bench also runs on from
+            # the track is too short for a fit, and the bench runs on there too
             continue
         if not measure.undecided(fit):
             return stop, fit
@@ -133,7 +133,7 @@ def test_a_track_that_settles_just_past_the_limit_fails_at_its_first_decided_sto
     assert stop is None or abs(measure.wrap(fit.settled) - 90) > 2
 
 
-def test_a_lock_slowed_by_a_third_is_still_decided_within_300_ns():
+def test_a_lock_slowed_by_30_pct_is_still_decided_within_300_ns():
     _, times, phases, _ = long_run("track_a1_ss_hot_1v2.txt")
     kick = 2e-9
     stop, _ = first_decided_stop(kick + 1.3 * (times - kick), phases, 125.0)
