@@ -7,9 +7,11 @@ PARAMS := params/qvco.toml
 SOURCES := $(shell find routedtank -name '*.py') $(PARAMS)
 CHAR := build/char/varactor_card.rst build/char/varactor_cv.csv build/char/pmos_bias.csv
 SIZING := build/sizing/qvco_sizes.toml
-# every cell with a layout, and those that the project extracts itself because they hold a spiral
+# every cell with a layout, and those that the project extracts itself because they hold a spiral;
+# the blocks keep their layout manifest apart from their schematic's
 LAYOUT_CELLS := switch_pair varactor_pair mim_pair spiral cg_pair
-EXTRACTED := build/pex/spiral.spice
+BLOCKS := qvco
+EXTRACTED := build/pex/spiral.spice build/pex/qvco.spice
 # the cores that this process may use, so that a run pinned with taskset starts no more
 # test workers than it has cores; each file's tests stay in one worker
 CORES := $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
@@ -22,13 +24,19 @@ all: build/views.stamp build/geometry.stamp $(EXTRACTED) $(CHAR) $(SIZING)
 # the SG13_dev PCells load only inside the KLayout application
 build/views.stamp: $(SOURCES) params/qvco_sizes.toml
 	@mkdir -p build
-	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) \
+	@mkdir -p build/tmp
+	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) TMPDIR=$(CURDIR)/build/tmp \
 		klayout -zz -rd params=$(PARAMS) -rd out=build -r routedtank/build.py
 	@touch $@
 
 build/geometry.stamp: build/views.stamp
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.geometry --gds build/gds --manifest build/manifest $(LAYOUT_CELLS)
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.geometry --gds build/gds --manifest build/layout $(BLOCKS)
 	@touch $@
+
+build/pex/qvco.spice: build/views.stamp magic/extract.tcl
+	PYTHONPATH=$(CURDIR) python3 -m routedtank.extract --gds build/gds/qvco.gds --manifest build/layout/qvco.json \
+		--schematic build/schematic/qvco.spice --out $@ --work build/pex/qvco
 
 build/pex/%.spice: build/views.stamp magic/extract.tcl
 	PYTHONPATH=$(CURDIR) python3 -m routedtank.extract --gds build/gds/$*.gds --manifest build/manifest/$*.json \

@@ -15,6 +15,15 @@ Cqn QN 0 {cload}
 Ikick IN IP pulse(0 1u 2n 10p 10p 90p 1)
 Ikickq QP QN pulse(0 1u {2n + qdelay} 10p 10p 90p 1)
 
+* coupling of the tank coils, the lines that routedtank.tran writes from [floorplan] of
+* params/qvco_sizes.toml (make sizing)
+Khalves1 L.xdut.xl1n.Lcoil L.xdut.xl1s.Lcoil 0.00014736434807295973
+Khalves2 L.xdut.xl2e.Lcoil L.xdut.xl2w.Lcoil 0.00014736434807295973
+Kcores_l1n_l2e L.xdut.xl1n.Lcoil L.xdut.xl2e.Lcoil 0.00011774957371873688
+Kcores_l1n_l2w L.xdut.xl1n.Lcoil L.xdut.xl2w.Lcoil 0.00011774957371873688
+Kcores_l1s_l2e L.xdut.xl1s.Lcoil L.xdut.xl2e.Lcoil 0.00011774957371873688
+Kcores_l1s_l2w L.xdut.xl1s.Lcoil L.xdut.xl2w.Lcoil 0.00011774957371873688
+
 * 16 ns at 0 V for start-up and the first lock, then 6 ns at each step, which
 * holds 20 cycles at 5 GHz after the 2 ns that the frequency took to settle in a
 * scratch run at tt

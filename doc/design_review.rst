@@ -968,10 +968,14 @@ the three recorded attempts.
        diagonal connection gives k of 1.8e-4 between the cores, and 30 um
        gives 7.1e-4.
      - blocks quadrature
-     - In the plan's floorplan: each core's return is routed under its own
-       connection, and the residual k is computed from closed loops.
-     - Not yet drawn. The QVCO's floorplan brings a test of the closed-loop
-       mutual inductance and the residual k (``cell:qvco``).
+     - The layout (*QVCO layout*) routes each core's VSS and VTUNE return
+       under its own connection, and ``routedtank.mutual`` computes k from
+       closed loops of rings, leads, connection and return, which goes into
+       the bench decks as K elements.
+     - ``tests/test_mutual.py``: rings alone cancel, the closed loop with the
+       return on and 30 um off the connection, and one term against a
+       second calculation. The residual k with its run is in *QVCO*,
+       Coupling of the figure-eight tanks.
    * - 26
      - The two diagonal connections cross, so one core alone drops to
        TopMetal1 there, which adds 0.5 to 1.3 pH and about 0.16 Ohm to one
@@ -980,8 +984,9 @@ the three recorded attempts.
      - In the plan's floorplan: a dummy underpass of the same length and via
        count on the other connection, both under the router's equal-via
        rule, and the cores a matched group.
-     - Not yet drawn (``cell:qvco``). The geometric check already fails a
-       pair of routes with unequal via counts.
+     - ``tests/test_qvco_layout.py``: the drawn block passes the geometric
+       check, and the same layout with core 2's dummy underpass removed
+       fails it on its TopVia2 count.
    * - 27
      - A pair still settling from the 10 deg seed has a Q-to-I frequency
        difference of up to 0.011 % at 18 ns after the kick, which a raw
@@ -1138,3 +1143,145 @@ and toy decks.
      - none
      - None.
      - ``tests/test_tran.py`` (a run in steps against one run of a toy deck).
+
+Review of the drawn floorplan
+-----------------------------
+
+The whole QVCO was drawn on the plan's figure eight turned by 45 degrees
+(*QVCO layout*), with every device of a core on its own axis. One fresh
+reviewer read the requirements of the layout, the plan, the locked
+specification and *QVCO layout*, and nothing else. Cases F1 to F10 are its
+findings. The first tran run of the extraction at tt and VTUNE 0 V read a
+phase of 105.2 deg at 20 ns and then failed its own cross-check of the
+phase, against a settled 90.8 deg on the schematic (``signoff sim`` of the
+working tree of this change), which makes cases F1, F2, F4 and F5 the first
+to close. The
+closing of the rows on the extraction belongs to the next piece of work, so
+none of these is fixed in the layout yet unless its row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 10 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Core 1's 10 um jog lies on the crossing on TopMetal1, under core 2's
+       TopMetal2 and over its return, so it sits inside core 2's loop: an
+       estimated 2 to 4 pH, k of 1e-3 to 2e-3. The dummy underpass balances
+       only the self inductance and the TopVia2 count, so the route pair
+       passes.
+     - blocks quadrature
+     - Not done yet: cross the two connections straight at right angles and
+       put each core's jog on its own axis at sigma-image points, with the
+       loop model at the drawn heights.
+     - The extracted run above; ``routedtank.mutual`` models the jog at
+       TopMetal1 height but not the shared metal at the crossing.
+   * - F2
+     - The VSS, VDD and VTUNE rings join the outer ends of both sides of a
+       core, so part of the tank's return flows 150 to 180 um off its axis.
+       VDD has no path under the connection, although the switches'
+       differential current returns through it.
+     - blocks quadrature
+     - Not done yet: open the rings at their corners on the diagonals, and
+       run VDD under the connection with VSS and VTUNE.
+     - None yet.
+   * - F3
+     - The plan still names one inductor3 per core.
+     - none in the design
+     - The netlist has two inductor2 halves per core with the tail between
+       them, each carrying half of the drawn connection's inductance in its
+       model (lext, rext), and signoff's LVS passes on them. The plan's text
+       is the planner's to change.
+     - ``signoff run --only lvs`` on the working tree of this change, 12 of
+       12 items.
+   * - F4
+     - Along each column the tank current runs in the OUT, VTUNE, VSS and
+       VDD spines at the column's edges, 30 to 40 um off the axis, on
+       opposite sides above and below the centre. A filament estimate of
+       that path gives k of about 3.7e-3. The tap sits 58 um from the
+       connection's midpoint.
+     - blocks quadrature
+     - Not done yet: a return strap along the axis under the connection
+       through each column, with every row's VSS, VTUNE and VDD dropped
+       onto it, and the loop model on the drawn spines.
+     - None yet; the estimate is not product code.
+   * - F5
+     - Nets a and b and nets c and d differ in their changeover and
+       crossings, so their capacitance may differ. The extraction gives
+       174.4 fF on a and b and 173.9 fF on c and d, and the drain nodes
+       differ by up to 0.6 fF between the cores.
+     - degrades quadrature
+     - Not done yet: a matching changeover for the other core, and a
+       comparison of the extracted capacitance of every sigma pair against
+       a tolerance from the 0.1 fF figure.
+     - The extraction of this change (``build/pex/qvco.spice``).
+   * - F6
+     - A return 8 to 9 um below the spirals' plane links the other core's
+       field like a lateral offset of that depth, which a planar model
+       misses.
+     - degrades quadrature
+     - ``routedtank.mutual`` places every filament at its drawn height
+       (TopMetal1, TopMetal2 and the return between Metal2 and Metal5).
+     - ``tests/test_mutual.py``.
+   * - F7
+     - The geometric check leaves out Metal2, Metal3 and Metal5 and excepts
+       the drain-ring corners, two well pairs and the bias block besides
+       the crossing. VB1 (Metal5) and VB2 (Metal3) differ between the
+       cores.
+     - false pass
+     - Not done yet: VB1 and VB2 on one metal as sigma images, the well
+       pairs placed as images, and every metal checked with the crossing as
+       the only exception. The check prints every except box with its
+       area meanwhile.
+     - ``tests/test_qvco_layout.py`` (the 12 boxes).
+   * - F8
+     - The wells of M1 to M4 on x+ and x- get no well-to-substrate
+       capacitance in the extraction, which adds it on coupling nets only.
+     - false pass
+     - Not done yet: the junction on every n-well from its drawn area and
+       perimeter.
+     - None yet.
+   * - F9
+     - VDD, VSS and VTUNE are labelled at the joins near the centre, and
+       the four outputs leave on four sides of the block.
+     - false pass of a later route
+     - Not done yet: supply and VTUNE pins at the block edge, and I and Q
+       out as sigma-image pairs to one corner.
+     - None yet; the block has no LEF view.
+   * - F10
+     - The IR drop was not stated.
+     - minor
+     - A DC solve of the extraction at tt, EN high: 3.93 mA from VDD, the
+       lowest VDD node 18.4 mV below the pin and the highest VSS node
+       11.5 mV above ground (*QVCO layout*, Supply).
+     - The DC solve of ``build/pex/qvco.spice`` of this change.
+   * - F11
+     - Found by the runs of this change: the tank's wiring in the sides
+       (0.8 um Metal2 tracks, 2 um Metal4 spines and their via pads) puts
+       enough series resistance in the path of C1, the varactors and M1 to
+       M4 that the extracted block does not start at ss_hot, nor at tt
+       above VTUNE 0.6 V. With every wire resistor of the extraction cut
+       to 1 %, the tt run at VTUNE 0 V swings 3069 mVpp and starts in 5.5
+       ns, against 1364 mVpp and 13.6 ns as drawn.
+     - blocks every row
+     - Not done yet: tank nets (OUT and X) on wide tracks and spines with
+       full via arrays, sized from the extraction's resistance.
+     - The tran runs of the extraction at tt, VTUNE 0 V, as drawn and with
+       the wire resistors scaled (``routedtank.tran.run`` on the deck of
+       the local signoff run of this change).
+   * - F12
+     - Found by the runs of this change: the tran bench times the Q kick
+       from a fit of the schematic's frequency (6.17 GHz at VTUNE 0 V). On
+       the extraction, about 11 % lower, Q starts about 92 deg ahead of I
+       instead of 80 deg, so a pair without restoring force would read
+       under 2 deg. The phase cross-check also fails at the first stop of
+       a run whose phase still moves, which voids nominal runs that a
+       longer run would decide.
+     - false pass, voids runs
+     - Not done yet: the kick's frequency fitted to the netlist under test,
+       and the cross-check made at the stop that decides the phase.
+     - None yet.

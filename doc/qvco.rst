@@ -93,15 +93,25 @@ the sized spiral, from ``mutual.mutual_inductance_nh`` and
      - 3.4 pH
      - 0.0017
 
-The spiral study (``routedtank/analysis/spirals.py``, ``make study``) adds
-the coupling to the lock deck as four K elements at the top level, between
-the halves La and Lb of the two inductor3 models (k / 2 each, with the sign
-of their current directions). ``tests/test_spirals.py`` checks in ngspice
-that these elements give an open-circuit voltage of jωkL across the second
-spiral. The K elements sit at the top level of the deck because ngspice 45
-refuses a K inside a subcircuit that names the inductors of an instance
-within it, so neither the schematic nor an extracted netlist carries the
-coupling yet.
+The spiral study (``routedtank/analysis/spirals.py``, ``make study``) reads
+the four inductor2 halves of the tanks from the schematic and couples the
+series loops of the two cores by a mutual inductance M. It adds four K
+elements at the top level of the lock deck, one between each coil of core 1
+and each coil of core 2. Both halves of a core carry the loop current from
+LA to LB, so the four pairs add alike and each takes k = M / (4 L(half)),
+the rule by which ``make sizing`` derives k_cores for the tran bench. In the
+side-by-side cases each tank is taken as one spiral of the halves' rings
+whose inductance is the tank's series inductance in the schematic, 2
+(L(half) + lext), and M comes from ``mutual.mutual_inductance_nh`` at the
+given number of footprints. The last case is the figure eight of the next
+section. ``tests/test_spirals.py`` checks in ngspice that the four elements
+give an open-circuit voltage of jωM across the loop of core 2 when the loop
+of core 1 carries 1 A. The K elements sit at the top level of the deck
+because ngspice 45 refuses a K inside a subcircuit that names the inductors
+of an instance within it, so neither the schematic nor an extracted netlist
+carries the coupling yet. The runs in the table below were made before the
+tank was split, with one inductor3 per core and k / 2 on each pair of its
+halves La and Lb.
 
 The table below is ``doc/spirals.txt``, from 50 ns runs at tt with Q
 started 80 deg ahead of I, on the schematic of e7dfd37 with mirrored
@@ -119,6 +129,137 @@ floorplan needs spirals whose mutual inductance cancels (design review, case
 
 .. include:: spirals.txt
    :literal:
+
+Coupling of the figure-eight tanks
+----------------------------------
+
+In the floorplan each core's tank is two inductor2 halves of two turns in
+series, wound in opposite senses. Core 1's halves N and S sit on the y-axis
+with their IND markers gap_um from the block centre, and core 2's halves E
+and W are their image across the line y = x. The connection between the
+halves leaves each lead on a 12 um TopMetal1 stub, runs along the axis on
+TopMetal2 and drops to TopMetal1 in a 30 um underpass, in which it moves
+over from the lead at x = +5.05 um to the one at x = -5.05 um, so it has
+the shape of a Z. Core 1's underpass is centred on the crossing at y = +5.05
+um, under core 2's TopMetal2. Core 2's dummy underpass is centred at x =
+-48.5 um, so core 2 keeps the y = +5.05 um lane from E across the crossing
+and takes the y = -5.05 um lane only beyond its dummy. Each core's return
+(VSS on Metal5, VTUNE on Metal2) is drawn under its own connection between
+the supply joins of the centre.
+
+``mutual.floorplan_coupling`` sums Neumann's formula over the closed current
+loop of each core: the rings, the leads to the marker edge, the connection
+with its stubs, underpass and vias, and a straight return that closes
+through short segments along the marker edges. The positions of the
+underpasses, the landings, the stubs and the leads are read from
+``routedtank.blocks.qvco_layout``, so the loops move with the drawn
+connections, and ``tests/test_mutual.py`` fails until its figures are
+derived again. The return is one filament midway between Metal5 and Metal2
+(3.79 um above the substrate), parallel to the core's own axis and offset
+from it by the return offset (+x for core 1, +y for core 2). The model
+refuses halves whose leads, (w + s) / 2 from the axis, miss the drawn stubs,
+and a gap under 75.5 um, where core 2's dummy underpass would reach the stub
+of a lead. It gives the mutual inductance between the loops of the two
+cores, k over the series inductance of one core (both halves, their mutual
+inductance and the connection), the mutual inductance between the halves of
+one core and the connection's partial self-inductance from Grover's formula
+for a straight bar of 8 um by 3 um. Perpendicular sides are skipped and the
+straight parts are cut into 5 um pieces. ``tests/test_mutual.py`` holds the
+figures to 1e-5 between 4 and 32 quadrature points.
+
+The rings alone cancel (below 1e-12 nH in the tests), but the closed loops
+do not. Core 1's underpass runs 5.3 um under core 2's TopMetal2 lane, and
+the vertical steps of the vias and of the return leave a residual with the
+return on the axis. A return moved sideways opens a strip between itself and
+its connection, and the strips of the two cores cross at the centre. The
+table gives the coupling for the sized halves (inner diameter 97.05 um in
+``params/qvco_sizes.toml``, 0.831 nH each) at the gap_um of 180 um in
+``params/qvco.toml``, and at 75.5 um, the smallest gap that the floorplan
+can draw. A positive k couples the currents from IP to IN and from QP to QN
+in the same sense, and a negative offset puts core 1's return on the side of
+core 2's dummy. The offsets of 15 um and 30 um are those of design review
+case 25, and 25 um is half the width of a device column. Each figure is from
+the command below with the gap and offset of its row, run on 2026-12-24::
+
+    PYTHONPATH=. python3 -c 'from routedtank import mutual; print(mutual.floorplan_coupling(
+        {"turns": 2, "width_um": 8.0, "spacing_um": 2.1, "inner_um": 97.05}, GAP, OFFSET))'
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Return offset
+     - M, gap 180 um
+     - k, gap 180 um
+     - k, gap 75.5 um
+   * - 0 um
+     - 0.39 pH
+     - 1.96e-4
+     - 2.96e-4
+   * - +15 um
+     - 1.18 pH
+     - 5.88e-4
+     - -9.8e-6
+   * - -15 um
+     - 1.17 pH
+     - 5.87e-4
+     - -1.02e-4
+   * - +25 um
+     - 1.27 pH
+     - 6.34e-4
+     - -1.44e-3
+   * - -25 um
+     - -0.27 pH
+     - -1.35e-4
+     - -2.45e-3
+   * - +30 um
+     - 0.79 pH
+     - 3.94e-4
+     - -2.82e-3
+   * - -30 um
+     - -1.50 pH
+     - -7.49e-4
+     - -4.28e-3
+
+The 240 um square of design review case 25 no longer holds the floorplan.
+For the sized halves (193.29 um across the marker) it leaves a gap of 73.06
+um, under the 75.5 um that core 2's dummy underpass and a stub need, and
+``mutual.floorplan_coupling`` refuses it. The smallest square that holds
+them is 243.4 um.
+
+The residual with the return on the axis is known only to about its own
+size. With ``mutual.RETURN_Z_UM = 5.335`` (the whole return on Metal5) set
+before the same call, the run of 2026-12-24 gives k of 0.56e-4 at 180 um,
+and with 2.245 (Metal2) 3.58e-4. The k of 2e-4 in the spiral study already
+moved the settled phase by 0.7 to 2.3 deg. ``make sizing`` writes the
+centred M at gap_um to ``params/qvco_sizes.toml`` as k_cores, M / (4
+L(half)), between each half of core 1 and each half of core 2. The spiral
+study runs the figure eight with halves of 1 nH and the return 25 um off
+its connection on the side that couples more (``eight_return_+25`` at a
+gap of 180 um).
+
+The drawn returns differ from the model's straight filament in four ways,
+which the table does not cover:
+
+- Each return follows its connection's lanes instead of the axis. Core 1's
+  changes lanes at y = +5.05 um, and core 2's at x = -38.5 um, short of its
+  dummy underpass, because core 1's gate bias line runs on Metal5 at x =
+  -43.65 um.
+- At y = +5.05 um core 1's change of lane and core 2's lane are the same
+  Metal5 and Metal2 shapes from x = -5.05 to +5.05 um, so both tank
+  currents flow through those 10 um of metal.
+- Both cores' returns end on the same VSS and VTUNE joins at the corners of
+  the centre, so the return current of each core divides between both
+  paths and the supply rings.
+- Beyond the joins the return runs in the spines of the sides, 34.65 um
+  (VTUNE) and 37.65 um (VSS) off the axis, on the +x side above the centre
+  and on the -x side below it in core 1 (core 2: +y on its E side, -y on
+  its W side). A single offset cannot express an offset that changes sign
+  along the loop.
+
+At a gap of 180 um the connection's partial self-inductance is 0.338 nH. The
+return under it carries the same current the other way, so the connection
+adds less than that to the tank loop.
 
 Bias of the common-gate devices
 -------------------------------
@@ -151,12 +292,11 @@ Five cells are drawn, each with its layout, schematic netlist and manifest:
 ``switch_pair``, ``cg_pair``, ``varactor_pair``, ``mim_pair`` and
 ``spiral``. All five pass DRC, LVS and extraction in the signoff run of
 ``make check`` (the CI run of 55b3876), and the geometric check of *Layout methods* passes on each.
-The whole QVCO exists as a schematic only, which instantiates
-``switch_pair`` and ``varactor_pair`` and is described, with its benches and
-runs, in *QVCO schematic*. Its schematic still holds each of M1 to M4 as two
-sg13_lv_pmos, C1 and C2 as one cap_cmim each and the spiral as one
-inductor3. The layout of the whole block will take ``cg_pair``,
-``mim_pair`` and ``spiral`` in their place.
+The whole QVCO is drawn apart from these cells, on the figure-eight
+floorplan (*QVCO layout*): its sides draw each core's switch, common-gate
+device and varactors as single devices on the core's axis, and its tank is
+two inductor2 halves per core. The five cells remain the library's matched
+pairs and are signed off on their own.
 
 switch_pair
 ~~~~~~~~~~~

@@ -11,10 +11,14 @@ signoff holds the spec rows to this schematic (the items marked
 Netlist
 -------
 
-The two cores instantiate the cells ``switch_pair`` and ``varactor_pair`` and
-add M1 to M4, C1, C2, the spiral, the tail and the VB network. The block
-adds the mirror with its follower, the EN buffer and the resistors of the
-coupling wells. The coupling nets follow the coupling table of *QVCO*. Every
+The netlist is one flat subcircuit of kit devices, split into instances as
+the layout of the whole block (*QVCO layout*) draws them. Each side of each
+core (P1, N1, P2 and N2) holds its fifteen varactors, its switch and its
+common-gate device as two halves each with a dummy at either end, and its
+C1 and C2. Each core adds its tank halves, its tail in the rows that the
+layout folds it into (MT1_0 to MT1_3), its enable switch and its VB network.
+The block adds the mirror with its follower, the EN buffer and the resistors
+of the coupling wells. The coupling nets follow the coupling table of *QVCO*. Every
 device is a kit device, and no subcircuit of the project takes a
 multiplier. The sizes below are those of ``params/qvco_sizes.toml`` and
 ``params/qvco.toml`` as ``make`` netlists them.
@@ -32,9 +36,12 @@ multiplier. The sizes below are those of ``params/qvco_sizes.toml`` and
    * - C1, C2
      - output to x, and x to VSS
      - cap_cmim 28.01 um and 9.34 um square (1181 fF and 132 fF)
-   * - L1, L2
-     - inductor3, LA and LB on the outputs, LC on the centre tap T1 or T2
-     - 2 turns of 8 um at 2.1 um, inner diameter 204.61 um
+   * - L1N and L1S, L2E and L2W
+     - inductor2 halves in series, LA of the first on the positive output,
+       their junction on the centre tap T1 or T2, LB of the second on the
+       negative output
+     - 2 turns of 8 um at 2.1 um, inner diameter 97.05 um, each with half of
+       the drawn connection (lext 0.169 nH, rext 0.25 Ohm)
    * - Men
      - drain on the centre tap, gate on ENB, source on S1 or S2
      - sg13_lv_nmos 40 um, L 0.13 um, 10 fingers
@@ -151,8 +158,13 @@ from a committed bench.
 Spiral model
 ~~~~~~~~~~~~
 
-The kit has no SPICE model of inductor3, so the build writes one to
-``build/models/inductor3.spice``, which signoff includes. The subcircuit takes
+The kit has no SPICE model of inductor2 or inductor3, so the build writes
+both (``build/models/inductor2.spice`` and ``inductor3.spice``), which
+signoff includes. The tank halves use inductor2, whose model puts the
+current-sheet L and 1 Ohm per nH in series with the half's share of the
+connection (lext, rext); the bench decks couple the coils with K elements
+from the sizing's k_halves and k_cores. The library cell ``spiral`` keeps
+inductor3, whose model is described below. The subcircuit takes
 the PCell's parameters (w, s, d and nr_r), computes L from the current-sheet
 expression of *QVCO*, *Hand sizing*, in SPICE expressions of those
 parameters, and places half of L and half of the 1 Ohm per nH loss from each

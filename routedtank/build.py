@@ -13,10 +13,10 @@ from pathlib import Path
 import klayout.db as db
 
 from routedtank import inductor, netlist, params as parameters, tech
-from routedtank.blocks import qvco
+from routedtank.blocks import qvco, qvco_layout
 
 
-def build(params_path, out, cells=None, schematics=None):
+def build(params_path, out, cells=None, schematics=None, blocks=None):
     values = parameters.load(params_path)
     if db.Library.library_by_name(tech.PCELL_LIBRARY) is None:
         raise RuntimeError(f"the PCell library {tech.PCELL_LIBRARY} is not loaded; run under klayout -zz "
@@ -54,11 +54,31 @@ def build(params_path, out, cells=None, schematics=None):
         (out / "manifest" / f"{name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
         print(f"built the schematic of {name}")
 
+    # blocks drawn apart from their schematic, with their layout manifest in a folder of its own
+    (out / "layout").mkdir(exist_ok=True)
+    for name in blocks or qvco_layout.BLOCKS:
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+        layout.technology_name = tech.TECHNOLOGY
+        drawn = qvco_layout.BLOCKS[name](layout, values)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.write_context_info = False
+        options.select_cell(drawn.cell.cell_index())
+        layout.write(str(out / "gds" / f"{name}.gds"), options)
+        manifest = dict(drawn.manifest, generator="routedtank.build", params=str(params_path))
+        (out / "layout" / f"{name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
+        print(f"built the layout of {name}")
+
     spiral = values["spiral"]
     (out / "models").mkdir(exist_ok=True)
     model = inductor.spice_model(spiral["turns"], spiral["width_um"], spiral["spacing_um"], spiral["inner_um"])
     (out / "models" / "inductor3.spice").write_text(
         f"* inductor3: spiral model written by routedtank.build from {params_path}\n\n{model}")
+    halves = values["halves"]
+    model = inductor.spice_model2(halves["turns"], halves["width_um"], halves["spacing_um"], halves["inner_um"])
+    (out / "models" / "inductor2.spice").write_text(
+        f"* inductor2: model of the tank halves written by routedtank.build from {params_path}\n\n{model}")
 
 
 def main():

@@ -1,11 +1,12 @@
-"""The project's extraction of a cell that holds a spiral.
+"""The project's extraction of a cell that holds spirals.
 
-Magic treats the kit's inductor3 as plain metal and shorts its terminals, so
-Magic extracts a copy of the layout from which the turns are removed, and the
-spiral comes back as its model's instance between its terminal nets. Its own
-capacitance to the substrate, from Magic's extraction of the turns alone, is
-split evenly over its three terminals. Each coupling well gets its n-well to
-substrate capacitance, which neither Magic nor the kit's models give.
+Magic treats the kit's inductor2 and inductor3 as plain metal and shorts their
+terminals, so Magic extracts a flat copy of the layout from which the turns
+are removed, and each spiral comes back as its schematic instance between the
+nets of its terminal pads. Its own capacitance to the substrate, from Magic's
+extraction of its turns alone, is split evenly over its pads. Each coupling
+well gets its n-well to substrate capacitance, which neither Magic nor the
+kit's models give.
 
 Magic extracts the copy twice, because its resistance extraction puts a
 capacitor to the substrate on every node of the R network on top of the
@@ -13,9 +14,10 @@ coupling capacitors. The run without it gives the capacitance, which is split
 over nodes of the network, and the run with it gives the R network and the
 devices' terminal nodes.
 
-Magic writes one device for each finger on the kit's default card. Each drawn
-device comes back instead as the schematic's instance, with its fingers and
-its RF card, on the nodes of one of its fingers in Magic's R network.
+Magic writes one device for each finger on the kit's default card. Each
+device of the flattened schematic comes back instead as its own instance
+line, with its fingers and its RF card, and every net that the schematic
+names takes that name.
 """
 
 import argparse
@@ -25,6 +27,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
@@ -44,26 +47,36 @@ MAGIC_MINUTES = 20
 WELL_AREA_F_PER_UM2 = 70.13e-18
 WELL_PERIMETER_F_PER_UM = 471.3e-18
 
-SPIRAL_TERMINALS = ["LA", "LC", "LB", "B"]
+# the pads of each spiral model in its node order; the substrate B comes last
+SPIRAL_MODELS = {"inductor2": ["LA", "LB"], "inductor3": ["LA", "LC", "LB"]}
 # every metal and via that the turns may use
 CONDUCTORS = tech.CONDUCTORS
-# the layers that inductor3 draws its turns in
+# the layers that the spiral PCells draw their turns in
 TURN_LAYERS = ["TopMetal1", "TopVia2", "TopMetal2"]
 LABEL_LAYERS = {"TopMetal1": "TopMetal1.text", "TopMetal2": "TopMetal2.text"}
+PIN_LAYERS = {metal: f"{metal}.pin" for metal in LABEL_LAYERS}
+IND_PIN = (27, 2)
 
 # the device models that Magic extracts on this kit, the manifest box that holds each,
 # and the orders in which Magic's nodes may meet the model's terminals; drain and
-# source are interchangeable, the plates of a MIM capacitor are not
+# source are interchangeable, and so are the ends of a resistor, but not the plates
+# of a MIM capacitor; an rppd has no manifest box and is found by its nets and size
 MODELS = {
     "sg13_lv_pmos": ("activ", [(0, 1, 2, 3), (2, 1, 0, 3)]),
     "sg13_lv_nmos": ("activ", [(0, 1, 2, 3), (2, 1, 0, 3)]),
     "cap_cmim": ("mim", [(0, 1)]),
+    "rppd": (None, [(0, 1, 2), (1, 0, 2)]),
 }
+MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
 # micrometres between the size of a drawn device and its schematic instance
 SIZE_TOLERANCE_UM = 1e-3
 
 # pieces of each capacitor of Magic's C run, spread over the nodes of its two nets
 PIECES = 4
+
+# resistors of Magic's network under this are shorted once its series and parallel
+# resistors are joined; the tank's own loss is about 2 Ohm a core
+MERGE_OHM = 0.05
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -181,7 +194,11 @@ def ext_unit(text, path):
 
 
 def ext_records(text, path):
-    """{(model, box): (parameters, node names in Magic's netlist order)} of the device lines of a .ext file."""
+    """{(model, box): (parameters, node names in Magic's netlist order, body)} of the device lines of a .ext file.
+
+    body is the node of an rppd's poly body, which Magic gives capacitance but
+    no terminal in its netlist, and None for other devices.
+    """
     records = {}
     for line in text.splitlines():
         fields = line.split()
@@ -205,17 +222,20 @@ def ext_records(text, path):
         if not rest or (len(rest) - 1) % 3:
             raise ExtractError(f"{path}: device line '{line}' has no substrate or a cut terminal")
         substrate, terminals = rest[0].strip('"'), [name.strip('"') for name in rest[1::3]]
-        # Magic's netlist writes a MOS as its second diffusion, gate, first diffusion and body, and a
-        # capacitor as its two plates
-        if kind == "msubckt" and len(terminals) == 3:
+        # Magic's netlist writes a MOS as its second diffusion, gate, first diffusion and body, a
+        # capacitor as its two plates, and a resistor as its two ends and the substrate
+        body = None
+        if kind == "msubckt" and len(terminals) == 3 and model in MOS:
             nodes = (terminals[2], terminals[0], terminals[1], substrate)
-        elif kind == "csubckt" and len(terminals) == 2 and substrate == "None":
+        elif kind == "csubckt" and len(terminals) == 2 and substrate == "None" and model == "cap_cmim":
             nodes = tuple(terminals)
+        elif kind == "rsubckt" and len(terminals) == 3 and model == "rppd":
+            nodes, body = (terminals[1], terminals[2], substrate), terminals[0]
         else:
             raise ExtractError(f"{path}: the {model} line '{line}' is not a {kind} as expected")
         if (model, box) in records:
             raise ExtractError(f"{path} holds two {model} at {box}")
-        records[(model, box)] = (parameters, nodes)
+        records[(model, box)] = (parameters, nodes, body)
     return records
 
 
@@ -233,7 +253,7 @@ def ext_devices(folder, top, netlist_devices):
         renamed = ext_records(resistance.read_text(), resistance)
 
     devices = []
-    for (model, box), (parameters, nodes) in ext_records(text, path).items():
+    for (model, box), (parameters, nodes, _) in ext_records(text, path).items():
         if (model, box) in renamed:
             nodes = renamed[(model, box)][1]
         try:
@@ -263,6 +283,16 @@ def ext_devices(folder, top, netlist_devices):
     return devices
 
 
+def ext_bodies(folder, top):
+    """{body node: (first end, second end)} of the resistors in Magic's .ext file of top."""
+    path = Path(folder) / f"{top}.ext"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ExtractError(f"Magic wrote no {path}") from None
+    return {body: nodes[:2] for _, nodes, body in ext_records(text, path).values() if body is not None}
+
+
 def ext_substrate(folder, top):
     """Name of the substrate node in Magic's .ext file of top."""
     path = Path(folder) / f"{top}.ext"
@@ -275,15 +305,103 @@ def ext_substrate(folder, top):
     return lines[0][1].strip('"')
 
 
+# schematic
+
+def line_name(name):
+    """The flattened schematic's line of a manifest device (SW1.A_left is XSW1_XA_left)."""
+    return "_".join(f"X{part}" for part in name.split("."))
+
+
+def flatten(subckts, cell, path="schematic"):
+    """Ports and kit device lines of cell with every subcircuit instance expanded.
+
+    A device inside instance XSW1 is named XSW1_XA_left and an inner net N of
+    it XSW1_N, as signoff flattens a schematic; the nets of the top level keep
+    their names.
+    """
+    if cell not in subckts:
+        raise ExtractError(f"{path} has no subcircuit {cell}")
+    kit = set(MODELS) | set(SPIRAL_MODELS)
+    lines = []
+
+    def expand(name, nets, prefix, parents):
+        ports, elements = subckts[name]
+        for fields in elements:
+            where = f"{path}: {' '.join(fields)}"
+            if fields[0][0].upper() != "X":
+                raise ExtractError(f"{where}: {fields[0]} is not a kit device, so it stands for nothing drawn")
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2 or fields[1:len(nodes) + 1] != nodes:
+                raise ExtractError(f"{where}: cannot read the instance")
+            model, nodes = nodes[-1], [nets.get(node, f"{prefix}{node}") for node in nodes[:-1]]
+            if model in kit:
+                lines.append([f"{prefix}{fields[0]}", *nodes, *fields[len(nodes) + 1:]])
+            elif model in subckts:
+                if model in parents:
+                    raise ExtractError(f"{where}: subcircuit {model} holds itself")
+                if len(fields) > len(nodes) + 2:
+                    raise ExtractError(f"{where}: parameters of a subcircuit instance are not flattened")
+                inner_ports = subckts[model][0]
+                if len(inner_ports) != len(nodes):
+                    raise ExtractError(f"{where}: {len(nodes)} nodes for the {len(inner_ports)} ports of {model}")
+                expand(model, dict(zip(inner_ports, nodes)), f"{prefix}{fields[0]}_", parents | {model})
+            else:
+                raise ExtractError(f"{where}: {model} is neither a kit device that the extraction handles "
+                                   f"nor a subcircuit of the schematic")
+
+    ports = subckts[cell][0]
+    expand(cell, {port: port for port in ports}, "", {cell})
+    names = Counter(fields[0].upper() for fields in lines)
+    twice = [name for name, count in names.items() if count > 1]
+    if twice:
+        raise ExtractError(f"{path}: the flattened schematic names {twice[0]} twice")
+    return ports, lines
+
+
+def schematic_of(path, cell):
+    """Ports and flattened device lines of cell in the schematic at path."""
+    try:
+        subckts = read_subckts(Path(path).read_text())
+    except FileNotFoundError:
+        raise ExtractError(f"schematic {path} is missing") from None
+    return flatten(subckts, cell, str(path))
+
+
+def model_of(fields):
+    nodes = [field for field in fields[1:] if "=" not in field]
+    return nodes[-1] if nodes else ""
+
+
+def nets_of(fields):
+    return [field for field in fields[1:] if "=" not in field][:-1]
+
+
+def check_schematic(elements, manifest, substrate):
+    """The schematic's MOS must be drawn devices of the manifest, and its spirals must sit on the substrate."""
+    boxed = {line_name(name).upper() for name, entry in manifest["devices"].items()}
+    undrawn = [fields[0] for fields in elements if model_of(fields) in MOS and fields[0].upper() not in boxed]
+    if undrawn:
+        raise ExtractError(f"the schematic's {', '.join(undrawn)} stand for no device of the manifest")
+    for fields in elements:
+        model = model_of(fields)
+        if model in SPIRAL_MODELS:
+            count = len(SPIRAL_MODELS[model]) + 1
+            nodes = nets_of(fields)
+            if len(nodes) != count:
+                raise ExtractError(f"the schematic's {fields[0]} is '{' '.join(fields)}', not an {model} on "
+                                   f"{count} nodes")
+            if nodes[-1] != substrate:
+                raise ExtractError(f"the schematic's {fields[0]} has its substrate on {nodes[-1]}, not on {substrate}")
+
+
 # layout
 
 def um_box(values, dbu):
     return db.Box(*(round(value / dbu) for value in values))
 
 
-def split_layout(gds, manifest):
-    """A flat copy of the cell without the turns, and a cell of each spiral's turns alone."""
-    cell_name = manifest["cell"]
+def read_flat(gds, cell_name):
+    """The layout of gds with cell_name flattened; only the labels of its own level stay, as signoff takes them."""
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -292,23 +410,176 @@ def split_layout(gds, manifest):
     if not layout.has_cell(cell_name):
         raise ExtractError(f"GDS {gds} holds no cell {cell_name}")
     cell = layout.cell(cell_name)
-    cell.flatten(True)
-    dbu = layout.dbu
+    marks = layout.find_layer(*tech.LAYERS["IND.text"])
+    kit_texts = []
+    if marks is not None:
+        kit_texts = [(text.string, text.trans.disp.to_p()) for text in db.Texts(cell.begin_shapes_rec(marks)).each()]
 
-    alone = []
+    # a label inside a subcell names a net of that subcell, which after flattening would
+    # name whatever net the instance puts there, and the PCells' own texts would short
+    # their spirals' terminals by name
+    for other in layout.each_cell():
+        if other.cell_index() != cell.cell_index():
+            for index in layout.layer_indexes():
+                other.shapes(index).clear(db.Shapes.STexts)
+    cell.flatten(True)
+    if marks is not None:
+        cell.shapes(marks).clear(db.Shapes.STexts)
+    return layout, cell, kit_texts
+
+
+def gds_pins(layout, cell, marker, kit_texts, where):
+    """{terminal: (metal, box in um)} of a spiral PCell's pads, from its IND.pin shapes and IND.text labels."""
+    dbu = layout.dbu
+    index = layout.find_layer(*IND_PIN)
+    shapes = db.Region(cell.shapes(index)).interacting(marker) if index is not None else db.Region()
+    pins = {}
+    for polygon in shapes.each():
+        box = polygon.bbox()
+        names = sorted({name for name, point in kit_texts if box.contains(point)})
+        if len(names) != 1:
+            raise ExtractError(f"{where}: the IND pin at {box.to_dtype(dbu)} has the labels {names or 'none'}")
+        metals = [metal for metal, layer in PIN_LAYERS.items()
+                  if layout.find_layer(*tech.LAYERS[layer]) is not None
+                  and not db.Region(cell.shapes(layout.find_layer(*tech.LAYERS[layer]))).interacting(
+                      db.Region(box)).is_empty()]
+        if len(metals) != 1:
+            raise ExtractError(f"{where}: the pin {names[0]} is drawn on {metals or 'no'} pin layer")
+        if names[0] in pins:
+            raise ExtractError(f"{where}: two pins are labelled {names[0]}")
+        pins[names[0]] = (metals[0], [value * dbu for value in (box.left, box.bottom, box.right, box.top)])
+    return pins
+
+
+def find_spirals(layout, cell, manifest, kit_texts):
+    """The manifest's spirals, and one more for every IND marker of the GDS that they do not cover.
+
+    A spiral that the manifest does not list takes its pads from its PCell's
+    IND.pin shapes and IND.text labels, and its model from their names.
+    """
+    dbu = layout.dbu
+    index = layout.find_layer(*tech.LAYERS["IND"])
+    drawn = db.Region(cell.shapes(index)).merged() if index is not None else db.Region()
+    spirals, covered = [], db.Region()
     for spiral in manifest["spirals"]:
         marker = db.Region(um_box(spiral["marker"], dbu))
-        drawn = db.Region(cell.shapes(layout.layer(*tech.LAYERS["IND"])))
         if (marker & drawn).is_empty():
             raise ExtractError(f"spiral {spiral['name']} has no IND marker at {spiral['marker']}")
+        model = "inductor3" if "LC" in spiral["terminals"] else "inductor2"
+        spirals.append(dict(spiral, model=model, region=marker))
+        covered += drawn.interacting(marker)
+
+    found = sorted((drawn - covered).merged().each(), key=lambda polygon: (polygon.bbox().bottom,
+                                                                          polygon.bbox().left))
+    for k, polygon in enumerate(found):
+        marker = db.Region(polygon)
+        centre = polygon.bbox().center().to_dtype(dbu)
+        where = f"the IND marker at ({centre.x:.3f}, {centre.y:.3f}) um"
+        pins = gds_pins(layout, cell, marker, kit_texts, where)
+        models = [model for model, pads in SPIRAL_MODELS.items() if sorted(pads) == sorted(pins)]
+        if not models:
+            raise ExtractError(f"{where} has the pads {sorted(pins) or 'none'}, which is neither "
+                               f"{' nor '.join(f'{m} ({sorted(p)})' for m, p in SPIRAL_MODELS.items())}")
+        spirals.append({"name": f"IND{k + 1}", "model": models[0], "region": marker, "pins": pins,
+                        "marker": [value * dbu for value in (polygon.bbox().left, polygon.bbox().bottom,
+                                                             polygon.bbox().right, polygon.bbox().top)]})
+    return spirals
+
+
+def label_finder(layout, cell):
+    """A function from (metal, point in dbu) to the labels of the net of that metal there."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name in CONDUCTORS:
+        index = layout.find_layer(*tech.LAYERS[name])
+        regions[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+        l2n.connect(regions[name])
+    for via, (lower, upper) in tech.VIA_METALS.items():
+        l2n.connect(regions[via], regions[lower])
+        l2n.connect(regions[via], regions[upper])
+    l2n.extract_netlist()
+
+    labels = {}
+    for metal in tech.METALS:
+        for layer in (f"{metal}.text", f"{metal}.pin"):
+            index = layout.find_layer(*tech.LAYERS[layer]) if layer in tech.LAYERS else None
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                net = l2n.probe_net(regions[metal], shape.text.trans.disp.to_p())
+                if net is not None:
+                    labels.setdefault(net.cluster_id, set()).add(shape.text.string)
+
+    def find(metal, point):
+        net = l2n.probe_net(regions[metal], point)
+        if net is None:
+            return None, set()
+        return net.cluster_id, set(labels.get(net.cluster_id, set()))
+    return find
+
+
+def all_labels(layout, cell):
+    found = set()
+    for index in layout.layer_indexes():
+        found |= {shape.text.string for shape in cell.shapes(index).each(db.Shapes.STexts)}
+    return found
+
+
+def label_pads(layout, cell, spirals):
+    """Label each spiral's pads in the copy with the name of their net, so that Magic's netlist shows where they land.
+
+    A pad takes the one label of its net. A net without one takes the
+    manifest's net of the terminal, or else the name of the first pad on it
+    (IND1_LB), which no label of the layout may already use. Pads of one net
+    share its name, because Magic cannot extract a net with two labels.
+    """
+    find = label_finder(layout, cell)
+    taken = all_labels(layout, cell)
+    named = {}
+    for spiral in spirals:
+        spiral["labels"] = {}
+        for terminal, (metal, box) in spiral["pins"].items():
+            pad = um_box(box, layout.dbu)
+            where = f"pad {terminal} of spiral {spiral['name']}"
+            net, names = find(metal, pad.center())
+            if net is None:
+                raise ExtractError(f"{where} has no {metal} under its centre")
+            given = spiral.get("terminals", {}).get(terminal)
+            if len(names) > 1:
+                raise ExtractError(f"{where} is on a net labelled {' and '.join(sorted(names))}")
+            if names and given and names != {given}:
+                raise ExtractError(f"{where} is on {names.pop()}, but the manifest puts it on {given}")
+            if names:
+                label = names.pop()
+            elif given:
+                label = named.setdefault(net, given)
+                if label != given:
+                    raise ExtractError(f"{where} is on the net of {label}, but the manifest puts it on {given}")
+            else:
+                label = named.setdefault(net, f"{spiral['name']}_{terminal}")
+                if label in taken:
+                    raise ExtractError(f"the label {label} of the layout is the name that the extraction gives "
+                                       f"{where}")
+            spiral["labels"][terminal] = label
+            cell.shapes(layout.layer(*tech.LAYERS[LABEL_LAYERS[metal]])).insert(db.Text(label, pad.center().to_v()))
+
+
+def split_layout(gds, manifest):
+    """A flat copy of the cell without the turns, and a cell of each spiral's turns alone."""
+    cell_name = manifest["cell"]
+    layout, cell, kit_texts = read_flat(gds, cell_name)
+    dbu = layout.dbu
+    spirals = find_spirals(layout, cell, manifest, kit_texts)
+
+    alone = []
+    for spiral in spirals:
+        marker = spiral["region"]
         turns = db.Layout()
         turns.dbu = dbu
         turns_cell = turns.create_cell(f"{cell_name}_{spiral['name']}_turns")
         pads = {}
-        for terminal, (metal, box) in spiral["pins"].items():
+        for metal, box in spiral["pins"].values():
             pads.setdefault(metal, db.Region()).insert(um_box(box, dbu))
-            text = db.Text(spiral["terminals"][terminal], um_box(box, dbu).center().to_v())
-            cell.shapes(layout.layer(*tech.LAYERS[LABEL_LAYERS[metal]])).insert(text)
         for name in CONDUCTORS:
             index = layout.find_layer(*tech.LAYERS[name])
             if index is None:
@@ -325,6 +596,7 @@ def split_layout(gds, manifest):
         if stray:
             raise ExtractError(f"spiral {spiral['name']}: {stray} inside the IND marker would be cut from the copy")
         alone.append((spiral, turns, turns_cell.name))
+    label_pads(layout, cell, spirals)
     return layout, cell, alone
 
 
@@ -354,11 +626,32 @@ def stray_metal(layout, cell):
     return f"{' and '.join(left)} apart from the turns" if left else ""
 
 
-def well_capacitance(layout, cell, manifest):
-    """{coupling net: (area um2, perimeter um, farads)} of its n-wells as drawn."""
+def well_capacitance(layout, cell, manifest, channels=None):
+    """{coupling net: (area um2, perimeter um, farads)} of its n-wells as drawn.
+
+    The wells of a net are those that its manifest boxes touch. channels,
+    where given, maps nets to the points (um) of the MOS channels whose bulk
+    the extraction found on them. A well that holds a channel of a coupling
+    net must then be one of that net's manifest wells, and a manifest well
+    must hold no channel of another net, so that a well that the manifest
+    leaves out or gives to the wrong net fails instead of going uncounted.
+    """
     dbu = layout.dbu
     index = layout.find_layer(*tech.LAYERS["NWell"])
     nwell = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    owners = {}
+    for net, points in (channels or {}).items():
+        for x, y in points:
+            spot = db.Region(db.Box(db.Point(round(x / dbu), round(y / dbu)), db.Point(round(x / dbu) + 1,
+                                                                                    round(y / dbu) + 1)))
+            for polygon in nwell.interacting(spot).each():
+                where = polygon.bbox().to_dtype(dbu)
+                owner = owners.setdefault(polygon.to_s(), (net, where))[0]
+                if owner != net:
+                    raise ExtractError(f"the n-well at {where} holds channels with their bulk on {owner} and on "
+                                       f"{net}")
+
     found = {}
     for net in manifest["coupling_wells"]:
         boxes = [um_box(well["box"], dbu) for well in manifest["wells"] if well["net"] == net]
@@ -367,12 +660,20 @@ def well_capacitance(layout, cell, manifest):
         drawn = nwell.interacting(db.Region(boxes))
         if drawn.is_empty():
             raise ExtractError(f"coupling net {net} has no n-well in the GDS")
+        listed = {polygon.to_s() for polygon in drawn.each()}
+        for key, (owner, where) in owners.items():
+            if key in listed and owner != net:
+                raise ExtractError(f"the manifest gives the n-well at {where} to {net}, but the bulk of its "
+                                   f"channels is on {owner}")
+            if key not in listed and owner == net:
+                raise ExtractError(f"the n-well at {where} holds channels with their bulk on {net}, but no well "
+                                   f"of {net} in the manifest lies on it")
         area, perimeter = drawn.area() * dbu * dbu, drawn.perimeter() * dbu
         found[net] = (area, perimeter, area * WELL_AREA_F_PER_UM2 + perimeter * WELL_PERIMETER_F_PER_UM)
     return found
 
 
-# manifest and schematic
+# manifest
 
 def read_manifest(path, cell):
     manifest = geometry.read_manifest(path, cell)
@@ -389,10 +690,12 @@ def read_manifest(path, cell):
             pins = geometry.need(spiral, "pins", dict, where)
         except geometry.CheckError as error:
             raise ExtractError(str(error)) from None
-        if sorted(terminals) != sorted(SPIRAL_TERMINALS):
-            raise ExtractError(f"{where} has terminals {sorted(terminals)}, not {SPIRAL_TERMINALS}")
-        if sorted(pins) != sorted(SPIRAL_TERMINALS[:3]):
-            raise ExtractError(f"{where} has pins {sorted(pins)}, not {SPIRAL_TERMINALS[:3]}")
+        models = [model for model, pads in SPIRAL_MODELS.items() if sorted(terminals) == sorted(pads + ["B"])]
+        if not models:
+            raise ExtractError(f"{where} has terminals {sorted(terminals)}, which are neither "
+                               f"{' nor '.join(str(sorted(pads + ['B'])) for pads in SPIRAL_MODELS.values())}")
+        if sorted(pins) != sorted(SPIRAL_MODELS[models[0]]):
+            raise ExtractError(f"{where} has pins {sorted(pins)}, not {SPIRAL_MODELS[models[0]]}")
         for terminal, pin in pins.items():
             if (not isinstance(pin, list) or len(pin) != 2 or pin[0] not in LABEL_LAYERS):
                 raise ExtractError(f"{where}: pin {terminal} is not [TopMetal1 or TopMetal2, box]")
@@ -403,31 +706,33 @@ def read_manifest(path, cell):
     return dict(manifest, cell=cell, spirals=spirals)
 
 
-def schematic_of(path, cell):
-    try:
-        subckts = read_subckts(Path(path).read_text())
-    except FileNotFoundError:
-        raise ExtractError(f"schematic {path} is missing") from None
-    if cell not in subckts:
-        raise ExtractError(f"schematic {path} has no subcircuit {cell}")
-    return subckts[cell]
-
-
 def spiral_instance(elements, spiral):
-    """The schematic's line of the spiral, which must join the manifest's terminal nets."""
+    """The schematic's line of a manifest spiral, which must join the manifest's terminal nets."""
     name = f"X{spiral['name']}"
     lines = [fields for fields in elements if fields[0].upper() == name.upper()]
     if len(lines) != 1:
         raise ExtractError(f"the schematic has no instance {name} of the spiral")
     fields = lines[0]
     nodes = [field for field in fields[1:] if "=" not in field]
-    wanted = [spiral["terminals"][terminal] for terminal in SPIRAL_TERMINALS]
-    if nodes[:-1] != wanted or nodes[-1] != "inductor3":
-        raise ExtractError(f"the schematic's {name} is '{' '.join(fields)}', not an inductor3 on {' '.join(wanted)}")
+    model = "inductor3" if "LC" in spiral["terminals"] else "inductor2"
+    wanted = [spiral["terminals"][terminal] for terminal in SPIRAL_MODELS[model] + ["B"]]
+    if nodes[:-1] != wanted or nodes[-1] != model:
+        raise ExtractError(f"the schematic's {name} is '{' '.join(fields)}', not an {model} on {' '.join(wanted)}")
     return " ".join(fields)
 
 
 # devices
+
+def sort_devices(devices, manifest):
+    """Magic's devices that lie in a manifest box of their kind, and the passives that lie in none."""
+    boxed, loose = [], []
+    for device in devices:
+        kind = MODELS[device.model][0]
+        inside = any(entry["kind"] == kind and entry["box"][0] <= device.x <= entry["box"][2]
+                     and entry["box"][1] <= device.y <= entry["box"][3] for entry in manifest["devices"].values())
+        (loose if not inside and device.model not in MOS else boxed).append(device)
+    return boxed, loose
+
 
 def place_devices(devices, manifest):
     """{manifest device: its Magic devices}, each Magic device inside exactly one box of its kind."""
@@ -514,25 +819,33 @@ class Binding:
             raise ExtractError(f"{where}: schematic net {net}: {problem}")
         self.carrier[net] = self.nets[node]
 
-    def fit(self, device, nets):
-        """Magic's nodes of device in the order of the schematic's nets, or the reasons that no order fits."""
+    def trial(self, orders, nets):
+        """(nodes, carrier) of the first order of Magic's nodes that can carry nets, or (None, reasons)."""
         reasons = []
-        for order in MODELS[device.model][1]:
-            nodes = [device.nodes[k] for k in order]
+        for nodes in orders:
+            carrier = dict(self.carrier)
             trial = Binding(self.nets)
-            trial.carrier = dict(self.carrier)
+            trial.carrier = carrier
             problems = []
             for net, node in zip(nets, nodes):
                 problem = trial.clash(net, node)
                 if problem:
                     problems.append(f"{net}: {problem}")
                 else:
-                    trial.carrier[net] = self.nets[node]
+                    carrier[net] = self.nets[node]
             if not problems:
-                self.carrier = trial.carrier
-                return nodes, []
+                return list(nodes), carrier
             reasons.append(", ".join(problems))
         return None, reasons
+
+    def fit(self, device, nets):
+        """Magic's nodes of device in the order of the schematic's nets, or the reasons that no order fits."""
+        orders = [[device.nodes[k] for k in order] for order in MODELS[device.model][1]]
+        nodes, found = self.trial(orders, nets)
+        if nodes is None:
+            return None, found
+        self.carrier = found
+        return nodes, []
 
 
 def parameters_of(fields):
@@ -569,7 +882,7 @@ def device_instances(found, manifest, elements, binding):
     lines = {fields[0].upper(): fields for fields in elements}
     written = []
     for name, fingers in found.items():
-        instance = f"X{name}"
+        instance = line_name(name)
         fields = lines.get(instance.upper())
         if fields is None:
             raise ExtractError(f"the schematic has no instance {instance} of the drawn device {name}")
@@ -592,6 +905,97 @@ def device_instances(found, manifest, elements, binding):
             nodes = nodes or placed
         written.append(" ".join([fields[0], *nodes, *rest]))
     return written
+
+
+def same_size(device, fields):
+    """Whether Magic's passive has the w and l of the schematic's line (a MIM either way round)."""
+    parameters = parameters_of(fields)
+    try:
+        w, l = (spice_value(parameters[key]) * 1e6 for key in ("w", "l"))
+    except KeyError:
+        raise ExtractError(f"the schematic's {fields[0]} has no w or l") from None
+    sizes = [(w, l), (l, w)] if device.model == "cap_cmim" else [(w, l)]
+    return any(abs(device.w - a) <= SIZE_TOLERANCE_UM and abs(device.l - b) <= SIZE_TOLERANCE_UM for a, b in sizes)
+
+
+def pair_by_nets(items, lines, fit, binding, describe):
+    """[(item, line, Magic's nodes in the line's order)]: each item with one schematic line whose nets it can carry.
+
+    An item that fits several lines waits while others bind more nets,
+    unless the lines are alike (the same nets and parameters). An item that
+    fits none, or still several at the end, fails.
+    """
+    left, free, pairs = list(items), list(lines), []
+    while left:
+        progress = False
+        for item in list(left):
+            fits = []
+            for fields in free:
+                nodes, carrier = fit(item, fields)
+                if nodes is not None:
+                    fits.append((fields, nodes, carrier))
+            if not fits:
+                raise ExtractError(f"{describe(item)} matches no instance of the schematic")
+            if len(fits) == 1 or len({tuple(fields[1:]) for fields, _, _ in fits}) == 1:
+                fields, nodes, carrier = fits[0]
+                binding.carrier = carrier
+                pairs.append((item, fields, nodes))
+                left.remove(item)
+                free.remove(fields)
+                progress = True
+        if not progress:
+            item = left[0]
+            names = [fields[0] for fields in free if fit(item, fields)[0] is not None]
+            raise ExtractError(f"{describe(item)} matches {' and '.join(names)} alike")
+    return pairs, free
+
+
+def passive_instances(loose, elements, used, binding):
+    """The schematic's line of each resistor and MIM that lies in no manifest box, matched by its nets and size."""
+    lines = [fields for fields in elements if model_of(fields) in ("cap_cmim", "rppd")
+             and fields[0].upper() not in used]
+
+    def fit(device, fields):
+        count = len(device.nodes)
+        if model_of(fields) != device.model or not same_size(device, fields):
+            return None, []
+        orders = [[device.nodes[k] for k in order] for order in MODELS[device.model][1]]
+        return binding.trial(orders, fields[1:1 + count])
+
+    def describe(device):
+        nets = " ".join(binding.nets.get(node, node) for node in device.nodes)
+        return f"Magic's {device.where()}, w={device.w:.4g}u l={device.l:.4g}u on {nets},"
+
+    pairs, _ = pair_by_nets(sorted(loose, key=lambda device: (device.y, device.x)), lines, fit, binding, describe)
+    return [" ".join([fields[0], *nodes, *fields[1 + len(nodes):]]) for _, fields, nodes in pairs]
+
+
+def spiral_instances(spirals, elements, binding, substrate):
+    """(spiral, the schematic's line on Magic's nodes) of each spiral, matched by the nets of its pads."""
+    lines = [fields for fields in elements if model_of(fields) in SPIRAL_MODELS]
+
+    def fit(spiral, fields):
+        if model_of(fields) != spiral["model"]:
+            return None, []
+        order = [spiral["labels"][terminal] for terminal in SPIRAL_MODELS[spiral["model"]]] + [substrate]
+        return binding.trial([order], fields[1:1 + len(order)])
+
+    def describe(spiral):
+        pads = ", ".join(f"{terminal} on {binding.nets.get(label, label)}"
+                         for terminal, label in spiral["labels"].items())
+        return f"spiral {spiral['name']} ({spiral['model']}, {pads})"
+
+    pairs, free = pair_by_nets(sorted(spirals, key=lambda spiral: natural(spiral["name"])), lines, fit, binding,
+                               describe)
+    if free:
+        raise ExtractError(f"the schematic's {', '.join(fields[0] for fields in free)} stand for no spiral of the "
+                           f"layout")
+    matched = []
+    for spiral, fields, nodes in pairs:
+        if "terminals" in spiral and fields[0].upper() != f"X{spiral['name']}".upper():
+            raise ExtractError(f"spiral {spiral['name']} of the manifest lands on the schematic's {fields[0]}")
+        matched.append((spiral, fields[0], " ".join([fields[0], *nodes, *fields[1 + len(nodes):]])))
+    return matched
 
 
 # magic
@@ -625,7 +1029,8 @@ def run_magic(gds, top, folder, resistance, script=MAGIC_SCRIPT):
     log.write_text(run.stdout + run.stderr)
     if MAGIC_DONE not in run.stdout.splitlines():
         errors = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith("Error")]
-        raise ExtractError(f"Magic stopped early on {top}: {errors[-1] if errors else 'no error printed'}; see {log}")
+        ended = f"exit code {run.returncode}" if run.returncode else "no error printed"
+        raise ExtractError(f"Magic stopped early on {top}: {errors[-1] if errors else ended}; see {log}")
     return folder / f"{top}.spice"
 
 
@@ -638,6 +1043,98 @@ def turns_capacitance(path, top):
     if farads <= 0:
         raise ExtractError(f"Magic found no capacitance on the turns of {top}")
     return farads
+
+
+# the R network
+
+def merge_network(resistors, keep, threshold):
+    """Magic's resistors with series and parallel ones joined, dead ends dropped and those under threshold shorted.
+
+    Nodes in keep are never dropped or joined through, though two of them
+    may be shorted together. Returns the resistors and {node: the node that
+    it was merged into}, where a dropped node goes to a neighbour on its net.
+    """
+    parent, moved = {}, {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def final(node):
+        node = root(node)
+        while node in moved:
+            node = root(moved[node])
+        return node
+
+    def rank(node):
+        return node not in keep, "." in node, natural(node)
+
+    def join(first, second):
+        first, second = root(first), root(second)
+        if first != second:
+            winner, loser = sorted((first, second), key=rank)
+            parent[loser] = winner
+
+    conductance = {}
+    for _, first, second, value in resistors:
+        if value <= 0:
+            raise ExtractError(f"Magic's resistor between {first} and {second} is {value} Ohm")
+        root(first)
+        root(second)
+        if first != second:
+            pair = tuple(sorted((first, second)))
+            conductance[pair] = conductance.get(pair, 0.0) + 1.0 / value
+
+    changed = True
+    while changed:
+        changed = False
+
+        # series and parallel resistors, and dead ends, joined exactly
+        neighbours = {}
+        for first, second in conductance:
+            neighbours.setdefault(first, set()).add(second)
+            neighbours.setdefault(second, set()).add(first)
+        for node in sorted(neighbours, key=natural):
+            if node in keep or node not in neighbours:
+                continue
+            around = sorted(neighbours[node], key=natural)
+            if len(around) > 2:
+                continue
+            if not around:
+                del neighbours[node]
+                continue
+            values = [1.0 / conductance.pop(tuple(sorted((node, other)))) for other in around]
+            for other in around:
+                neighbours[other].discard(node)
+            del neighbours[node]
+            moved[node] = around[0]
+            if len(around) == 2:
+                pair = tuple(sorted(around))
+                conductance[pair] = conductance.get(pair, 0.0) + 1.0 / sum(values)
+                neighbours[around[0]].add(around[1])
+                neighbours[around[1]].add(around[0])
+            changed = True
+
+        # the smallest resistors shorted
+        small = [pair for pair, value in conductance.items() if 1.0 / value < threshold]
+        if small:
+            changed = True
+            for first, second in small:
+                join(first, second)
+            merged = {}
+            for (first, second), value in conductance.items():
+                first, second = root(first), root(second)
+                if first != second:
+                    pair = tuple(sorted((first, second)))
+                    merged[pair] = merged.get(pair, 0.0) + value
+            conductance = merged
+
+    kept = [(f"R{k}", first, second, 1.0 / value) for k, ((first, second), value)
+            in enumerate(sorted(conductance.items(), key=lambda item: [natural(node) for node in item[0]]))]
+    return kept, {node: final(node) for node in parent if final(node) != node}
 
 
 # capacitance on the R network
@@ -696,6 +1193,28 @@ def net_map(capacitance, resistance, substrate):
     return mapping, r_nets
 
 
+def body_capacitance(elements, bodies, substrate):
+    """The C run's capacitors with each resistor body's share moved to the resistor's ends.
+
+    The kit's rppd model (postsim=0) holds the capacitance of its body to its
+    bulk, so Magic's body to substrate capacitor is dropped. A capacitor from
+    the body to another net is split in halves between the two ends, and a
+    half that would join an end to itself is dropped.
+    """
+    placed = []
+    for name, first, second, value in elements:
+        if (first in bodies and second == substrate) or (second in bodies and first == substrate):
+            continue
+        firsts = [(node, 0.5) for node in bodies[first]] if first in bodies else [(first, 1.0)]
+        seconds = [(node, 0.5) for node in bodies[second]] if second in bodies else [(second, 1.0)]
+        pieces = [(one, other, value * a * b) for one, a in firsts for other, b in seconds if one != other]
+        if len(pieces) == 1 and pieces[0][:2] == (first, second):
+            placed.append((name, first, second, value))
+        else:
+            placed += [(f"{name}b{k}", *piece) for k, piece in enumerate(pieces)]
+    return placed
+
+
 def spread_capacitance(elements, mapping, r_nets, resistors, substrate, pieces=PIECES):
     """The C run's capacitors, each split evenly over pieces node pairs of the R network of its two nets.
 
@@ -727,16 +1246,34 @@ def spread_capacitance(elements, mapping, r_nets, resistors, substrate, pieces=P
     return placed
 
 
-def combine_runs(capacitance_folder, resistance_folder, top, substrate):
-    """Ports, R and C elements and devices of the R run, with the C run's capacitance in place of its own."""
+def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=None, threshold=0.0):
+    """Ports, R and C elements and devices of the R run, with the C run's capacitance in place of its own.
+
+    keep, where given, is a function of the R run's ports and devices that
+    returns the nodes that the R network must keep; the network is then
+    merged at threshold (Ohm) before the capacitance is spread over it.
+    """
     capacitance = magic_run(capacitance_folder, top)
     resistance = magic_run(resistance_folder, top)
     others = [name for name, *_ in capacitance[1] if name[0].upper() != "C"]
     if others:
         raise ExtractError(f"Magic's C run of {top} holds {len(others)} elements other than capacitors "
                            f"({', '.join(others[:3])})")
+    bodies = ext_bodies(capacitance_folder, top)
+    capacitance = (capacitance[0], body_capacitance(capacitance[1], bodies, capacitance[3]), *capacitance[2:])
+
+    ports, elements, devices, r_substrate = resistance
+    resistors = [element for element in elements if element[0][0].upper() == "R"]
+    if keep is not None:
+        wanted = set(keep(ports, devices)) | set(ports) | {substrate}
+        resistors, merged = merge_network(resistors, wanted, threshold)
+        devices = [device._replace(nodes=tuple(merged.get(node, node) for node in device.nodes))
+                   for device in devices]
+        others = [(name, merged.get(first, first), merged.get(second, second), value)
+                  for name, first, second, value in elements if name[0].upper() != "R"]
+        resistance = (ports, resistors + others, devices, r_substrate)
+
     mapping, r_nets = net_map(capacitance, resistance, substrate)
-    resistors = [element for element in resistance[1] if element[0][0].upper() == "R"]
     placed = spread_capacitance(capacitance[1], mapping, r_nets, resistors, substrate)
     return resistance[0], resistors + placed, resistance[2]
 
@@ -745,19 +1282,20 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate):
 
 def netlist(cell, ports, magic_elements, devices, spirals, wells, substrate, sources):
     lines = [f"* {cell}, extracted by routedtank.extract from {sources}",
-             "* Magic's R network of the layout without the spiral turns, the C of Magic's run without",
-             "* resistance extraction spread over that network, each drawn device as its schematic instance,",
-             "* the spiral's model instance, the turns' own capacitance split over their terminals, and the",
-             "* coupling wells' junctions",
+             "* Magic's R network of the layout without the spirals' turns, merged, the C of Magic's run",
+             "* without resistance extraction spread over that network, each device of the flattened",
+             "* schematic as its own instance, each spiral's instance, the turns' own capacitance split over",
+             "* their pads, and the coupling wells' junctions",
              f".subckt {cell} {' '.join(ports)}"]
     for name, first, second, value in magic_elements:
         lines.append(f"{name} {first} {second} {value:.6g}")
     lines.extend(devices)
     for spiral, instance, farads in spirals:
         lines.append(instance)
-        for terminal in SPIRAL_TERMINALS[:3]:
-            lines.append(f"Cturns_{spiral['name']}_{terminal} {spiral['terminals'][terminal]} "
-                         f"{spiral['terminals']['B']} {farads / 3:.6g}")
+        pads = spiral["pads"]
+        for terminal, node in pads.items():
+            lines.append(f"Cturns_{spiral['instance']}_{terminal} {node} {spiral['substrate']} "
+                         f"{farads / len(pads):.6g}")
     for net, (area, perimeter, farads) in wells.items():
         lines.append(f"Cwell_{net} {net} {substrate} {farads:.6g} $ {area:.4g} um2, {perimeter:.4g} um")
     lines.append(f".ends {cell}")
@@ -768,54 +1306,138 @@ def bind_nets(binding, ports, spirals):
     for port in ports:
         binding.bind(port, port, f"port {port}")
     for spiral in spirals:
-        for terminal in SPIRAL_TERMINALS:
-            net = spiral["terminals"][terminal]
+        for terminal, net in spiral.get("terminals", {}).items():
             binding.bind(net, net, f"spiral {spiral['name']} terminal {terminal}")
 
 
-def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS", script=MAGIC_SCRIPT):
+def bind_labels(binding, magic_ports, schematic_nets):
+    """Tie each schematic net that a label of the layout names to the net of that label."""
+    for name in magic_ports:
+        if name in schematic_nets and name not in binding.carrier:
+            binding.bind(name, name, f"label {name}")
+
+
+def schematic_names(binding, nets):
+    """{Magic node: name}: each Magic net that carries a schematic net takes its name, its other nodes NET__k."""
+    carried = {magic: net for net, magic in binding.carrier.items()}
+    members = {}
+    for node, net in nets.items():
+        members.setdefault(net, []).append(node)
+    names = {}
+    for magic, nodes in members.items():
+        if magic not in carried:
+            names.update({node: node for node in nodes})
+            continue
+        rest = sorted((node for node in nodes if node != magic), key=natural)
+        names[magic] = carried[magic]
+        names.update({node: f"{carried[magic]}__{k}" for k, node in enumerate(rest, 1)})
+    counts = Counter(names.values())
+    twice = sorted(name for name, count in counts.items() if count > 1)
+    if twice:
+        holders = sorted(node for node, name in names.items() if name == twice[0])
+        raise ExtractError(f"the name {twice[0]} would go to Magic's nodes {' and '.join(holders)}; a label of "
+                           f"the layout names a net that the schematic gives another name")
+    return names
+
+
+def check_coupling_nets(wells, carrier):
+    """Every coupling net of the manifest must be a net of the schematic, or its junction would float."""
+    strays = sorted(net for net in wells if net not in carrier)
+    if strays:
+        raise ExtractError(f"the manifest's coupling nets {', '.join(strays)} are no nets of the schematic")
+
+
+def renamed_line(line, names, count):
+    fields = line.split()
+    return " ".join([fields[0], *(names.get(node, node) for node in fields[1:1 + count]), *fields[1 + count:]])
+
+
+def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS", script=MAGIC_SCRIPT,
+            threshold=MERGE_OHM):
     cell = cell or Path(gds).stem
     manifest = read_manifest(manifest_path, cell)
     ports, elements = schematic_of(schematic, cell)
-    instances = [spiral_instance(elements, spiral) for spiral in manifest["spirals"]]
-    drawn = {f"X{name}".upper() for name in manifest["devices"]} | {f"X{spiral['name']}".upper()
-                                                                     for spiral in manifest["spirals"]}
-    undrawn = [fields[0] for fields in elements if fields[0].upper() not in drawn]
-    if undrawn:
-        raise ExtractError(f"the schematic's {', '.join(undrawn)} stand for no device or spiral of the manifest")
+    check_schematic(elements, manifest, substrate)
+    for spiral in manifest["spirals"]:
+        spiral_instance(elements, spiral)
 
     layout, top, alone = split_layout(gds, manifest)
-    wells = well_capacitance(layout, top, manifest)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     copy = work / f"{cell}_without_turns.gds"
     layout.write(str(copy))
 
-    spirals = []
-    for (spiral, turns, name), instance in zip(alone, instances):
+    turns = {}
+    for spiral, spiral_layout, name in alone:
         path = work / f"{name}.gds"
-        turns.write(str(path))
-        spirals.append((spiral, instance, turns_capacitance(run_magic(path, name, work / name, False, script),
-                                                            name)))
+        spiral_layout.write(str(path))
+        turns[spiral["name"]] = turns_capacitance(run_magic(path, name, work / name, False, script), name)
 
     runs = work / cell
     for folder, resistance in (("capacitance", False), ("resistance", True)):
         run_magic(copy, cell, runs / folder, resistance, script)
-    magic_ports, magic_elements, devices = combine_runs(runs / "capacitance", runs / "resistance", cell, substrate)
+    labels = {label for spiral, _, _ in alone for label in spiral["labels"].values()}
+
+    def keep(magic_ports, devices):
+        boxed, loose = sort_devices(devices, manifest)
+        nodes = set(labels)
+        for name, fingers in place_devices(boxed, manifest).items():
+            nodes |= set(centre_finger(fingers, manifest["devices"][name]["box"]).nodes)
+        return nodes | {node for device in loose for node in device.nodes}
+
+    magic_ports, magic_elements, devices = combine_runs(runs / "capacitance", runs / "resistance", cell,
+                                                        substrate, keep, threshold)
     nodes = set(magic_ports) | {node for _, first, second, _ in magic_elements for node in (first, second)}
     lost = [port for port in ports if port not in nodes]
     if lost:
         raise ExtractError(f"Magic's netlist of {cell} has no net {', '.join(lost)}")
 
-    found = place_devices(devices, manifest)
-    binding = Binding(magic_nets(magic_ports, magic_elements, devices))
+    boxed, loose = sort_devices(devices, manifest)
+    found = place_devices(boxed, manifest)
+    nets = magic_nets(magic_ports, magic_elements, devices)
+    binding = Binding(nets)
     bind_nets(binding, ports, manifest["spirals"])
+    schematic_nets = {node for fields in elements for node in nets_of(fields)}
+    bind_labels(binding, magic_ports, schematic_nets)
     kept = device_instances(found, manifest, elements, binding)
+    used = {line.split()[0].upper() for line in kept}
+    spirals = spiral_instances([spiral for spiral, _, _ in alone], elements, binding, substrate)
+    kept += passive_instances(loose, elements, used, binding)
+    written = {line.split()[0].upper() for line in kept} | {name.upper() for _, name, _ in spirals}
+    undrawn = [fields[0] for fields in elements if fields[0].upper() not in written]
+    if undrawn:
+        raise ExtractError(f"the schematic's {', '.join(undrawn)} stand for no device of the layout")
+    unbound = sorted(schematic_nets - set(binding.carrier))
+    if unbound:
+        raise ExtractError(f"the schematic's nets {', '.join(unbound)} have no net in Magic's netlist")
 
-    text = netlist(cell, ports, magic_elements, kept, spirals, wells, substrate, f"{gds} and {manifest_path}")
+    channels = {}
+    for name, fingers in found.items():
+        for finger in fingers:
+            if finger.model in MOS:
+                channels.setdefault(nets[finger.nodes[3]], []).append((finger.x, finger.y))
+    carried = {magic: net for net, magic in binding.carrier.items()}
+    wells = well_capacitance(layout, top, manifest, {carried.get(net, net): points
+                                                     for net, points in channels.items()})
+    check_coupling_nets(wells, binding.carrier)
+
+    names = schematic_names(binding, nets)
+    magic_elements = [(name, names.get(first, first), names.get(second, second), value)
+                      for name, first, second, value in magic_elements]
+    kept = [renamed_line(line, names, len(MODELS[model_of(line.split())][1][0])) for line in kept]
+    written_spirals = []
+    for spiral, name, line in spirals:
+        pads = SPIRAL_MODELS[spiral["model"]]
+        record = dict(spiral, instance=name[1:], substrate=names.get(substrate, substrate),
+                      pads={terminal: names.get(spiral["labels"][terminal], spiral["labels"][terminal])
+                            for terminal in pads})
+        written_spirals.append((record, renamed_line(line, names, len(pads) + 1), turns[spiral["name"]]))
+
+    text = netlist(cell, ports, magic_elements, kept, written_spirals, wells, names.get(substrate, substrate),
+                   f"{gds} and {manifest_path}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
-    return spirals, wells, magic_elements, kept
+    return written_spirals, wells, magic_elements, kept
 
 
 def main(argv=None):
@@ -828,19 +1450,30 @@ def main(argv=None):
     parser.add_argument("--cell", help="default: the GDS file's name")
     parser.add_argument("--substrate", default="VSS", help="net of the substrate under the wells")
     parser.add_argument("--magic-script", default=str(MAGIC_SCRIPT))
+    parser.add_argument("--merge-ohm", type=float, default=MERGE_OHM,
+                        help="resistors of the merged network under this are shorted")
     args = parser.parse_args(argv)
+    start = time.monotonic()
     try:
+        if not (math.isfinite(args.merge_ohm) and args.merge_ohm >= 0):
+            raise ExtractError(f"--merge-ohm {args.merge_ohm} is not a resistance")
         spirals, wells, magic_elements, kept = extract(args.gds, args.manifest, args.schematic, args.out,
-                                                       args.work, args.cell, args.substrate, args.magic_script)
+                                                       args.work, args.cell, args.substrate, args.magic_script,
+                                                       args.merge_ohm)
     except (ExtractError, geometry.CheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    seconds = time.monotonic() - start
     capacitors = [value for name, _, _, value in magic_elements if name[0].upper() == "C"]
-    print(f"{args.out}: {len(magic_elements) - len(capacitors)} R from Magic's R run, {sum(capacitors) * 1e15:.4g} fF "
-          f"from its C run in {len(capacitors)} pieces, {len(kept)} devices as their schematic instances")
+    resistors = len(magic_elements) - len(capacitors)
+    nodes = {node for _, first, second, _ in magic_elements for node in (first, second)}
+    print(f"{args.out}: {resistors} R after merging at {args.merge_ohm:g} Ohm, {len(capacitors)} C "
+          f"({sum(capacitors) * 1e15:.4g} fF from Magic's C run), {len(nodes)} nodes, {len(kept)} devices and "
+          f"{len(spirals)} spirals as their schematic instances, in {seconds:.1f} s")
     for spiral, _, farads in spirals:
-        print(f"  spiral {spiral['name']}: turns {farads * 1e15:.4g} fF to {spiral['terminals']['B']}, "
-              f"{farads / 3 * 1e15:.4g} fF on each terminal")
+        share = farads / len(spiral["pads"])
+        print(f"  spiral {spiral['instance']}: turns {farads * 1e15:.4g} fF to {spiral['substrate']}, "
+              f"{share * 1e15:.4g} fF on each of {', '.join(spiral['pads'].values())}")
     for net, (area, perimeter, farads) in wells.items():
         print(f"  well {net}: {area:.4g} um2, {perimeter:.4g} um, {farads * 1e15:.4g} fF")
     return 0

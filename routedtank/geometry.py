@@ -39,8 +39,8 @@ class Result:
         return [f"{self.cell}: pass, {summary(self.counts)}"]
 
 
-def plural(count, noun):
-    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+def plural(count, noun, nouns=None):
+    return f"{count} {noun}" if count == 1 else f"{count} {nouns or noun + 's'}"
 
 
 def summary(counts):
@@ -56,6 +56,9 @@ def summary(counts):
     text = ", ".join(parts)
     if pairs:
         text += " (" + "; ".join(f"{name}: {via_text(vias)} on each route" for name, vias in pairs) + ")"
+    for name, boxes, area, reason in counts.get("exceptions", []):
+        text += (f"; {name} leaves out {plural(len(boxes), 'box', 'boxes')}, {area:.6g} um2 in all "
+                 f"({', '.join(boxes)}), for {reason}")
     return text
 
 
@@ -158,13 +161,25 @@ def read_group(entry, index, devices):
     where = f"matched group {group['name']}"
     if group["kind"] == "mirror":
         group["axis_x"] = need(entry, "axis_x", "number", where)
-        group["pairs"] = need(entry, "pairs", list, where)
-        for pair in group["pairs"]:
-            if len(strings(pair, f"{where}: pair {pair!r}")) != 2:
-                raise CheckError(f"{where}: pair {pair!r} does not name two devices")
-            for device in pair:
-                if device not in devices:
-                    raise CheckError(f"{where} names device {device}, which is not in 'devices'")
+        group["pairs"] = read_pairs(entry, devices, where)
+    elif group["kind"] == "diagonal":
+        group["pairs"] = read_pairs(entry, devices, where)
+        group["layers"] = strings(need(entry, "layers", list, where), f"{where}: 'layers'")
+        if not group["layers"]:
+            raise CheckError(f"{where}: 'layers' is empty")
+        for layer in group["layers"]:
+            if layer not in LAYERS:
+                raise CheckError(f"{where} names layer {layer}, which is not in the layer table")
+        group["region"] = need(entry, "region", "box", where)
+        group["except"] = [box_of(box, f"{where}: except box {k}")
+                           for k, box in enumerate(need(entry, "except", list, where))]
+        if group["except"]:
+            group["reason"] = need(entry, "reason", str, where)
+            if not group["reason"].strip():
+                raise CheckError(f"{where}: 'reason' is empty")
+            group["largest_except_um2"] = need(entry, "largest_except_um2", "number", where)
+            if group["largest_except_um2"] <= 0:
+                raise CheckError(f"{where}: 'largest_except_um2' is not positive")
     elif group["kind"] == "common_centroid":
         group["groups"] = strings(need(entry, "groups", list, where), f"{where}: 'groups'")
         if len(group["groups"]) != 2:
@@ -172,6 +187,17 @@ def read_group(entry, index, devices):
     else:
         raise CheckError(f"{where} is of unknown kind {group['kind']}")
     return group
+
+
+def read_pairs(entry, devices, where):
+    pairs = need(entry, "pairs", list, where)
+    for pair in pairs:
+        if len(strings(pair, f"{where}: pair {pair!r}")) != 2:
+            raise CheckError(f"{where}: pair {pair!r} does not name two devices")
+        for device in pair:
+            if device not in devices:
+                raise CheckError(f"{where} names device {device}, which is not in 'devices'")
+    return pairs
 
 
 def read_route_pair(entry, index):
@@ -363,9 +389,12 @@ def moments(region):
 
 def check_matched(layers, manifest, dbu, result):
     shapes = footprints(layers, manifest["devices"], dbu, result)
+    result.counts["exceptions"] = []
     for group in manifest["matched"]:
         if group["kind"] == "mirror":
             check_mirror(group, shapes, dbu, result)
+        elif group["kind"] == "diagonal":
+            check_diagonal(group, layers, shapes, dbu, result)
         else:
             check_centroid(group, manifest["devices"], shapes, dbu, result)
     result.counts["groups"] = [group["name"] for group in manifest["matched"]]
@@ -385,6 +414,73 @@ def check_mirror(group, shapes, dbu, result):
         if not difference.is_empty():
             result.reasons.append(f"{name}: {second} is not the mirror image of {first} about x = "
                                   f"{group['axis_x']:g} (they differ within {um_text(difference.bbox(), dbu)})")
+
+
+def boxes_text(boxes, dbu, most=4):
+    texts = [um_text(box, dbu) for box in boxes[:most]]
+    if len(boxes) > most:
+        texts.append(f"{len(boxes) - most} more")
+    return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
+
+
+def check_diagonal(group, layers, shapes, dbu, result):
+    name = group["name"]
+    diagonal = db.Trans(db.Trans.M45)
+
+    for first, second in group["pairs"]:
+        if first not in shapes or second not in shapes:
+            continue
+        difference = shapes[first].transformed(diagonal) ^ shapes[second]
+        if difference.is_empty():
+            continue
+        areas = [shapes[device].area() * dbu * dbu for device in (first, second)]
+        sizes = ""
+        if areas[0] != areas[1]:
+            sizes = f"{first} covers {areas[0]:.6g} um2 and {second} {areas[1]:.6g} um2, "
+        result.reasons.append(f"{name}: {second} is not the mirror image of {first} across y = x "
+                              f"({sizes}they differ within {um_text(difference.bbox(), dbu)})")
+
+    # the window must be its own image, or the comparison below has no meaning
+    region = um_box(group["region"], dbu)
+    excepted = [um_box(box, dbu) for box in group["except"]]
+    symmetric = True
+    if region.transformed(diagonal) != region:
+        result.reasons.append(f"{name}: the region {um_text(region, dbu)} is not its own mirror image across "
+                              f"y = x ({um_text(region.transformed(diagonal), dbu)})")
+        symmetric = False
+    for box in excepted:
+        image = box.transformed(diagonal)
+        if image != box and image not in excepted:
+            result.reasons.append(f"{name}: the except box {um_text(box, dbu)} is not its own mirror image "
+                                  f"across y = x, and its image {um_text(image, dbu)} is not listed")
+            symmetric = False
+
+    limit = group.get("largest_except_um2")
+    for box in excepted:
+        area = box.area() * dbu * dbu
+        if area > limit + 1e-9:
+            result.reasons.append(f"{name}: the except box {um_text(box, dbu)} covers {area:.6g} um2, over "
+                                  f"the {limit:g} um2 allowed")
+    if excepted:
+        area = db.Region(excepted).merged().area() * dbu * dbu
+        result.counts["exceptions"].append((name, [um_text(box, dbu) for box in excepted], area,
+                                            group["reason"]))
+    if not symmetric:
+        return
+
+    window = db.Region(region) - db.Region(excepted)
+    for layer in group["layers"]:
+        drawn = (layers[layer] & window).merged()
+        if drawn.is_empty():
+            result.reasons.append(f"{name}: no {layer} is drawn inside the region outside the except boxes")
+            continue
+        # shapes whose exact image is not drawn
+        unmatched = drawn.overlapping(drawn - drawn.transformed(diagonal))
+        if not unmatched.is_empty():
+            boxes = sorted((polygon.bbox() for polygon in unmatched.each()),
+                           key=lambda box: (box.left, box.bottom, box.right, box.top))
+            result.reasons.append(f"{name}: {layer} is not its own mirror image across y = x at "
+                                  f"{boxes_text(boxes, dbu)}")
 
 
 def check_centroid(group, devices, shapes, dbu, result):

@@ -22,8 +22,9 @@ The arguments are those of the kit's inductor3 PCell, as its drawing code
 | inner_um | d | inner edge of the innermost ring, across flats (across corners is 1.082 times larger) |
 
 The PCell silently raises d to its own minimum for w, s and nr_r, so a
-smaller d is refused here. inductor3 needs two rings or more, and turns = 1
-models the kit's inductor2, which the same code draws.
+smaller d is refused here. inductor3 needs two rings or more. The kit's
+inductor2 is drawn by the same code with one ring or more, so the same
+expression serves both.
 """
 
 import math
@@ -47,6 +48,8 @@ LARGEST_INNER_UM = 400.0
 BISECTION_STEPS = 60
 # area of a regular octagon over the square of its width across flats
 OCTAGON_AREA = 2 * (math.sqrt(2) - 1)
+# the coil of the inductor2 model, which K elements of a bench name
+COIL = "Lcoil"
 
 
 class InductorError(ValueError):
@@ -177,6 +180,18 @@ def inner_for_inductance(target_nh, turns, width_um, spacing_um, largest_inner_u
     return max(round((lower + upper) / 2, 2), smallest)
 
 
+def sheet_lines():
+    """The .param lines of the current-sheet inductance (ltotal) and its loss (rtotal) in w, s, d and nr_r."""
+    c1, c2, c3, c4 = OCTAGON
+    return (f".param step = {{w + s + {RING_STEP_EXTRA_UM:g}u}}\n"
+            ".param dout = {d + 2 * (nr_r - 1) * step + 2 * w}\n"
+            ".param davg = {(dout + d) / 2}\n"
+            ".param rho = {(dout - d) / (dout + d)}\n"
+            f".param ltotal = {{{MU0!r} * nr_r * nr_r * davg * {c1:g} / 2 "
+            f"* (ln({c2:g} / rho) + {c3:g} * rho + {c4:g} * rho * rho)}}\n"
+            f".param rtotal = {{ltotal * {OHM_PER_NH:g}e9}}\n")
+
+
 def spice_model(turns, width_um, spacing_um, inner_um):
     """The project's SPICE model of inductor3, named as the kit's device.
 
@@ -192,19 +207,44 @@ def spice_model(turns, width_um, spacing_um, inner_um):
     B; the spiral's capacitance to the substrate comes from extraction.
     """
     turns, width, spacing, inner = geometry(turns, width_um, spacing_um, inner_um)
-    c1, c2, c3, c4 = OCTAGON
     return (
         ".subckt inductor3 LA LC LB B "
         f"w={width:g}u s={spacing:g}u d={inner:g}u nr_r={turns}\n"
-        f".param step = {{w + s + {RING_STEP_EXTRA_UM:g}u}}\n"
-        ".param dout = {d + 2 * (nr_r - 1) * step + 2 * w}\n"
-        ".param davg = {(dout + d) / 2}\n"
-        ".param rho = {(dout - d) / (dout + d)}\n"
-        f".param ltotal = {{{MU0!r} * nr_r * nr_r * davg * {c1:g} / 2 "
-        f"* (ln({c2:g} / rho) + {c3:g} * rho + {c4:g} * rho * rho)}}\n"
-        f".param rtotal = {{ltotal * {OHM_PER_NH:g}e9}}\n"
+        + sheet_lines() +
         "La LA na {ltotal / 2}\n"
         "Ra na LC {rtotal / 2}\n"
         "Lb LB nb {ltotal / 2}\n"
         "Rb nb LC {rtotal / 2}\n"
         ".ends inductor3\n")
+
+
+def spice_model2(turns, width_um, spacing_um, inner_um):
+    """The project's SPICE model of inductor2, named as the kit's device.
+
+    The coil carries L of the current-sheet expression and 1 Ohm per nH of
+    series loss, written in the subcircuit's own parameters as in the
+    inductor3 model. The coil is the element Lcoil, so that a bench can
+    couple the coils of two instances with a K element that names them by
+    their flattened names (L.xdut.xl1n.Lcoil).
+
+    Two instance parameters add the share of the drawn connection that
+    leads to the half's series neighbour, which Magic does not extract: lext
+    (H) in series with the coil, and rext (Ohm) added to its loss. Both
+    default to 0. The kit's LVS deck reads only w, s, d and nr_r, so an
+    instance with lext and rext is still matched as an inductor2 of its
+    geometry. The connection is drawn metal, so it reaches the simulation
+    this way rather than as an ideal inductor in the schematic, which LVS
+    would refuse.
+
+    The pins are those of the kit's LVS deck, in its order: LA, LB and the
+    substrate B. Nothing of the model sits on B.
+    """
+    turns, width, spacing, inner = geometry(turns, width_um, spacing_um, inner_um)
+    return (
+        ".subckt inductor2 LA LB B "
+        f"w={width:g}u s={spacing:g}u d={inner:g}u nr_r={turns} lext=0 rext=0\n"
+        + sheet_lines() +
+        f"{COIL} LA na {{ltotal}}\n"
+        "Lext na nb {lext}\n"
+        "R nb LB {rtotal + rext}\n"
+        ".ends inductor2\n")

@@ -42,6 +42,15 @@ INPUTS = {
         "width_um": (float, 2.0, 30.0),
         "spacing_um": (float, 2.1, 30.0),
     },
+    "halves": {
+        "turns": (int, 1, 2),
+        "width_um": (float, 2.0, 30.0),
+        "spacing_um": (float, 2.1, 30.0),
+    },
+    "floorplan": {
+        "gap_um": (float, 50.0, 1000.0),
+        "side_offset_um": (float, 20.0, 1000.0),
+    },
     "core": {
         "gate_to_switch": (float, 0.25, 4.0),
         "gate_instances": (int, 1, 64),
@@ -99,6 +108,9 @@ SIZES = {
     "bias": {"side_current_ma": (float, 0.001, 10.0), "level_shift_v": (float, -1.0, 1.0)},
     "spiral": {"inner_um": (float, 1.0, 1000.0)},
     "wells": {"tracking_kohm": (float, 1.0, 100000.0)},
+    "halves": {"inner_um": (float, 1.0, 1000.0)},
+    "floorplan": {"lext_nh": (float, 0.0, 10.0), "rext_ohm": (float, 0.0, 100.0),
+                  "k_halves": (float, -1.0, 1.0), "k_cores": (float, -1.0, 1.0)},
 }
 
 # the candidate varactor lengths of the sizing, those of the characterisation

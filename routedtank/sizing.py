@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from routedtank import inductor, params as parameters, tank
+from routedtank import inductor, mutual, params as parameters, tank
 from routedtank.characterise import core, corners, mismatch, pmos_bias, spice, varactor_cv
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,6 +48,8 @@ TAIL_ROOM_V = 0.15
 SWITCH_STEP_UM = 16.0
 # switch_pair draws each switch as two halves
 SWITCH_HALVES = 2
+# the inductor2 PCell draws d on a 0.01 um grid
+HALF_GRID_UM = 0.01
 ITERATIONS = 4
 BISECTION_STEPS = 50
 WELL_FLOOR_KOHM = 10.0
@@ -118,7 +120,7 @@ def inputs(path):
     return parameters.load(path, sized=False)
 
 
-# step 1: the spiral
+# step 1: the spiral and the halves
 
 def spiral(values):
     geometry = values["spiral"]
@@ -136,6 +138,81 @@ def spiral(values):
         "c_terminal": c_total / 2,
         "ring_ohm": inductor.ring_resistance_ohm(geometry["turns"], geometry["width_um"], geometry["spacing_um"], inner),
     }
+
+
+def halves(values, target_nh=2 * PAPER["inductance_nh"]):
+    """The inductor2 halves of one core's figure-eight tank, for target_nh from IP to IN.
+
+    One core's tank is its two halves in series through the connection:
+    L = 2 L(half) + 2 M(halves) + L(connection), with M and L(connection) from
+    mutual.floorplan_coupling at gap_um. Its inner diameter d is bisected on
+    the PCell's grid from the PCell's minimum to inductor.LARGEST_INNER_UM.
+    Each half carries half of the connection, whose loss is that of a
+    TopMetal2 bar of 2 gap_um. The K factors are those of the halves' coils
+    (L(half) each): k_halves couples the two coils of one core, and k_cores
+    each coil of core 1 with each coil of core 2, so that the four together
+    give M between the cores.
+    """
+    geometry = table(values, "halves", ("turns", "width_um", "spacing_um"))
+    gap = table(values, "floorplan", ("gap_um",))["gap_um"]
+    target = inductor.positive("target_nh", target_nh)
+
+    def drawn(inner):
+        return dict(geometry, inner_um=inner)
+
+    def series(inner):
+        found = mutual.floorplan_coupling(drawn(inner), gap)
+        return 2 * found["half_nh"] + 2 * found["within_nh"] + found["connection_nh"], found
+
+    smallest = inductor.minimum_inner_um(geometry["turns"], geometry["width_um"], geometry["spacing_um"])
+    largest = inductor.LARGEST_INNER_UM
+    low, high = series(smallest)[0], series(largest)[0]
+    if not low <= target <= high:
+        raise SizingError(f"{target:g} nH is out of reach for the halves at gap_um = {gap:g}: d from {smallest:g} "
+                          f"to {largest:g} um gives {low:.4g} to {high:.4g} nH from IP to IN")
+
+    lower, upper = smallest, largest
+    while upper - lower > HALF_GRID_UM / 2:
+        middle = (lower + upper) / 2
+        if series(middle)[0] < target:
+            lower = middle
+        else:
+            upper = middle
+    inner = min(max(round((lower + upper) / 2, 2), smallest), largest)
+    total, found = series(inner)
+    half_nh, within_nh = found["half_nh"], found["within_nh"]
+    turns, width, spacing = geometry["turns"], geometry["width_um"], geometry["spacing_um"]
+    return {
+        "inner_um": inner,
+        "outer_um": inductor.outer_diameter_um(turns, width, spacing, inner),
+        "footprint_um": inductor.footprint_um(turns, width, spacing, inner),
+        "gap_um": gap,
+        "half_nh": half_nh,
+        "within_nh": within_nh,
+        "connection_nh": found["connection_nh"],
+        "series_nh": total,
+        "between_nh": found["between_nh"],
+        "k_between": found["k_between"],
+        "coil_ohm": inductor.series_resistance_ohm(half_nh),
+        "lext_nh": round(found["connection_nh"] / 2, 6),
+        "rext_ohm": round(inductor.TOPMETAL2_OHM_PER_SQUARE * gap / mutual.CONNECTION_WIDTH_UM, 6),
+        "k_halves": within_nh / half_nh,
+        "k_cores": found["between_nh"] / 4 / half_nh,
+    }
+
+
+def table(values, name, keys):
+    """The named table of values with keys, each a number; a missing or garbled one fails."""
+    found = values.get(name)
+    if not isinstance(found, dict):
+        raise SizingError(f"the table [{name}] is missing")
+    for key in keys:
+        value = found.get(key)
+        if value is None:
+            raise SizingError(f"[{name}] {key} is missing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"[{name}] {key} = {value!r} is not a number")
+    return {key: found[key] for key in keys}
 
 
 # the kit's devices at a design
@@ -254,6 +331,7 @@ class Sized:
     values: dict
     table_vb: dict
     wells: dict
+    halves: dict
 
 
 def resistance_spread(design, run):
@@ -278,6 +356,7 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
 
     tank_in, core_in, varactor_in = values["tank"], values["core"], values["varactor"]
     coil = spiral(values)
+    split = halves(values)
     tail = tail_from_budget(values)
     wells = well_bias(values)
     f0 = tank_in["frequency_ghz"] * 1e9
@@ -323,6 +402,28 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
     note("spiral ring resistance at DC", f"{coil['ring_ohm']:.2f} Ohm, LA to LB", "TopMetal2 at 11 mOhm per square")
     note("spiral capacitance", f"{coil['c_terminal'] * 1e15:.1f} fF per terminal",
          "(A 3.233 aF/um^2 + P 31.18 aF/um) / 2, TopMetal2 to substrate")
+    split_in = values["halves"]
+    note("halves inner diameter", f"{split['inner_um']:.2f} um",
+         f"inductor2, {split_in['turns']} turns of {split_in['width_um']:g} um at {split_in['spacing_um']:g} um, "
+         "2 L(half) + 2 M(halves) + L(connection) = 2 L(side)")
+    note("halves outer diameter", f"{split['outer_um']:.1f} um, marker {split['footprint_um']:.1f} um",
+         "d_in + 2 n w + 2 (n - 1) (s + 0.01 um), marker 2 x 30.01 um wider")
+    note("L(half)", f"{split['half_nh']:.4f} nH", "current-sheet octagon, LA to LB")
+    note("M(halves)", f"{split['within_nh'] * 1e3:.3f} pH",
+         f"Neumann, rings and leads of N and S, gap_um = {split['gap_um']:g} um")
+    note("L(connection)", f"{split['connection_nh']:.4f} nH",
+         f"Grover, TopMetal2 bar of 2 gap_um x {mutual.CONNECTION_WIDTH_UM:g} um")
+    note("L(IP to IN)", f"{split['series_nh']:.4f} nH", "2 L(half) + 2 M(halves) + L(connection)")
+    note("connection share per half", f"{split['lext_nh']:.4f} nH, {split['rext_ohm']:.4f} Ohm",
+         f"lext = L(connection) / 2, rext = {inductor.TOPMETAL2_OHM_PER_SQUARE * 1e3:g} mOhm x gap_um / "
+         f"{mutual.CONNECTION_WIDTH_UM:g} um")
+    note("halves series loss", f"{split['coil_ohm'] + split['rext_ohm']:.3f} Ohm per half",
+         "1 Ohm per nH of L(half), Table I, + rext")
+    note("M between the cores", f"{split['between_nh'] * 1e3:.4g} pH",
+         "Neumann, closed loops of both cores, returns under the connections")
+    note("k between the cores", f"{split['k_between']:.4g}", "M(cores) / L(IP to IN)")
+    note("K of the halves of one core", f"{split['k_halves']:.4g}", "M(halves) / L(half)")
+    note("K of a coil of each core", f"{split['k_cores']:.4g}", "M(cores) / 4 / L(half), four pairs")
     note("tank capacitance", f"{tank.resonance_capacitance(f0, coil['inductance']) * 1e15:.0f} fF per side",
          "C = 1 / ((2 pi f0)^2 L)")
     note("switch width (Msw)", f"{design.switch_w:g} um in {design.switch_instances} halves",
@@ -361,7 +462,7 @@ def size(values, folder, characterised=CHARACTERISED, log=None):
          f"R_v R_t / (R_v + R_t), at least {WELL_FLOOR_KOHM:g} kOhm")
     note("VTUNE current per well at 0 V", f"{wells['vtune_ua']:.1f} uA", "VDD / (R_v + R_t), into VTUNE")
     table_vb = stack_from_table(design, pmos_bias.read_csv(Path(characterised) / "pmos_bias.csv"))
-    return Sized(design, coil, runs, steps, lengths, values, table_vb, wells)
+    return Sized(design, coil, runs, steps, lengths, values, table_vb, wells, split)
 
 
 def tail_from_budget(values):
@@ -702,16 +803,25 @@ def derived(sized):
                  "level_shift_v": sized.values["level_shift"]["shift_v"]},
         "spiral": {"inner_um": sized.spiral["inner_um"]},
         "wells": {"tracking_kohm": sized.wells["tracking_kohm"]},
+        "halves": {"inner_um": sized.halves["inner_um"]},
+        "floorplan": {key: sized.halves[key] for key in ("lext_nh", "rext_ohm", "k_halves", "k_cores")},
     }
 
 
-def toml_text(tables):
+def toml_text(tables, notes=None):
+    """The sizes file; notes gives comment lines above a table, by its name."""
+    notes = notes or {}
     lines = [GENERATED]
-    for table, fields in tables.items():
-        lines += ["", f"[{table}]"]
+    for heading, fields in tables.items():
+        lines += [""] + [f"# {note}" for note in notes.get(heading, [])] + [f"[{heading}]"]
         lines += [f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {float(value)!r}"
                   for name, value in fields.items()]
     return "\n".join(lines) + "\n"
+
+
+NOTES = {"floorplan": ["connection share of each half and K factors of the halves' coils, made by make sizing",
+                       "(step 1) with routedtank.mutual.floorplan_coupling at the sized halves and gap_um,",
+                       "each core's return under its own connection"]}
 
 
 def attempts(sized, folder, spread):
@@ -833,7 +943,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    (out / "qvco_sizes.toml").write_text(toml_text(derived(sized)))
+    (out / "qvco_sizes.toml").write_text(toml_text(derived(sized), NOTES))
     text = report(sized, checks, tried, spread)
     (out / "sizing.txt").write_text(text)
     print(text, end="")

@@ -2,9 +2,10 @@
 
     python3 -m routedtank.tran
 
-It writes a deck of benches/tran.sp with signoff's header and netlist in
-$SIGNOFF_DIR, runs it in ngspice up to a stop chosen from the sample and the
-phase, and prints the figures of routedtank.measure. A Monte Carlo sample
+It writes a deck of benches/tran.sp with signoff's header and netlist and
+the K elements of the tank coils in $SIGNOFF_DIR, runs it in ngspice up to a
+stop chosen from the sample and the phase, and prints the figures of
+routedtank.measure. A Monte Carlo sample
 stops at the shortest length. A nominal run goes on in steps until its phase
 is decided, leaves quadrature, lies far from it or beats, or reaches the
 longest length.
@@ -16,14 +17,16 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from routedtank import measure
+from routedtank import inductor, measure
 from routedtank.characterise.spice import SpiceError
 from routedtank.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "tran.sp"
+SIZES = ROOT / "params" / "qvco_sizes.toml"
 DECK = "tran_run.sp"
 WAVEFORMS = "tran.txt"
 CHECKPOINT = "checkpoint.txt"
@@ -50,6 +53,9 @@ LONGEST_NS = 300
 FAR_DEG = 20.0
 
 CELL = "qvco"
+# the inductor2 halves of each core, from its positive output to its negative
+HALVES = {1: ("xl1n", "xl1s"), 2: ("xl2e", "xl2w")}
+COUPLINGS = ("k_halves", "k_cores")
 OUTPUTS = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 COLUMNS = {
     "en": "v(EN)", "vtune": "v(VTUNE)", "vdd": "v(VDD)", "idd": "-i(Vdd)",
@@ -89,14 +95,52 @@ def stops_ns(sample, temp):
     return [first, *later]
 
 
-def deck_text(header, netlist, body=BODY):
-    """The run deck: the title of body, signoff's header and netlist, and the circuit of body."""
+def deck_text(header, netlist, body=BODY, coupling=()):
+    """The run deck: the title of body, signoff's header and netlist, the circuit of body and the coupling lines."""
     lines = Path(body).read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise SpiceError(f"{body}: does not end with .end")
     if any(line.strip().lower().startswith(".control") for line in lines):
         raise SpiceError(f"{body}: holds a control section, which routedtank.tran writes itself")
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:-1], *coupling,
+                      lines[-1]]) + "\n"
+
+
+def coil(instance):
+    """The flattened name of the coil of the inductor2 instance of xdut."""
+    return f"L.xdut.{instance}.{inductor.COIL}"
+
+
+def coupling(sizes=SIZES):
+    """K lines that couple the coils of the tank halves, with the factors of [floorplan] in sizes.
+
+    k_halves couples the two halves of each core, and k_cores each half of
+    core 1 with each half of core 2. A factor that is missing, not a number
+    or not within -1 to 1 fails.
+    """
+    sizes = Path(sizes)
+    try:
+        table = tomllib.loads(sizes.read_text()).get("floorplan")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{sizes}: cannot be read ({error})") from None
+    if not isinstance(table, dict):
+        raise SpiceError(f"{sizes}: no table [floorplan]")
+    factors = {}
+    for key in COUPLINGS:
+        value = table.get(key)
+        if value is None:
+            raise SpiceError(f"{sizes}: [floorplan] {key} is missing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not -1 <= value <= 1:
+            raise SpiceError(f"{sizes}: [floorplan] {key} = {value!r} is not a coupling factor")
+        factors[key] = float(value)
+
+    lines = [f"* coupling of the tank coils, from [floorplan] of {sizes.name} (make sizing)"]
+    for core, (first, second) in HALVES.items():
+        lines.append(f"Khalves{core} {coil(first)} {coil(second)} {factors['k_halves']!r}")
+    for first in HALVES[1]:
+        for second in HALVES[2]:
+            lines.append(f"Kcores_{first[1:]}_{second[1:]} {coil(first)} {coil(second)} {factors['k_cores']!r}")
+    return lines
 
 
 class Ngspice:
@@ -168,12 +212,8 @@ def saved(columns):
     return list(dict.fromkeys(name.lower() for name in names))
 
 
-def unprobed(netlist, columns, cell=CELL):
-    """The inner nets of instance xdut that columns probe and that cell's subcircuit in netlist does not hold.
-
-    ngspice saves a missing node without a word and fails only when the
-    column is written, at the end of the whole run, so they are found first.
-    """
+def cell_body(netlist, cell=CELL):
+    """The text of cell's subcircuit in netlist, continuation lines joined."""
     try:
         text = Path(netlist).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -181,8 +221,27 @@ def unprobed(netlist, columns, cell=CELL):
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
     if not body:
         raise SpiceError(f"{netlist}: no subcircuit {cell}")
-    words = set(body.group(1).replace("\n+", " ").lower().split())
+    return body.group(1).replace("\n+", " ")
+
+
+def unprobed(netlist, columns, cell=CELL):
+    """The inner nets of instance xdut that columns probe and that cell's subcircuit in netlist does not hold.
+
+    ngspice saves a missing node without a word and fails only when the
+    column is written, at the end of the whole run, so they are found first.
+    """
+    words = set(cell_body(netlist, cell).lower().split())
     return sorted({name.lower() for expression in columns.values() for name in PROBE.findall(expression)} - words)
+
+
+def uncoupled(netlist, cell=CELL):
+    """The halves of HALVES that cell's subcircuit in netlist does not hold as inductor2 instances."""
+    found = set()
+    for line in cell_body(netlist, cell).lower().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) == 5 and words[-1] == "inductor2":
+            found.add(words[0])
+    return [name for pair in HALVES.values() for name in pair if name not in found]
 
 
 def written(simulator, path, columns, stop_s):
@@ -275,8 +334,11 @@ def main(argv=None, environment=None):
         missing = unprobed(netlist, COLUMNS)
         if missing:
             raise SpiceError(f"{netlist}: {CELL} has no net {', '.join(missing)}, which the bench probes")
+        absent = uncoupled(netlist)
+        if absent:
+            raise SpiceError(f"{netlist}: {CELL} has no inductor2 {', '.join(absent)}, which the bench couples")
         deck = folder / DECK
-        deck.write_text(deck_text(header, netlist))
+        deck.write_text(deck_text(header, netlist, coupling=coupling()))
         stop = run(deck, stops_ns(sample, temp), finished, COLUMNS)
         report = measure.tran(measure.read_waveforms(folder / WAVEFORMS, measure.TRAN_COLUMNS), manifest)
     except (SpiceError, MeasureError) as error:

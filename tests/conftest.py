@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -23,11 +24,14 @@ def run_script(script, out, **settings):
     """Run a layout script under klayout -zz, as make does, so that the kit's PCells load."""
     if shutil.which("klayout") is None:
         raise RuntimeError("klayout is not on PATH")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_path()), KLAYOUT_PYTHONPATH=str(ROOT))
-    command = ["klayout", "-zz", "-rd", f"out={out}"]
-    for name, value in settings.items():
-        command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command + ["-r", str(script)], env=env, capture_output=True, text=True, timeout=600)
+    # the kit's PCell library writes its preprocessed modules into the temporary folder
+    # under fixed names, so klayout runs in parallel each get a folder of their own
+    with tempfile.TemporaryDirectory() as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_path()), KLAYOUT_PYTHONPATH=str(ROOT), TMPDIR=scratch)
+        command = ["klayout", "-zz", "-rd", f"out={out}"]
+        for name, value in settings.items():
+            command += ["-rd", f"{name}={value}"]
+        return subprocess.run(command + ["-r", str(script)], env=env, capture_output=True, text=True, timeout=600)
 
 
 def run_build(out, params=ROOT / "params" / "qvco.toml"):

@@ -191,13 +191,23 @@ def test_the_four_halves_take_the_rf_card(built):
 
 
 def test_the_halves_are_the_schematic_instances_of_m1_and_m2(built):
-    schematic = netlist.kit_mos((built / "schematic" / "qvco.spice").read_text())
-    wanted = {(device.params["w"], device.params["l"], device.params["ng"]) for device in schematic
-              if re.fullmatch(r"M[12]_\d+", device.name)}
+    # M1 and M2 of core 1 are the common-gate halves of its P and N sides
+    schematic = {device.name: device for device in
+                 netlist.kit_mos((built / "schematic" / "qvco.spice").read_text())}
+    core_nets = {"IP": "IP", "IN": "IN", "XP": "X1P", "XN": "X1N", "VB": "VB1"}
     found = devices(built)
-    assert len(wanted) == 1
-    assert {(found[name].params["w"], found[name].params["l"], found[name].params["ng"]) for name in HALVES} == wanted
-    assert sum(1 for device in schematic if re.fullmatch(r"M1_\d+", device.name)) == 2
+    sizes = set()
+    for label, side in (("M1", "P1"), ("M2", "N1")):
+        halves = sorted(name for name in schematic if re.fullmatch(rf"{side}_cg\d+", name))
+        assert halves == [f"{side}_cg0", f"{side}_cg1"]
+        drawn = [found[name] for name in HALVES if name.startswith(label)]
+        assert len(drawn) == len(halves)
+        for device in drawn + [schematic[name] for name in halves]:
+            sizes.add((device.params["w"], device.params["l"], device.params["ng"]))
+        for name in halves:
+            for device in drawn:
+                assert [core_nets[node] for node in device.nodes] == schematic[name].nodes, (device.name, name)
+    assert len(sizes) == 1
 
 
 def test_a_common_gate_of_three_instances_is_refused():

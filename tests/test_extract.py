@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -6,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, manifest_of
+from conftest import ROOT, manifest_of, run_script
 from routedtank import extract, tech
+from routedtank.characterise import spice
 
 # the kit's Magic extraction rules for the top metals to substrate, in aF/um2 and aF/um
 TOP_METAL_TO_SUBSTRATE = {"TopMetal1": (5.649, 37.383), "TopMetal2": (3.233, 31.175)}
@@ -306,11 +308,18 @@ def test_missing_or_garbled_ext_fails(tmp_path, ext, lines, found):
         extract.ext_devices(tmp_path, "toy", lines)
 
 
-@pytest.mark.parametrize("line", ['device rsubckt rppd 0 0 1 1 w=100 l=400 "None" "A" 10 0 "B" 10 0',
+@pytest.mark.parametrize("line", ['device rsubckt rhigh 0 0 1 1 w=100 l=400 "None" "A" 10 0 "B" 10 0',
                                   'device msubckt sg13_hv_nmos 0 0 1 1 l=90 w=200 "VSS" "G" 1 0 "D" 1 0 "S" 1 0'])
 def test_unknown_device_kind_fails(tmp_path, line):
     write(tmp_path, "toy.ext", EXT + line + "\n")
     with pytest.raises(extract.ExtractError, match="does not handle"):
+        extract.ext_devices(tmp_path, "toy", NETLIST_DEVICES)
+
+
+def test_an_rppd_line_without_its_substrate_fails(tmp_path):
+    # rppd was once refused as unknown; it is taken now, and a line without its substrate terminal is refused
+    write(tmp_path, "toy.ext", EXT + 'device rsubckt rppd 0 0 1 1 w=100 l=400 "None" "A" 10 0 "B" 10 0\n')
+    with pytest.raises(extract.ExtractError, match="is not a rsubckt as expected"):
         extract.ext_devices(tmp_path, "toy", NETLIST_DEVICES)
 
 
@@ -435,13 +444,13 @@ C2 D.t0 VSS 0.4f $ **FLOATING
 """
 
 
-def combined(tmp_path, c_run=C_RUN, c_ext=C_EXT, substrate="VSS"):
+def combined(tmp_path, c_run=C_RUN, c_ext=C_EXT, substrate="VSS", keep=None, threshold=0.0):
     for folder, run, ext in (("c", c_run, c_ext), ("r", R_RUN, C_EXT)):
         (tmp_path / folder).mkdir(exist_ok=True)
         write(tmp_path / folder, "toy.spice", run)
         write(tmp_path / folder, "toy.ext", ext)
     write(tmp_path / "r", "toy.res.ext", R_RES_EXT)
-    return extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", substrate)
+    return extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", substrate, keep, threshold)
 
 
 def test_c_run_capacitance_is_placed_once_on_the_r_network(tmp_path):
@@ -608,3 +617,514 @@ def test_wiring_capacitance_is_counted_once(built, tmp_path, cell, signoff_fF):
     # every piece sits on the R network
     resistor_nodes = {node for fields in lines if fields[0].startswith("R") for node in fields[1:3]}
     assert {node for fields in wiring for node in fields[1:3]} <= resistor_nodes | set(ports)
+
+
+# flattened schematic
+
+NESTED = """* nested
+.subckt leg TOP VSS
+XR1 TOP MID VSS rppd w=0.5u l=10u
+XC1 MID VSS cap_cmim w=10u l=10u
+.ends leg
+.subckt pair A B VSS
+XLEG1 A VSS leg
+XLEG2 B VSS leg
+XM1 A B MID VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
+.ends pair
+.subckt top IP IN VSS
+XL1N IP T1 VSS inductor2 w=8u s=2.1u d=113.84u nr_r=2 lext=0.08n
+XP1 T1 IN VSS pair
+.ends top
+"""
+
+
+def test_flattened_schematic_names_devices_and_inner_nets_by_their_path():
+    ports, lines = extract.flatten(extract.read_subckts(NESTED), "top")
+    assert ports == ["IP", "IN", "VSS"]
+    assert [" ".join(fields) for fields in lines] == [
+        "XL1N IP T1 VSS inductor2 w=8u s=2.1u d=113.84u nr_r=2 lext=0.08n",
+        "XP1_XLEG1_XR1 T1 XP1_XLEG1_MID VSS rppd w=0.5u l=10u",
+        "XP1_XLEG1_XC1 XP1_XLEG1_MID VSS cap_cmim w=10u l=10u",
+        "XP1_XLEG2_XR1 IN XP1_XLEG2_MID VSS rppd w=0.5u l=10u",
+        "XP1_XLEG2_XC1 XP1_XLEG2_MID VSS cap_cmim w=10u l=10u",
+        "XP1_XM1 T1 IN XP1_MID VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1"]
+    assert extract.line_name("P1.M1") == "XP1_XM1"
+    assert extract.line_name("M1") == "XM1"
+
+
+@pytest.mark.parametrize("change,found", [
+    (("XP1 T1 IN VSS pair", "XP1 T1 IN VSS pairs"), "pairs is neither a kit device"),
+    (("XP1 T1 IN VSS pair", "XP1 T1 IN pair"), "2 nodes for the 3 ports of pair"),
+    (("XP1 T1 IN VSS pair", "XP1 T1 IN VSS pair k=2"), "parameters of a subcircuit instance"),
+    (("XLEG2 B VSS leg", "XLEG2 B VSS leg\nC9 A B 1f"), "C9 is not a kit device"),
+    (("XLEG1 A VSS leg", "XLEG1 A VSS leg\nXP9 A B VSS pair"), "pair holds itself"),
+    (("XL1N IP", "XP1_XLEG1_XR1 IP MID VSS rppd w=1u l=1u\nXL1N IP"), "names XP1_XLEG1_XR1 twice"),
+])
+def test_schematic_that_cannot_be_flattened_fails(change, found):
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.flatten(extract.read_subckts(NESTED.replace(*change)), "top")
+    with pytest.raises(extract.ExtractError, match="no subcircuit other"):
+        extract.flatten(extract.read_subckts(NESTED), "other")
+
+
+def test_spiral_of_the_schematic_must_sit_on_the_substrate():
+    _, lines = extract.flatten(extract.read_subckts(NESTED), "top")
+    manifest = {"devices": {"P1.M1": {"kind": "activ", "box": [0, 0, 1, 1], "group": ""}}}
+    extract.check_schematic(lines, manifest, "VSS")
+    with pytest.raises(extract.ExtractError, match="XL1N has its substrate on VSS, not on GND"):
+        extract.check_schematic(lines, manifest, "GND")
+    with pytest.raises(extract.ExtractError, match="XP1_XM1 stand for no device of the manifest"):
+        extract.check_schematic(lines, {"devices": {}}, "VSS")
+    _, short = extract.flatten(extract.read_subckts(NESTED.replace("IP T1 VSS inductor2", "IP T1 inductor2")), "top")
+    with pytest.raises(extract.ExtractError, match="not an inductor2 on 3 nodes"):
+        extract.check_schematic(short, manifest, "VSS")
+
+
+# spirals found in the GDS
+
+HALF_MARKER = [-30.0, 0.0, 30.0, 60.0]
+
+
+def half_layout(path, labels=("LA", "LB"), pin_layer="TopMetal1.pin", lead_labels=(), connected=False):
+    """An inductor2-like half: a TopMetal2 ring with TopVia2 drops to two TopMetal1 pads marked as the PCell does."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("half")
+    child = layout.create_cell("pcell")
+
+    def draw(target, layer, box):
+        target.shapes(layout.layer(*tech.LAYERS[layer])).insert(um(box))
+
+    draw(child, "IND", HALF_MARKER)
+    draw(child, "TopMetal2", [-20, 40, 20, 45])
+    for x, name in ((-10.0, labels[0]), (6.0, labels[1])):
+        draw(child, "TopMetal2", [x, 5, x + 4, 45])
+        draw(child, "TopVia2", [x + 1, 5.5, x + 3, 7.5])
+        draw(child, "TopMetal1", [x, -1, x + 4, 8])
+        child.shapes(layout.layer(*extract.IND_PIN)).insert(um([x, -1, x + 4, 1]))
+        if pin_layer:
+            draw(child, pin_layer, [x, -1, x + 4, 1])
+        child.shapes(layout.layer(*tech.LAYERS["IND.text"])).insert(db.DText(name, db.DTrans(x + 2, 0)))
+        child.shapes(layout.layer(*tech.LAYERS["TopMetal1.text"])).insert(db.DText("inner", db.DTrans(x + 2, 0)))
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans()))
+    for x in (-10.0, 6.0):
+        draw(cell, "TopMetal1", [x, -10, x + 4, -1])
+    if connected:
+        draw(cell, "TopMetal1", [-10, -10, 10, -6])
+    for x, name in zip((-8.0, 8.0), lead_labels):
+        cell.shapes(layout.layer(*tech.LAYERS["TopMetal1.text"])).insert(db.DText(name, db.DTrans(x, -9)))
+    layout.write(str(path))
+    return path
+
+
+def half_manifest(**changes):
+    return dict({"cell": "half", "coupling_wells": [], "wells": [], "rings": [], "devices": [], "matched": [],
+                 "spirals": []}, **changes)
+
+
+def test_unlisted_spiral_takes_its_pads_from_the_pcell_and_labels_them_by_their_nets(tmp_path):
+    gds = half_layout(tmp_path / "half.gds", lead_labels=("IP",))
+    layout, cell, alone = extract.split_layout(gds, half_manifest())
+    (spiral, turns, name), = alone
+    assert spiral["model"] == "inductor2" and spiral["name"] == "IND1" and name == "half_IND1_turns"
+    assert spiral["pins"] == {"LA": ("TopMetal1", pytest.approx([-10, -1, -6, 1])),
+                              "LB": ("TopMetal1", pytest.approx([6, -1, 10, 1]))}
+    # LA's lead carries the label IP; LB's net has none and takes a name of its own
+    assert spiral["labels"] == {"LA": "IP", "LB": "IND1_LB"}
+
+    # only the extraction's pad labels and the top level's own remain: the subcell's
+    # "inner" and the PCell's IND texts would name nets that are not theirs
+    texts = sorted(shape.text.string for index in layout.layer_indexes()
+                   for shape in cell.shapes(index).each(db.Shapes.STexts))
+    assert texts == ["IND1_LB", "IP", "IP"]
+
+
+def test_pads_of_one_unlabelled_net_share_its_name(tmp_path):
+    gds = half_layout(tmp_path / "half.gds", connected=True)
+    _, _, alone = extract.split_layout(gds, half_manifest())
+    assert alone[0][0]["labels"] == {"LA": "IND1_LA", "LB": "IND1_LA"}
+
+
+@pytest.mark.parametrize("kwargs,found", [
+    ({"labels": ("LA", "LX")}, "pads \\['LA', 'LX'\\], which is neither inductor2"),
+    ({"pin_layer": None}, "the pin LA is drawn on no pin layer"),
+    ({"pin_layer": "TopMetal2.pin"}, "pad LA of spiral IND1 has no TopMetal2 under its centre"),
+    ({"lead_labels": ("IP", "IN"), "connected": True}, "pad LA of spiral IND1 is on a net labelled IN and IP"),
+    ({"lead_labels": ("IND1_LB",)}, "the label IND1_LB of the layout is the name that the extraction gives"),
+])
+def test_unlisted_spiral_that_cannot_be_read_fails(tmp_path, kwargs, found):
+    gds = half_layout(tmp_path / "half.gds", **kwargs)
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.split_layout(gds, half_manifest())
+
+
+def test_pad_label_against_the_manifest(tmp_path):
+    gds = half_layout(tmp_path / "half.gds", lead_labels=("IP",))
+    listed = {"name": "L1N", "marker": HALF_MARKER, "terminals": {"LA": "IP", "LB": "T1", "B": "VSS"},
+              "pins": {"LA": ["TopMetal1", [-10, -1, -6, 1]], "LB": ["TopMetal1", [6, -1, 10, 1]]}}
+    _, _, alone = extract.split_layout(gds, half_manifest(spirals=[listed]))
+    assert alone[0][0]["labels"] == {"LA": "IP", "LB": "T1"} and alone[0][0]["model"] == "inductor2"
+    wrong = dict(listed, terminals={"LA": "IN", "LB": "T1", "B": "VSS"})
+    with pytest.raises(extract.ExtractError, match="pad LA of spiral L1N is on IP, but the manifest puts it on IN"):
+        extract.split_layout(gds, half_manifest(spirals=[wrong]))
+
+
+SPIRALS = """* two halves
+.subckt top IP IN VSS
+XL1N IP T1 VSS inductor2 w=8u s=2.1u d=113.84u nr_r=2 lext=0.08n
+XL1S T1 IN VSS inductor2 w=8u s=2.1u d=113.84u nr_r=2 lext=0.08n
+.ends top
+"""
+
+
+def halves_binding(names):
+    nets = {node: node.split(".")[0] for node in names}
+    binding = extract.Binding(nets)
+    extract.bind_nets(binding, ["IP", "IN", "VSS"], [])
+    return binding
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spirals_are_matched_by_the_nets_of_their_pads_in_either_order(order):
+    _, lines = extract.flatten(extract.read_subckts(SPIRALS), "top")
+    upper = {"name": "IND2", "model": "inductor2", "labels": {"LA": "IP", "LB": "IND1_LA"}}
+    lower = {"name": "IND1", "model": "inductor2", "labels": {"LA": "IND1_LA", "LB": "IN"}}
+    binding = halves_binding(["IP", "IN", "VSS", "IND1_LA", "IND1_LA.n1"])
+    matched = extract.spiral_instances([upper, lower][::order], lines, binding, "VSS")
+    assert sorted((spiral["name"], name, line) for spiral, name, line in matched) == [
+        ("IND1", "XL1S", "XL1S IND1_LA IN VSS inductor2 w=8u s=2.1u d=113.84u nr_r=2 lext=0.08n"),
+        ("IND2", "XL1N", "XL1N IP IND1_LA VSS inductor2 w=8u s=2.1u d=113.84u nr_r=2 lext=0.08n")]
+    assert binding.carrier["T1"] == "IND1_LA"
+
+
+def test_spiral_that_matches_no_instance_or_leaves_one_over_fails():
+    _, lines = extract.flatten(extract.read_subckts(SPIRALS), "top")
+    upper = {"name": "IND2", "model": "inductor2", "labels": {"LA": "IP", "LB": "IND1_LA"}}
+    lower = {"name": "IND1", "model": "inductor2", "labels": {"LA": "IND1_LA", "LB": "IN"}}
+    nodes = ["IP", "IN", "VSS", "IND1_LA"]
+    with pytest.raises(extract.ExtractError, match="stand for no spiral of the layout"):
+        extract.spiral_instances([upper], lines, halves_binding(nodes), "VSS")
+    crossed = {"name": "IND1", "model": "inductor2", "labels": {"LA": "IN", "LB": "IP"}}
+    with pytest.raises(extract.ExtractError, match="spiral IND1 .* matches no instance"):
+        extract.spiral_instances([upper, crossed], lines, halves_binding(nodes), "VSS")
+    three = {"name": "IND3", "model": "inductor3", "labels": {"LA": "IP", "LC": "IND1_LA", "LB": "IN"}}
+    with pytest.raises(extract.ExtractError, match="IND3 .* matches no instance"):
+        extract.spiral_instances([upper, lower, three], lines, halves_binding(nodes), "VSS")
+
+
+# passives matched by their nets and sizes
+
+PASSIVES = """* passives
+.subckt top A B VSS
+XRA A M VSS rppd w=0.5u l=10u
+XRB M B VSS rppd w=0.5u l=20u
+XC1 M VSS cap_cmim w=10u l=10u
+XC2 M VSS cap_cmim w=10u l=10u
+.ends top
+"""
+PASSIVE_NETS = {node: node.split(".")[0] for node in ["A", "A.t0", "B", "B.t0", "M", "M.t0", "M.t1", "M.t2",
+                                                     "M.t3", "VSS", "VSS.t0", "VSS.t1", "VSS.t2"]}
+
+
+def resistor(nodes, l, w=0.5, y=0.0):
+    return extract.Device("rppd", 0.0, y, tuple(nodes.split()), w, l)
+
+
+def cap(nodes, side=10.0, y=0.0):
+    return extract.Device("cap_cmim", 0.0, y, tuple(nodes.split()), side, side)
+
+
+def passives(devices, schematic=PASSIVES):
+    ports, lines = extract.flatten(extract.read_subckts(schematic), "top")
+    binding = extract.Binding(PASSIVE_NETS)
+    extract.bind_nets(binding, ports, [])
+    return extract.passive_instances(devices, lines, set(), binding)
+
+
+DRAWN_PASSIVES = [resistor("M.t0 A.t0 VSS.t0", 10.0), resistor("B.t0 M.t1 VSS.t1", 20.0, y=5.0),
+                  cap("M.t2 VSS.t2", y=10.0), cap("M.t3 VSS.t2", y=20.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_passives_are_matched_by_nets_and_size_in_either_order(order):
+    found = sorted(passives(DRAWN_PASSIVES[::order]))
+    assert found == ["XC1 M.t2 VSS.t2 cap_cmim w=10u l=10u", "XC2 M.t3 VSS.t2 cap_cmim w=10u l=10u",
+                     "XRA A.t0 M.t0 VSS.t0 rppd w=0.5u l=10u", "XRB M.t1 B.t0 VSS.t1 rppd w=0.5u l=20u"]
+
+
+@pytest.mark.parametrize("devices,found", [
+    # the lengths of the two resistors swapped, each way round
+    ([resistor("M.t0 A.t0 VSS.t0", 20.0), *DRAWN_PASSIVES[1:]], "rppd at .* w=0.5u l=20u on M A VSS, matches no"),
+    ([resistor("B.t0 M.t1 VSS.t1", 10.0, y=5.0), DRAWN_PASSIVES[0], *DRAWN_PASSIVES[2:]],
+     "l=10u on B M VSS, matches no"),
+    # a MIM 1.001 um over its size, and its plates the wrong way round
+    ([*DRAWN_PASSIVES[:3], cap("M.t3 VSS.t2", side=10.002)], "cap_cmim at .* matches no instance"),
+    ([*DRAWN_PASSIVES[:3], cap("VSS.t2 M.t3")], "cap_cmim at .* on VSS M, matches no instance"),
+    # one device more than the schematic holds
+    ([*DRAWN_PASSIVES, cap("M.t3 VSS.t2", y=30.0)], "cap_cmim at \\(0.000, 30.000\\).* matches no instance"),
+])
+def test_passive_that_matches_no_instance_fails(devices, found):
+    with pytest.raises(extract.ExtractError, match=found):
+        passives(devices)
+
+
+def test_passive_size_within_the_tolerance_is_matched():
+    within = [*DRAWN_PASSIVES[:3], cap("M.t3 VSS.t2", side=10.0009)]
+    assert len(passives(within)) == 4
+
+
+def test_passive_that_fits_two_unlike_instances_fails():
+    unlike = PASSIVES.replace("XC2 M VSS cap_cmim w=10u l=10u", "XC2 M VSS cap_cmim w=10u l=10u m=2")
+    with pytest.raises(extract.ExtractError, match="matches XC1 and XC2 alike"):
+        passives(DRAWN_PASSIVES, unlike)
+
+
+RPPD_EXT = ('device rsubckt rppd 8000 -1000 8001 -999 w=100 l=2000 "VSS" "a_8000_n1000#" 0 0 "a_8000_1000#" 100 '
+            '8600,372 "a_8000_n1086#" 100 8600,372\n')
+
+
+def test_rppd_gives_its_ends_substrate_and_body(tmp_path):
+    write(tmp_path, "toy.ext", EXT + RPPD_EXT)
+    write(tmp_path, "toy.res.ext", RES_EXT)
+    records = extract.ext_records(EXT + RPPD_EXT, "toy.ext")
+    assert records[("rppd", (8000, -1000, 8001, -999))] == ({"w": "100", "l": "2000"},
+                                                            ("a_8000_1000#", "a_8000_n1086#", "VSS"),
+                                                            "a_8000_n1000#")
+    assert extract.ext_bodies(tmp_path, "toy") == {"a_8000_n1000#": ("a_8000_1000#", "a_8000_n1086#")}
+    lines = NETLIST_DEVICES + [["X2", "a_8000_n1086#", "a_8000_1000#", "VSS", "rppd", "w=0.5u", "l=10u"]]
+    device = extract.ext_devices(tmp_path, "toy", lines)[2]
+    assert device.nodes == ("a_8000_1000#", "a_8000_n1086#", "VSS")
+    assert (device.w, device.l) == (pytest.approx(0.5), pytest.approx(10.0))
+
+
+def test_resistor_body_capacitance_goes_to_its_ends():
+    bodies = {"body": ("P", "Q")}
+    elements = [("C0", "body", "VSS", 1e-15), ("C1", "body", "X", 2e-15), ("C2", "P", "body", 4e-15),
+                ("C3", "X", "Y", 8e-15)]
+    placed = extract.body_capacitance(elements, bodies, "VSS")
+    assert placed == [("C1b0", "P", "X", farads(1e-15)), ("C1b1", "Q", "X", farads(1e-15)),
+                      ("C2b0", "P", "Q", farads(2e-15)), ("C3", "X", "Y", farads(8e-15))]
+
+
+# the merged R network
+
+def network(text):
+    return [(f"R{k}", *line.split()[:2], float(line.split()[2])) for k, line in enumerate(text.strip().splitlines())]
+
+
+def test_series_parallel_and_dead_ends_are_joined_exactly():
+    resistors = network("""
+        A A.n1 1
+        A.n1 A.n2 2
+        A.n2 A.t0 3
+        A.n1 A.t0 6
+        A.n2 A.n9 50
+        """)
+    merged, moved = extract.merge_network(resistors, {"A", "A.t0"}, 0.0)
+    # 1 + (2 + 3) || 6 = 1 + 30/11; the dead end to A.n9 goes
+    assert [(first, second) for _, first, second, _ in merged] == [("A", "A.t0")]
+    assert merged[0][3] == pytest.approx(1 + 30 / 11)
+    assert {moved[node].split(".")[0] for node in ("A.n1", "A.n2", "A.n9")} == {"A"}
+
+
+@pytest.mark.parametrize("small,shorted", [(0.0499, True), (0.0501, False)])
+def test_resistor_just_under_the_threshold_is_shorted(small, shorted):
+    resistors = network(f"""
+        A A.t0 {small}
+        A.t0 A.t1 1
+        A A.t1 {0.2 - small}
+        """)
+    merged, moved = extract.merge_network(resistors, {"A", "A.t0", "A.t1"}, 0.05)
+    if shorted:
+        assert moved == {"A.t0": "A"}
+        assert [(first, second) for _, first, second, _ in merged] == [("A", "A.t1")]
+        assert merged[0][3] == pytest.approx(1 / (1 + 1 / (0.2 - small)))
+    else:
+        assert moved == {} and len(merged) == 3
+
+
+def test_threshold_shorts_the_smaller_of_two_unequal_resistors_in_either_order():
+    for text in ("A A.t0 0.01\nA.t0 A.t1 0.09", "A.t0 A.t1 0.09\nA A.t0 0.01"):
+        merged, moved = extract.merge_network(network(text), {"A", "A.t0", "A.t1"}, 0.05)
+        assert moved == {"A.t0": "A"}
+        assert [(first, second, pytest.approx(value)) for _, first, second, value in merged] == [("A", "A.t1", 0.09)]
+
+
+def test_network_with_a_resistor_that_is_not_positive_fails():
+    with pytest.raises(extract.ExtractError, match="is 0.0 Ohm"):
+        extract.merge_network(network("A A.t0 0"), {"A"}, 0.05)
+
+
+def test_merged_network_keeps_the_devices_on_their_nets(tmp_path):
+    def terminals(ports, devices):
+        return {node for device in devices for node in device.nodes}
+    ports, elements, devices = combined(tmp_path, keep=terminals, threshold=1.5)
+    resistors = [element for element in elements if element[0].startswith("R")]
+    # D's chain of four 1 Ohm resistors passes D.t0 to the dead end D.n1, and the 1 Ohm
+    # resistors of the other nets are shorted
+    assert [(first, second, value) for _, first, second, value in resistors if first.startswith("D")] == \
+        [("D", "D.t0", pytest.approx(3.0))]
+    nets = extract.magic_nets(ports, elements, devices)
+    assert [nets[node] for node in devices[0].nodes] == ["S", "G", "D", "B"]
+    total = sum(value for name, _, _, value in elements if name.startswith("C"))
+    assert total == farads(9.7e-15)
+
+
+# names
+
+def test_nets_take_the_schematic_names_and_their_other_pieces_net_k():
+    nets = {"IP": "IP", "IP.n2": "IP", "IP.n10": "IP", "a_1_2.t0": "a_1_2.t0", "a_1_2.t1": "a_1_2.t0",
+            "a_9_9#": "a_9_9#"}
+    binding = extract.Binding(nets)
+    binding.bind("IP", "IP", "port")
+    binding.bind("XLEG1_MID", "a_1_2.t1", "test")
+    names = extract.schematic_names(binding, nets)
+    assert names == {"IP": "IP", "IP.n2": "IP__1", "IP.n10": "IP__2", "a_1_2.t0": "XLEG1_MID",
+                     "a_1_2.t1": "XLEG1_MID__1", "a_9_9#": "a_9_9#"}
+
+
+def test_label_that_names_a_net_the_schematic_puts_elsewhere_fails():
+    nets = {"T1": "T1", "a_1_2.t0": "a_1_2.t0"}
+    binding = extract.Binding(nets)
+    binding.bind("T1", "a_1_2.t0", "test")
+    with pytest.raises(extract.ExtractError, match="the name T1 would go to Magic's nodes T1 and a_1_2.t0"):
+        extract.schematic_names(binding, nets)
+
+
+# wells found from the devices
+
+def test_wells_of_a_coupling_net_in_several_places_against_its_channels(tmp_path):
+    boxes = [[0, 50, 10, 54], [20, 50, 26, 60], [40, 50, 44, 60]]
+    gds = toy_layout(tmp_path / "toy.gds", boxes)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("toy")
+    manifest = toy_manifest(coupling_wells=["A"], wells=[{"net": "A", "box": boxes[0]},
+                                                         {"net": "A", "box": boxes[1]},
+                                                         {"net": "VDD", "box": boxes[2]}])
+    channels = {"A": [(5.0, 52.0), (22.0, 55.0)], "VDD": [(42.0, 55.0)]}
+    found = extract.well_capacitance(layout, cell, manifest, channels)
+    assert found["A"][:2] == pytest.approx((40 + 60, 28 + 32))
+
+    # a well of A that the manifest leaves out, and one that it gives to A while its channels are on VDD
+    with pytest.raises(extract.ExtractError, match="bulk on A, but no well of A in the manifest lies on it"):
+        extract.well_capacitance(layout, cell, dict(manifest, wells=manifest["wells"][:1]), channels)
+    wrong = dict(manifest, wells=manifest["wells"][:2] + [{"net": "A", "box": boxes[2]}])
+    with pytest.raises(extract.ExtractError, match="gives the n-well at .* to A, but the bulk of its channels is on "
+                                                   "VDD"):
+        extract.well_capacitance(layout, cell, wrong, channels)
+    with pytest.raises(extract.ExtractError, match="holds channels with their bulk on A and on B"):
+        extract.well_capacitance(layout, cell, manifest, dict(channels, B=[(24.0, 58.0)]))
+
+
+# the test cell halves: two inductor2 in series, an rppd and a cap_cmim
+
+CASES = ROOT / "tests" / "cases"
+# a stand-in until the project's model of inductor2 is built beside inductor3's
+STAND_IN = """* stand-in for the project's inductor2 model
+.subckt inductor2 LA LB B w=8u s=2.1u d=100u nr_r=2 lext=0
+Ll LA n1 {1n + lext}
+Rl n1 LB 1
+.ends inductor2
+"""
+IMPEDANCE = """* halves: impedance of one netlist
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include "inductor2.spice"
+.include "netlist.spice"
+Xdut IP IN VSS halves
+Vss VSS 0 0
+Vin IN 0 0
+Iin 0 IP dc 1m ac 1
+.control
+op
+let ip_mv = 1000 * v(ip)
+let t1_mv = 1000 * v(xdut.t1)
+let mid_mv = 1000 * v(xdut.{mid})
+print ip_mv t1_mv mid_mv
+ac lin 1 1e9 1e9
+let l1_nh = imag(v(ip)) / (2 * pi * 1e9) * 1e9
+print l1_nh
+ac lin 1 4e9 4e9
+let l4_nh = imag(v(ip)) / (2 * pi * 4e9) * 1e9
+print l4_nh
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def halves(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("halves")
+    result = run_script(CASES / "halves.py", folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    out = folder / "halves.spice"
+    extract.extract(folder / "halves.gds", folder / "halves.json", CASES / "halves.spice", out, folder / "work")
+    return folder, out
+
+
+def test_halves_keep_every_schematic_line_and_name_every_net(halves):
+    folder, out = halves
+    ports, lines = extract.read_subckts(out.read_text())["halves"]
+    assert ports == ["IP", "IN", "VSS"]
+    instances = {fields[0]: fields for fields in lines if fields[0].startswith("X")}
+    _, schematic = extract.schematic_of(CASES / "halves.spice", "halves")
+    assert sorted(instances) == sorted(fields[0] for fields in schematic)
+    for fields in schematic:
+        count = len(extract.nets_of(fields))
+        assert instances[fields[0]][1 + count:] == fields[1 + count:]
+        assert [node.split("__")[0] for node in instances[fields[0]][1:1 + count]] == fields[1:1 + count]
+
+    # the turns' capacitance, half on each pad of an inductor2
+    turns = [fields for fields in lines if fields[0].startswith("Cturns_")]
+    assert sorted(fields[0] for fields in turns) == ["Cturns_L1N_LA", "Cturns_L1N_LB", "Cturns_L1S_LA",
+                                                     "Cturns_L1S_LB"]
+    for half in ("L1N", "L1S"):
+        pair = [extract.spice_value(fields[3]) for fields in turns if fields[0].startswith(f"Cturns_{half}_")]
+        assert pair[0] == pair[1]
+        alone = extract.turns_capacitance(folder / "work" / f"halves_IND{1 if half == 'L1S' else 2}_turns" /
+                                          f"halves_IND{1 if half == 'L1S' else 2}_turns.spice",
+                                          f"halves_IND{1 if half == 'L1S' else 2}_turns")
+        assert sum(pair) == farads(alone, rel=1e-5)
+
+    # every node is a schematic net or one of its pieces
+    nodes = {node for fields in lines if fields[0][0] in "RC" for node in fields[1:3]}
+    assert {node.split("__")[0] for node in nodes} == {"IP", "IN", "VSS", "T1", "XLEG1_MID"}
+
+
+def test_halves_in_ngspice_against_the_schematic(halves, built, tmp_path):
+    folder, out = halves
+    model = built / "models" / "inductor2.spice"
+    model_text = model.read_text() if model.is_file() else STAND_IN
+    found = {}
+    for name, netlist, mid in (("extracted", out, "xleg1_mid"), ("schematic", CASES / "halves.spice", "xleg1.mid")):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(IMPEDANCE.replace("{mid}", mid))
+        output = spice.run(deck, tmp_path / name, {"inductor2.spice": model_text, "netlist.spice": netlist.read_text()})
+        found[name] = {key: values[0] for key, values in
+                       spice.figures(output, ["ip_mv", "t1_mv", "mid_mv", "l1_nh", "l4_nh"]).items()}
+    extracted, schematic = found["extracted"], found["schematic"]
+
+    # the probes of inner nets reach T1 and the leg's MID, which carries no current at DC
+    assert extracted["mid_mv"] == pytest.approx(extracted["t1_mv"], abs=1e-6)
+    assert extracted["ip_mv"] >= schematic["ip_mv"] - 1e-6
+    assert extracted["l1_nh"] == pytest.approx(schematic["l1_nh"], rel=0.02)
+
+    # the rise of L to 4 GHz against the capacitance at IP and a quarter of that at the connection,
+    # read from the netlist by hand
+    _, lines = extract.read_subckts(out.read_text())["halves"]
+
+    def shunt(net):
+        return sum(extract.spice_value(fields[3]) for fields in lines if fields[0].startswith("C")
+                   and net in [node.split("__")[0] for node in fields[1:3]])
+    inductance = schematic["l1_nh"] * 1e-9
+    rise = 1 - schematic["l4_nh"] / extracted["l4_nh"]
+    omega = 2 * math.pi * 4e9
+    assert rise / (omega ** 2 * inductance) == pytest.approx(shunt("IP") + shunt("T1") / 4, rel=0.1)
+
+
+def test_coupling_net_that_the_schematic_lacks_fails():
+    wells = {"A": (1.0, 4.0, 1e-15), "b": (1.0, 4.0, 1e-15)}
+    extract.check_coupling_nets({"A": wells["A"]}, {"A": "A", "B": "B"})
+    with pytest.raises(extract.ExtractError, match="coupling nets b are no nets of the schematic"):
+        extract.check_coupling_nets(wells, {"A": "A", "B": "B"})

@@ -327,6 +327,254 @@ def test_a_route_box_not_drawn_fails(tmp_path):
     assert reasons(result) == "route pair feed: route 2 (N): the Metal3 box [30.6, 29.9, 31.2, 32] is not drawn"
 
 
+# diagonal groups
+
+CENTRE = [-17.0, -17.0, 17.0, 17.0]
+DUMMY = [18.0, -6.0, 52.0, 6.0]
+LARGEST_EXCEPT = 34.0 * 34.0
+CORE_LAYERS = ["Activ", "GatPoly", "NWell", "Metal1", "Metal2", "TopMetal1", "TopVia2", "TopMetal2"]
+CORE_WELL = [18.0, 38.0, 26.0, 44.0]
+CORE_ACTIV = [20.0, 40.0, 24.0, 42.0]
+CORE_GATE = [22.5, 39.5, 22.7, 42.5]
+CORE_STRIP = [30.0, 55.0, 31.0, 65.0]
+CORE_1 = [("NWell", CORE_WELL), ("Activ", CORE_ACTIV), ("GatPoly", [21.0, 39.5, 21.2, 42.5]),
+          ("GatPoly", CORE_GATE), ("Metal1", [20.0, 43.0, 24.0, 43.5]), ("Metal2", CORE_STRIP),
+          ("Metal2", [20.0, 45.0, 24.0, 46.0]), ("TopMetal1", [-40.0, 56.0, -32.0, 64.0]),
+          ("TopVia2", [-37.0, 59.0, -36.1, 59.9]), ("TopMetal2", [-40.0, 56.0, -32.0, 68.0])]
+
+
+def diagonal(box):
+    x0, y0, x1, y1 = box
+    return [y0, x0, y1, x1]
+
+
+def text_of(box):
+    return "[" + ", ".join(f"{value:g}" for value in box) + "]"
+
+
+def via_pair(y0):
+    return [[-1.96, y0, -1.06, y0 + 0.9], [1.06, y0, 1.96, y0 + 0.9]]
+
+
+def cores(name="cores", dummy=True):
+    """Two cores, the second the image of the first across y = x, with crossing tank connections."""
+    drawing = Drawing(name)
+    drawing.placed = []
+    manifest = {"cell": name, "coupling_wells": [], "wells": [], "rings": [], "devices": [],
+                "matched": [], "route_pairs": []}
+
+    for layer, box in CORE_1:
+        drawing.add(layer, box)
+        drawing.add(layer, diagonal(box))
+    manifest["devices"] = [{"name": "M1", "group": "", "activ": CORE_ACTIV},
+                           {"name": "M3", "group": "", "activ": diagonal(CORE_ACTIV)}]
+
+    # T1 drops to TopMetal1 at the centre, T2 passes over it
+    t1 = [("TopMetal2", [-4.0, 11.0, 4.0, 60.0]), ("TopMetal2", [-4.0, -60.0, 4.0, -11.0]),
+          ("TopMetal1", [-4.0, -15.0, 4.0, 15.0])]
+    t1_cuts = via_pair(12.5) + via_pair(-13.4)
+
+    # T2 takes its dummy underpass beside the crossing
+    if dummy:
+        t2 = [("TopMetal2", [-60.0, -4.0, 24.0, 4.0]), ("TopMetal2", [46.0, -4.0, 60.0, 4.0]),
+              ("TopMetal1", [20.0, -4.0, 50.0, 4.0])]
+        t2_cuts = [diagonal(box) for box in via_pair(22.0) + via_pair(47.5)]
+    else:
+        t2 = [("TopMetal2", [-60.0, -4.0, 60.0, 4.0])]
+        t2_cuts = []
+
+    routes = []
+    for net, route, cuts in (("T1", t1, t1_cuts), ("T2", t2, t2_cuts)):
+        for layer, box in route:
+            drawing.add(layer, box)
+        for box in cuts:
+            drawing.add("TopVia2", box)
+        routes.append({"net": net, "metal": [{"layer": layer, "box": box} for layer, box in route]})
+    manifest["route_pairs"].append({"name": "tank", "routes": routes})
+
+    manifest["matched"].append({"name": "cores", "kind": "diagonal", "pairs": [["M1", "M3"]],
+                                "layers": list(CORE_LAYERS), "region": [-70.0, -70.0, 70.0, 70.0],
+                                "except": [CENTRE, DUMMY, diagonal(DUMMY)],
+                                "reason": "the crossing of the tank connections",
+                                "largest_except_um2": LARGEST_EXCEPT})
+    return drawing, manifest
+
+
+def test_two_diagonal_cores_pass(tmp_path):
+    result = check(tmp_path, *cores())
+    assert result.passed, reasons(result)
+    assert result.lines() == [
+        "cores: pass, 0 coupling wells, 0 rings, 1 matched group (cores), 1 route pair (tank: TopVia2 4 on "
+        "each route); cores leaves out 3 boxes, 1972 um2 in all ([-17, -17, 17, 17], [18, -6, 52, 6], "
+        "[-6, 18, 6, 52]), for the crossing of the tank connections"]
+
+
+def test_the_tank_connections_differ_inside_the_except_boxes(tmp_path):
+    drawing, manifest = cores()
+    manifest["matched"][0]["except"] = []
+    result = check(tmp_path, drawing, manifest)
+    assert "cores: TopMetal1 is not its own mirror image across y = x at [-4, -15, 4, 15] and [20, -4, 50, 4]" \
+        in reasons(result)
+
+
+@pytest.mark.parametrize("dx,dy", [(0.001, 0.0), (0.0, 0.001)])
+def test_a_shape_moved_by_one_database_unit_fails(tmp_path, dx, dy):
+    drawing, manifest = cores()
+    drawing.cut("Metal2", diagonal(CORE_STRIP))
+    drawing.add("Metal2", moved(diagonal(CORE_STRIP), dx, dy))
+    result = check(tmp_path, drawing, manifest)
+    image = text_of(moved(diagonal(CORE_STRIP), dx, dy))
+    assert reasons(result) == f"cores: Metal2 is not its own mirror image across y = x at [30, 55, 31, 65] " \
+                              f"and {image}"
+
+
+def test_a_moved_shape_inside_an_except_box_passes(tmp_path):
+    drawing, manifest = cores()
+    drawing.cut("Metal2", diagonal(CORE_STRIP))
+    drawing.add("Metal2", moved(diagonal(CORE_STRIP), 0.001, 0.0))
+    box = [29.0, 54.0, 32.0, 66.0]
+    manifest["matched"][0]["except"] += [box, diagonal(box)]
+    result = check(tmp_path, drawing, manifest)
+    assert result.passed, reasons(result)
+    assert result.lines()[0].endswith("cores leaves out 5 boxes, 2044 um2 in all ([-17, -17, 17, 17], "
+                                      "[18, -6, 52, 6], [-6, 18, 6, 52], [29, 54, 32, 66], [54, 29, 66, 32]), "
+                                      "for the crossing of the tank connections")
+
+
+def test_a_missing_shape_fails(tmp_path):
+    drawing, manifest = cores()
+    drawing.cut("NWell", diagonal(CORE_WELL))
+    result = check(tmp_path, drawing, manifest)
+    assert reasons(result) == "cores: NWell is not its own mirror image across y = x at [18, 38, 26, 44]"
+
+
+def test_an_except_box_without_its_image_fails(tmp_path):
+    drawing, manifest = cores()
+    manifest["matched"][0]["except"].remove(diagonal(DUMMY))
+    result = check(tmp_path, drawing, manifest)
+    assert reasons(result) == ("cores: the except box [18, -6, 52, 6] is not its own mirror image across y = x, "
+                               "and its image [-6, 18, 6, 52] is not listed")
+
+
+def test_an_except_box_one_unit_off_its_image_fails(tmp_path):
+    drawing, manifest = cores()
+    manifest["matched"][0]["except"][2] = moved(diagonal(DUMMY), 0.001)
+    result = check(tmp_path, drawing, manifest)
+    assert "the except box [18, -6, 52, 6] is not its own mirror image" in reasons(result)
+    assert "the except box [-5.999, 18, 6.001, 52] is not its own mirror image" in reasons(result)
+
+
+def test_a_region_that_is_not_its_own_image_fails(tmp_path):
+    drawing, manifest = cores()
+    manifest["matched"][0]["region"] = [-70.0, -70.0, 70.0, 70.001]
+    result = check(tmp_path, drawing, manifest)
+    assert reasons(result) == ("cores: the region [-70, -70, 70, 70.001] is not its own mirror image across "
+                               "y = x ([-70, -70, 70.001, 70])")
+
+
+@pytest.mark.parametrize("grow,passed", [(0.0, True), (0.001, False)])
+def test_an_except_box_over_the_limit_fails(tmp_path, grow, passed):
+    drawing, manifest = cores()
+    manifest["matched"][0]["except"][0] = [-17.0, -17.0, 17.0 + grow, 17.0 + grow]
+    result = check(tmp_path, drawing, manifest)
+    assert result.passed == passed, reasons(result)
+    if not passed:
+        assert reasons(result) == ("cores: the except box [-17, -17, 17.001, 17.001] covers 1156.07 um2, "
+                                   "over the 1156 um2 allowed")
+
+
+def test_a_layer_with_nothing_in_the_window_fails(tmp_path):
+    drawing, manifest = cores()
+    manifest["matched"][0]["layers"].append("Metal5")
+    result = check(tmp_path, drawing, manifest)
+    assert reasons(result) == "cores: no Metal5 is drawn inside the region outside the except boxes"
+
+
+@pytest.mark.parametrize("larger", ["M1", "M3"])
+def test_unequal_core_devices_fail_in_either_order(tmp_path, larger):
+    # the second gate of the larger device grows by one grid step
+    drawing, manifest = cores()
+    x0, y0, x1, y1 = CORE_GATE
+    grown = [x0, y0, x1 + GAP, y1]
+    drawing.add("GatPoly", grown if larger == "M1" else diagonal(grown))
+    result = check(tmp_path, drawing, manifest)
+    areas = ("0.81", "0.8") if larger == "M1" else ("0.8", "0.81")
+    assert f"cores: M3 is not the mirror image of M1 across y = x (M1 covers {areas[0]} um2 and M3 " \
+           f"{areas[1]} um2, they differ within [40, 22.7, 42, 22.705])" in reasons(result)
+    assert "cores: GatPoly is not its own mirror image across y = x" in reasons(result)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_a_missing_via_array_on_either_tank_connection_fails(tmp_path, side):
+    drawing, manifest = cores()
+    cuts = via_pair(12.5) if side == 0 else [diagonal(box) for box in via_pair(47.5)]
+    for box in cuts:
+        drawing.cut("TopVia2", box)
+    result = check(tmp_path, drawing, manifest)
+    counts = (2, 4) if side == 0 else (4, 2)
+    assert reasons(result) == f"route pair tank: TopVia2 {counts[0]} on T1 and {counts[1]} on T2"
+
+
+def test_a_tank_connection_without_its_dummy_underpass_fails(tmp_path):
+    drawing, manifest = cores(dummy=False)
+    result = check(tmp_path, drawing, manifest)
+    assert reasons(result) == "route pair tank: TopVia2 4 on T1 and 0 on T2"
+
+
+def test_a_dummy_underpass_listed_but_not_drawn_fails(tmp_path):
+    drawing, _ = cores(dummy=False)
+    _, manifest = cores()
+    result = check(tmp_path, drawing, manifest)
+    assert reasons(result) == ("route pair tank: route 2 (T2): the TopMetal1 box [20, -4, 50, 4] is not drawn\n"
+                               "route pair tank: TopVia2 4 on T1 and 0 on T2")
+
+
+@pytest.mark.parametrize("key", ["pairs", "layers", "region", "except", "reason", "largest_except_um2"])
+def test_a_diagonal_group_without_a_key_fails(tmp_path, capsys, key):
+    drawing, manifest = cores()
+    del manifest["matched"][0][key]
+    assert failure(tmp_path, capsys, drawing, manifest) == f"  matched group cores has no '{key}'"
+
+
+@pytest.mark.parametrize("key,value,message", [
+    ("region", [-70.0, -70.0, 70.0], "'region' is not a box of four numbers ([-70.0, -70.0, 70.0])"),
+    ("region", [-70.0, -70.0, 70.0, "70"], "'region' is not a number ('70')"),
+    ("region", [70.0, 70.0, -70.0, -70.0], "'region' has no area ([70.0, 70.0, -70.0, -70.0])"),
+    ("except", [[0.0, 0.0, 1.0]], "except box 0 is not a box of four numbers ([0.0, 0.0, 1.0])"),
+    ("except", CENTRE, "except box 0 is not a box of four numbers (-17.0)"),
+    ("layers", "Metal1", "'layers' is not a list"),
+    ("layers", [], "'layers' is empty"),
+    ("reason", " ", "'reason' is empty"),
+    ("largest_except_um2", "1156", "'largest_except_um2' is not a number ('1156')"),
+    ("largest_except_um2", 0.0, "'largest_except_um2' is not positive"),
+    ("pairs", [["M1", "M3", "M1"]], "pair ['M1', 'M3', 'M1'] does not name two devices"),
+])
+def test_a_garbled_diagonal_group_fails(tmp_path, capsys, key, value, message):
+    drawing, manifest = cores()
+    manifest["matched"][0][key] = value
+    assert failure(tmp_path, capsys, drawing, manifest) == f"  matched group cores: {message}"
+
+
+def test_a_diagonal_group_naming_an_unknown_layer_fails(tmp_path, capsys):
+    drawing, manifest = cores()
+    manifest["matched"][0]["layers"].append("Metal9")
+    assert failure(tmp_path, capsys, drawing, manifest) == \
+        "  matched group cores names layer Metal9, which is not in the layer table"
+
+
+def test_a_diagonal_group_naming_an_unknown_device_fails(tmp_path, capsys):
+    drawing, manifest = cores()
+    manifest["matched"][0]["pairs"] = [["M1", "M4"]]
+    assert failure(tmp_path, capsys, drawing, manifest) == \
+        "  matched group cores names device M4, which is not in 'devices'"
+
+
+def test_a_group_of_unknown_kind_fails(tmp_path, capsys):
+    drawing, manifest = cores()
+    manifest["matched"][0]["kind"] = "diagonal45"
+    assert failure(tmp_path, capsys, drawing, manifest) == "  matched group cores is of unknown kind diagonal45"
+
+
 # unreadable inputs
 
 def run_cli(folder, *cells, python=sys.executable):

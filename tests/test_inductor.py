@@ -179,3 +179,100 @@ def test_a_garbled_or_non_positive_target_is_refused(target):
 def test_a_non_positive_inductance_has_no_series_resistance(value):
     with pytest.raises(InductorError, match="inductance_nh"):
         inductor.series_resistance_ohm(value)
+
+
+# the inductor2 model of the tank halves
+
+HALF = (2, 8.0, 2.1, 97.05)
+
+MODEL_DECK = """* inductor2 model from LA to LB at 1 GHz
+.include model.spice
+XL LA LB 0 inductor2 {instance}
+Ia 0 LA dc 0 ac 1
+Vb LB 0 0
+.control
+ac lin 1 1e9 1e9
+let l_nh = imag(v(LA)) / (2 * pi * 1e9) * 1e9
+let r_ohm = real(v(LA))
+print l_nh r_ohm
+.endc
+.end
+"""
+
+
+def model_run(tmp_path, instance, model=None):
+    deck = tmp_path / "half.sp"
+    deck.write_text(MODEL_DECK.format(instance=instance))
+    output = spice.run(deck, tmp_path / "run", {"model.spice": model or inductor.spice_model2(*HALF)})
+    values = spice.figures(output, ["l_nh", "r_ohm"])
+    return values["l_nh"][0], values["r_ohm"][0]
+
+
+def test_the_half_model_takes_the_pins_of_the_kit_lvs_deck():
+    first = inductor.spice_model2(*HALF).splitlines()[0].split()
+    assert first[:5] == [".subckt", "inductor2", "LA", "LB", "B"]
+    assert first[5:] == ["w=8u", "s=2.1u", "d=97.05u", "nr_r=2", "lext=0", "rext=0"]
+
+
+def test_the_half_model_gives_the_current_sheet_inductance_in_ngspice(tmp_path):
+    inductance, resistance = model_run(tmp_path, "")
+    expected = inductor.inductance_nh(*HALF)
+    assert inductance == pytest.approx(expected, rel=1e-4)
+    assert resistance == pytest.approx(inductor.series_resistance_ohm(expected), rel=1e-4)
+
+
+def test_the_half_model_adds_the_connection_share_of_the_instance(tmp_path):
+    inductance, resistance = model_run(tmp_path, "lext=0.1689n rext=0.2475")
+    expected = inductor.inductance_nh(*HALF)
+    assert inductance == pytest.approx(expected + 0.1689, rel=1e-4)
+    assert resistance == pytest.approx(expected + 0.2475, rel=1e-4)
+
+
+def test_the_half_model_follows_the_geometry_given_on_the_instance(tmp_path):
+    inductance, _ = model_run(tmp_path, "w=8u s=2.1u d=150u nr_r=2")
+    assert inductance == pytest.approx(inductor.inductance_nh(2, 8.0, 2.1, 150.0), rel=1e-4)
+
+
+COUPLED_DECK = """* two inductor2 instances in series, their coils coupled by their flattened names
+.include model.spice
+.subckt pair A B C
+XL1N A T C inductor2
+XL1S T B C inductor2
+.ends pair
+Xdut LA 0 0 pair
+K1 L.xdut.xl1n.{coil} L.xdut.xl1s.{coil} {k}
+Ia 0 LA dc 0 ac 1
+.control
+ac lin 1 1e9 1e9
+let l_nh = imag(v(LA)) / (2 * pi * 1e9) * 1e9
+print l_nh
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("k", [0.01, -0.01])
+def test_a_k_element_couples_the_coils_of_two_halves_by_their_flattened_names(tmp_path, k):
+    deck = tmp_path / "pair.sp"
+    deck.write_text(COUPLED_DECK.format(coil=inductor.COIL, k=k))
+    output = spice.run(deck, tmp_path / "run", {"model.spice": inductor.spice_model2(*HALF)})
+    half = inductor.inductance_nh(*HALF)
+    assert spice.figures(output, ["l_nh"])["l_nh"][0] == pytest.approx(2 * half * (1 + k), rel=1e-4)
+
+
+def test_a_k_element_that_names_no_coil_fails(tmp_path):
+    deck = tmp_path / "pair.sp"
+    deck.write_text(COUPLED_DECK.format(coil="Lnone", k=0.01))
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path / "run", {"model.spice": inductor.spice_model2(*HALF)})
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((2, 8.0, 2.1, 10.0), "under the PCell's"),
+    ((2, 1.99, 2.1, 100.0), "width_um = 1.99 is under"),
+    ((0, 8.0, 2.1, 100.0), "turns = 0"),
+    ((2, 8.0, 2.1, None), "inner_um = None is not a number"),
+])
+def test_the_half_model_refuses_a_geometry_the_pcell_would_not_draw(arguments, message):
+    with pytest.raises(InductorError, match=message):
+        inductor.spice_model2(*arguments)

@@ -377,7 +377,7 @@ def test_a_variant_schematic_goes_into_every_run_as_qvco_spice(tmp_path, monkeyp
     assert sorted(decks) == ["tt_vtune_0.13_start_-45", "tt_vtune_0.30_start_-45"]
     deck, files, timeout_s = decks["tt_vtune_0.30_start_-45"]
     assert files["qvco.spice"] == "* variant\n"
-    assert set(files) == {"corner.spice", "inductor3.spice", "qvco.spice"}
+    assert set(files) == {"corner.spice", "inductor2.spice", "qvco.spice", "coupling.spice"}
     assert ".param qlead=-45\n" in deck and ".param vtune=0.3\n" in deck and ".param stop=4e-08\n" in deck
     assert timeout_s == pytest.approx(lock.TIMEOUT_S_PER_NS * 40)
     assert lock.run("tt", 0.3, -45.0, 10e-9, tmp_path / "short", files).state == "settled"

@@ -1,21 +1,30 @@
 import json
+import re
 
 import pytest
 
 from conftest import ROOT
-from routedtank import inductor, params, sizing
+from routedtank import inductor, params, sizing, tran
 from routedtank.blocks import qvco
 from routedtank.characterise import spice
 
 SIZED = params.load(ROOT / "params" / "qvco.toml")
-KIT_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "rppd", "inductor3"}
+KIT_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "rppd", "inductor2"}
 
-# the coupling table of the plan: well, the switch whose well it is, the output of the varactor on it
+# each side of each core: its output, its own X node and that of the other side
+SIDES = {
+    "P1": ("IP", "X1P", "X1N"),
+    "N1": ("IN", "X1N", "X1P"),
+    "P2": ("QP", "X2P", "X2N"),
+    "N2": ("QN", "X2N", "X2P"),
+}
+
+# the coupling table of the plan: well, the side whose switch sits in it, the output of the varactors on it
 COUPLING = {
-    "A": ("SW1", "XA", "QN"),
-    "B": ("SW1", "XB", "QP"),
-    "C": ("SW2", "XA", "IP"),
-    "D": ("SW2", "XB", "IN"),
+    "A": ("P1", "QN"),
+    "B": ("N1", "QP"),
+    "C": ("P2", "IP"),
+    "D": ("N2", "IN"),
 }
 
 
@@ -50,6 +59,23 @@ def instance(netlist, name):
     return next(words for words in netlist["qvco"]["lines"] if words[0] == f"X{name}")
 
 
+def named(netlist, pattern):
+    """Instance lines of qvco whose name without its X matches pattern in full, keyed by that name."""
+    return {words[0][1:]: words for words in netlist["qvco"]["lines"] if re.fullmatch(pattern, words[0][1:])}
+
+
+def mos(netlist):
+    """Drain, gate, source and bulk of every kit MOS of qvco, keyed by its name without the X."""
+    return {words[0][1:]: words[1:5] for words in netlist["qvco"]["lines"]
+            if len(words) > 5 and words[5] in ("sg13_lv_pmos", "sg13_lv_nmos")}
+
+
+def tails(netlist, core):
+    rows = named(netlist, rf"MT{core}_\d+")
+    assert rows, f"core {core} has no tail"
+    return rows
+
+
 def test_ports_come_in_the_stated_order(netlist):
     assert netlist["qvco"]["ports"] == ["VDD", "VSS", "EN", "IBIAS", "VTUNE", "IP", "IN", "QP", "QN"]
 
@@ -70,45 +96,119 @@ def test_no_own_subcircuit_takes_a_multiplier(netlist):
 
 @pytest.mark.parametrize("well", COUPLING)
 def test_each_coupling_well_joins_one_switch_well_with_the_varactor_of_the_other_core(netlist, well):
-    switch, port, output = COUPLING[well]
-    cells = {"SW1": "switch_pair", "SW2": "switch_pair", "VAR1": "varactor_pair", "VAR2": "varactor_pair"}
-    wired = {}
-    for name, cell in cells.items():
-        words = instance(netlist, name)
-        wired[name] = dict(zip(netlist[cell]["ports"], words[1:-1]))
-    assert wired[switch][port.removeprefix("X")] == well
-    varactor = next(name for name in ("VAR1", "VAR2") if output in wired[name].values())
-    side = "C" if wired[varactor]["IP"] == output else "D"
-    assert wired[varactor][side] == well
-    # the other core's varactor
-    assert (switch == "SW1") == (varactor == "VAR2")
+    side, output = COUPLING[well]
+    _, x, other = SIDES[side]
+    devices = mos(netlist)
+    in_well = {name for name, nodes in devices.items() if nodes[3] == well}
+    switches = {name for name in in_well if re.fullmatch(r"[PN][12]_sw\d+", name)}
+    assert switches == {f"{side}_sw0", f"{side}_sw1"}
+    for name in switches:
+        assert devices[name] == [x, other, "VDD", well], name
+
+    # every varactor on the output is in the well, and nothing else but the switch halves
+    varactors = {name for name, nodes in devices.items() if re.fullmatch(r"[PN][12]_var\d+", name)
+                 and nodes[1] == output}
+    assert len(varactors) == SIZED["varactor"]["instances"]
+    assert in_well == switches | varactors
+    for name in varactors:
+        assert SIDES[name.split("_")[0]][0] == output
+    # the other core's varactors
+    assert {name[1] for name in varactors} == {"2" if side[1] == "1" else "1"}
 
 
 def test_core_one_drives_i_and_core_two_drives_q(netlist):
-    # inductor3 takes LA, the centre tap LC, LB and the substrate, in the kit's order
-    assert instance(netlist, "L1")[1:5] == ["IP", "T1", "IN", "VSS"]
-    assert instance(netlist, "L2")[1:5] == ["QP", "T2", "QN", "VSS"]
-    assert instance(netlist, "SW1")[3:5] == ["X1P", "X1N"]
-    assert instance(netlist, "SW2")[3:5] == ["X2P", "X2N"]
+    for side, (_, x, other) in SIDES.items():
+        halves = named(netlist, rf"{side}_sw\d+")
+        assert sorted(halves) == [f"{side}_sw0", f"{side}_sw1"]
+        for words in halves.values():
+            assert words[1:4] == [x, other, "VDD"], words[0]
+
+
+# the figure-eight tank: two inductor2 halves per core, LA, LB and the substrate in the kit's order
+
+TANK = {
+    "L1N": ["IP", "T1", "VSS"],
+    "L1S": ["T1", "IN", "VSS"],
+    "L2E": ["QP", "T2", "VSS"],
+    "L2W": ["T2", "QN", "VSS"],
+}
+
+
+@pytest.mark.parametrize("name", TANK)
+def test_each_core_runs_through_its_two_halves_and_the_centre_tap(netlist, name):
+    words = instance(netlist, name)
+    assert words[1:4] == TANK[name] and words[4] == "inductor2"
+
+
+def test_the_tank_holds_only_the_four_halves(netlist):
+    inductors = [words[0] for words in netlist["qvco"]["lines"] if words[0].upper().startswith("XL")]
+    assert sorted(inductors) == sorted(f"X{name}" for name in TANK)
+
+
+def test_the_halves_take_the_sized_geometry_and_the_connection_share(netlist):
+    halves, share = SIZED["halves"], SIZED["floorplan"]
+    for name in TANK:
+        values = parameters(instance(netlist, name))
+        assert values == {"w": "8u", "s": "2.1u", "d": f"{halves['inner_um']:g}u", "nr_r": "2",
+                          "lext": f"{share['lext_nh']:g}n", "rext": f"{share['rext_ohm']:g}"}
+
+
+def test_the_bench_couples_the_halves_that_the_schematic_holds(built):
+    assert sorted(f"X{name}" for name in TANK) == sorted(name.upper() for pair in tran.HALVES.values()
+                                                           for name in pair)
+    assert tran.uncoupled(built / "schematic" / "qvco.spice") == []
+
+
+def test_each_core_gives_the_sized_inductance_in_ngspice(tmp_path, built):
+    # the four halves as the schematic writes them, driven from IP with IN on ground and the tap open
+    halves = [" ".join(instance(subcircuits((built / "schematic" / "qvco.spice").read_text()), name))
+              for name in ("L1N", "L1S")]
+    deck = tmp_path / "core.sp"
+    deck.write_text("* one core's tank from IP to IN\n"
+                    ".include model.spice\n"
+                    + "\n".join(halves) + "\n"
+                    "Vn IN 0 0\n"
+                    "Vs VSS 0 0\n"
+                    "Ip 0 IP dc 0 ac 1\n"
+                    ".control\nac lin 1 1e9 1e9\n"
+                    "let l_nh = imag(v(IP)) / (2 * pi * 1e9) * 1e9\n"
+                    "let r_ohm = real(v(IP))\n"
+                    "print l_nh r_ohm\n.endc\n.end\n")
+    model = (built / "models" / "inductor2.spice").read_text()
+    figures = spice.figures(spice.run(deck, tmp_path / "run", {"model.spice": model}), ["l_nh", "r_ohm"])
+    halves_in = SIZED["halves"]
+    half = inductor.inductance_nh(halves_in["turns"], halves_in["width_um"], halves_in["spacing_um"],
+                                  halves_in["inner_um"])
+    share = SIZED["floorplan"]
+    # the coupling between the halves, 0.1 pH, comes from the bench's K lines, not from the schematic
+    assert figures["l_nh"][0] == pytest.approx(2 * half + 2 * share["lext_nh"], rel=1e-5)
+    assert figures["l_nh"][0] == pytest.approx(2.0, abs=2e-3)
+    assert figures["r_ohm"][0] == pytest.approx(2 * half + 2 * share["rext_ohm"], rel=1e-5)
 
 
 def test_colpitts_divider_runs_from_the_output_to_x_and_from_x_to_ground(netlist):
-    for core, outputs, xs in ((1, ("IP", "IN"), ("X1P", "X1N")), (2, ("QP", "QN"), ("X2P", "X2N"))):
-        for suffix, output, x in zip("PN", outputs, xs):
-            assert instance(netlist, f"C1{suffix}{core}")[1:3] == [output, x]
-            assert instance(netlist, f"C2{suffix}{core}")[1:3] == [x, "VSS"]
+    for side, (output, x, _) in SIDES.items():
+        assert instance(netlist, f"{side}_C1")[1:3] == [output, x]
+        assert instance(netlist, f"{side}_C2")[1:3] == [x, "VSS"]
 
 
 def test_common_gate_devices_sit_in_wells_tied_to_their_sources(netlist):
-    for name in ("M1_0", "M2_1", "M3_0", "M4_1"):
-        drain, gate, source, bulk = instance(netlist, name)[1:5]
-        assert source == bulk and gate in ("VB1", "VB2")
+    for side, (output, x, _) in SIDES.items():
+        halves = named(netlist, rf"{side}_cg\d+")
+        assert sorted(halves) == [f"{side}_cg0", f"{side}_cg1"]
+        for words in halves.values():
+            assert words[1:5] == [output, f"VB{side[1]}", x, x], words[0]
 
 
 def test_enable_switch_sits_between_the_centre_tap_and_the_tail_source(netlist):
     for core in (1, 2):
         assert instance(netlist, f"MEN{core}")[1:5] == [f"T{core}", "ENB", f"S{core}", "VSS"]
-        assert instance(netlist, f"MT{core}")[1:5] == [f"S{core}", "NB", "VSS", "VSS"]
+        rows = tails(netlist, core)
+        for words in rows.values():
+            assert words[1:5] == [f"S{core}", "NB", "VSS", "VSS"], words[0]
+        # the whole tail hangs below the switch
+        on_source = {name for name, nodes in mos(netlist).items() if f"S{core}" in nodes}
+        assert on_source == {f"MEN{core}", *rows}
 
 
 def test_tail_mirror_ratio_gives_the_sized_current(manifest):
@@ -119,8 +219,11 @@ def test_tail_mirror_ratio_gives_the_sized_current(manifest):
 def test_tail_fingers_are_those_of_the_supply_budget(netlist, manifest):
     fingers = sizing.tail_from_budget(params.load(ROOT / "params" / "qvco.toml", sized=False))["fingers"]
     assert manifest["bias"]["tail_fingers"] == fingers
+    finger_w = SIZED["mirror"]["finger_w"]
     for core in (1, 2):
-        assert parameters(instance(netlist, f"MT{core}"))["ng"] == str(fingers)
+        rows = [parameters(words) for words in tails(netlist, core).values()]
+        assert sum(int(row["ng"]) for row in rows) == fingers
+        assert sum(float(row["w"].rstrip("u")) for row in rows) == pytest.approx(fingers * finger_w)
 
 
 def parameters(words):
@@ -150,9 +253,10 @@ def test_mirror_devices_sit_on_their_nets(netlist, name):
 
 
 def test_the_gate_line_reaches_the_tails_the_sinks_the_reference_and_the_follower(netlist):
+    rows = [name for core in (1, 2) for name in tails(netlist, core)]
     on_line = {words[0][1:] for words in netlist["qvco"]["lines"] if "NB" in words[1:5]}
-    assert on_line == {"MT1", "MT2", "MS1", "MS2", "MREF", "MF", "MSF"}
-    for name in ("MT1", "MT2", "MS1", "MS2", "MREF", "MSF"):
+    assert on_line == {*rows, "MS1", "MS2", "MREF", "MF", "MSF"}
+    for name in (*rows, "MS1", "MS2", "MREF", "MSF"):
         assert instance(netlist, name)[2] == "NB", name
     # IBIAS feeds only the follower's gate, the reference resistor and its capacitor
     on_input = {words[0][1:] for words in netlist["qvco"]["lines"] if "IBIAS" in words[1:5]}
@@ -240,10 +344,20 @@ def test_level_shift_resistor_gives_the_sized_shift(netlist, manifest):
 
 def test_manifest_lists_the_switches_and_varactors_on_the_block_nets(manifest):
     gates = {entry["device"]: entry for entry in manifest["gates"]}
-    assert gates["SW1.A_left"]["gate"] == "x1n"
-    assert set(gates["SW1.A_left"]["others"]) == {"x1p", "vdd", "a"}
-    assert gates["VAR2.d_var0"]["gate"] == "qn"
-    assert set(gates["VAR2.d_var0"]["others"]) == {"vtune", "a"}
+    assert gates["P1_sw0"]["gate"] == "x1n"
+    assert set(gates["P1_sw0"]["others"]) == {"x1p", "vdd", "a"}
+    assert gates["N2_var0"]["gate"] == "qn"
+    assert set(gates["N2_var0"]["others"]) == {"vtune", "a"}
+    # every switch half and varactor, from the coupling table
+    for well, (side, output) in COUPLING.items():
+        _, x, other = SIDES[side]
+        for k in (0, 1):
+            entry = gates[f"{side}_sw{k}"]
+            assert entry["gate"] == other.lower() and set(entry["others"]) == {x.lower(), "vdd", well.lower()}
+        varactor_side = next(name for name, nets in SIDES.items() if nets[0] == output)
+        for k in range(SIZED["varactor"]["instances"]):
+            entry = gates[f"{varactor_side}_var{k}"]
+            assert entry["gate"] == output.lower() and set(entry["others"]) == {"vtune", well.lower()}
 
 
 def test_spiral_model_gives_the_current_sheet_inductance_in_ngspice(tmp_path):

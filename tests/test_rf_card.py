@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from conftest import ROOT
@@ -45,8 +47,13 @@ def test_the_mirror_and_its_follower_stay_on_the_default_card(built):
     assert not {"NB", "DREF", "IBIAS"} & set(qvco.QVCO_RF_NETS)
     devices = netlist.kit_mos((built / "schematic" / "qvco.spice").read_text())
     cards = {device.name: device.params.get("rfmode", "0") for device in devices}
-    assert {name: cards[name] for name in ("MF", "MSF", "MREF", "MT1", "MT2", "MS1", "MS2")} == {
-        "MF": "0", "MSF": "0", "MREF": "0", "MT1": "0", "MT2": "0", "MS1": "1", "MS2": "1"}
+    assert {name: cards[name] for name in ("MF", "MSF", "MREF", "MS1", "MS2")} == {
+        "MF": "0", "MSF": "0", "MREF": "0", "MS1": "1", "MS2": "1"}
+    # each tail is drawn in rows, every one of them an instance of its own
+    for core in (1, 2):
+        rows = {name: card for name, card in cards.items() if re.fullmatch(rf"MT{core}_\d+", name)}
+        assert rows, f"core {core} has no tail"
+        assert set(rows.values()) == {"0"}, rows
 
 
 @pytest.mark.parametrize("cell,device,edit", [

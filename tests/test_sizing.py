@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import ROOT
-from routedtank import params, sizing, tank
+from routedtank import inductor, mutual, params, sizing, tank
 from routedtank.characterise import core, corners, tank_ac
 
 GOOD = ROOT / "params" / "qvco.toml"
@@ -138,6 +138,159 @@ def test_one_varactor_instance_and_a_slow_lock_break_the_budget(sized):
     budgets = sizing.budget(sized.result.design, sized.result.runs["tt"], sized.spread, points, 30, 1,
                             varactor_instances=1)
     assert all(not check.passed for check in sizing.quadrature(budgets, 1.5))
+
+
+# step 1: the inductor2 halves of the figure-eight tank
+
+HALVES_INPUTS = {"halves": {"turns": 2, "width_um": 8.0, "spacing_um": 2.1}, "floorplan": {"gap_um": 180.0}}
+
+
+@pytest.fixture(scope="module")
+def halves():
+    return sizing.halves(sizing.inputs(GOOD))
+
+
+def halves_inputs(**floorplan):
+    return {"halves": dict(HALVES_INPUTS["halves"]), "floorplan": dict(HALVES_INPUTS["floorplan"], **floorplan)}
+
+
+def test_the_halves_give_2_nh_from_ip_to_in(halves):
+    # d is on the PCell's 0.01 um grid, where 0.01 um moves L(IP to IN) by about 0.2 pH
+    assert halves["inner_um"] == pytest.approx(97.05)
+    assert halves["series_nh"] == pytest.approx(2.0, abs=2e-4)
+    terms = 2 * halves["half_nh"] + 2 * halves["within_nh"] + halves["connection_nh"]
+    assert halves["series_nh"] == pytest.approx(terms, rel=1e-12)
+
+
+def test_the_halves_terms_by_hand(halves):
+    # L(half) of the current-sheet octagon at the sized d, and a TopMetal2 bar of 360 um, 8 um by 3 um
+    assert halves["half_nh"] == pytest.approx(inductor.inductance_nh(2, 8.0, 2.1, 97.05), rel=1e-12)
+    length, girth = 360.0, 11.0
+    bar = 0.2 * length * 1e-3 * (math.log(2 * length / girth) + 0.50049 + girth / (3 * length))
+    assert halves["connection_nh"] == pytest.approx(bar, rel=1e-9)
+    # 360 um over 8 um is 45 squares at 11 mOhm, half of it on each half
+    assert halves["lext_nh"] == pytest.approx(bar / 2, abs=1e-6)
+    assert halves["rext_ohm"] == pytest.approx(0.2475)
+    assert halves["k_halves"] == pytest.approx(halves["within_nh"] / halves["half_nh"])
+    assert halves["k_cores"] == pytest.approx(halves["between_nh"] / 4 / halves["half_nh"])
+
+
+def test_the_halves_are_those_of_the_committed_sizes(halves):
+    committed = params.read(ROOT / "params" / "qvco_sizes.toml")
+    assert committed["halves"] == {"inner_um": halves["inner_um"]}
+    assert committed["floorplan"] == {key: halves[key] for key in ("lext_nh", "rext_ohm", "k_halves", "k_cores")}
+
+
+def test_the_committed_sizes_name_the_run_of_the_coupling():
+    text = (ROOT / "params" / "qvco_sizes.toml").read_text()
+    above = text[:text.index("[floorplan]")].splitlines()[-3:]
+    assert all(line.startswith("# ") for line in above)
+    assert "make sizing" in above[0] and "routedtank.mutual.floorplan_coupling" in above[1]
+
+
+@pytest.mark.parametrize("gap, smaller", [(170.0, False), (190.0, True)])
+def test_a_longer_connection_leaves_smaller_halves(halves, gap, smaller):
+    other = sizing.halves(halves_inputs(gap_um=gap))
+    assert (other["inner_um"] < halves["inner_um"]) == smaller
+    assert other["series_nh"] == pytest.approx(2.0, abs=2e-4)
+
+
+def series_at(inner):
+    found = mutual.floorplan_coupling(dict(HALVES_INPUTS["halves"], inner_um=inner), 180.0)
+    return 2 * found["half_nh"] + 2 * found["within_nh"] + found["connection_nh"]
+
+
+@pytest.mark.parametrize("scale, reached", [(1.0005, False), (0.9995, True)])
+def test_a_target_that_needs_d_just_past_the_largest_fails(scale, reached):
+    # the PCell itself draws any d above its minimum; the search stops at inductor.LARGEST_INNER_UM
+    target = series_at(inductor.LARGEST_INNER_UM) * scale
+    if reached:
+        found = sizing.halves(HALVES_INPUTS, target)
+        assert inductor.LARGEST_INNER_UM - 1.0 < found["inner_um"] <= inductor.LARGEST_INNER_UM
+    else:
+        with pytest.raises(sizing.SizingError, match="out of reach"):
+            sizing.halves(HALVES_INPUTS, target)
+
+
+@pytest.mark.parametrize("scale, reached", [(0.9995, False), (1.0005, True)])
+def test_a_target_that_needs_d_just_under_the_pcell_minimum_fails(scale, reached):
+    smallest = inductor.minimum_inner_um(2, 8.0, 2.1)
+    target = series_at(smallest) * scale
+    if reached:
+        found = sizing.halves(HALVES_INPUTS, target)
+        assert smallest <= found["inner_um"] < smallest + 1.0
+    else:
+        with pytest.raises(sizing.SizingError, match="out of reach"):
+            sizing.halves(HALVES_INPUTS, target)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"floorplan": {"gap_um": 180.0}}, r"table \[halves\] is missing"),
+    ({"halves": {"turns": 2, "width_um": 8.0}, "floorplan": {"gap_um": 180.0}}, "spacing_um is missing"),
+    ({"halves": {"turns": 2, "width_um": "8", "spacing_um": 2.1}, "floorplan": {"gap_um": 180.0}}, "not a number"),
+    ({"halves": {"turns": True, "width_um": 8.0, "spacing_um": 2.1}, "floorplan": {"gap_um": 180.0}}, "not a number"),
+    ({"halves": [2, 8.0, 2.1], "floorplan": {"gap_um": 180.0}}, r"table \[halves\] is missing"),
+    ({"halves": {"turns": 2, "width_um": 8.0, "spacing_um": 2.1}}, r"table \[floorplan\] is missing"),
+])
+def test_a_missing_or_garbled_halves_table_fails_the_step(values, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.halves(values)
+
+
+@pytest.mark.parametrize("values, error", [
+    ({"halves": {"turns": 3, "width_um": 8.0, "spacing_um": 2.1}, "floorplan": {"gap_um": 180.0}}, "turns = 3"),
+    ({"halves": {"turns": 2, "width_um": 8.0, "spacing_um": 2.1}, "floorplan": {"gap_um": 40.0}}, "gap_um = 40"),
+    ({"halves": {"turns": 2, "width_um": 1.5, "spacing_um": 2.1}, "floorplan": {"gap_um": 180.0}}, "width_um = 1.5"),
+])
+def test_halves_that_the_floorplan_cannot_hold_fail(values, error):
+    with pytest.raises(inductor.InductorError, match=error):
+        sizing.halves(values)
+
+
+def written_inputs(tmp_path, old, new):
+    text = GOOD.read_text()
+    assert old in text
+    path = tmp_path / "qvco.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+HALVES_TABLE = "[halves]\nturns = 2\nwidth_um = 8.0\nspacing_um = 2.1\n"
+
+
+@pytest.mark.parametrize("table, reason", [
+    ("", r"table \[halves\] is missing"),
+    ("[halves]\nturns = 2\nwidth_um = 8.0\n", "spacing_um is missing"),
+    ('[halves]\nturns = 2\nwidth_um = "8 um"\nspacing_um = 2.1\n', "must be a number"),
+    ("[halves]\nturns = 2\nwidth_um = 8 um\nspacing_um = 2.1\n", "not valid TOML"),
+    ("[halves]\nturns = 2.0\nwidth_um = 8.0\nspacing_um = 2.1\n", "whole number"),
+    ("[halves]\nturns = 3\nwidth_um = 8.0\nspacing_um = 2.1\n", "outside"),
+    ("[halves]\nturns = 2\nwidth_um = 8.0\nspacing_um = 2.09\n", "outside"),
+    ("[halves]\nturns = 2\nwidth_um = 8.0\nspacing_um = 2.1\ninner_um = 97.05\n", "unknown keys"),
+])
+def test_a_garbled_halves_table_fails_the_sizing(tmp_path, table, reason):
+    path = written_inputs(tmp_path, HALVES_TABLE, table)
+    with pytest.raises(params.ParameterError, match=reason):
+        sizing.inputs(path)
+    result = subprocess.run([sys.executable, "-m", "routedtank.sizing", "--params", str(path),
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and result.stderr.startswith("error:")
+
+
+@pytest.mark.parametrize("gap, passed", [(50.0, True), (49.9, False), (1000.0, True), (1000.1, False)])
+def test_the_gap_loads_only_within_its_limits(tmp_path, gap, passed):
+    path = written_inputs(tmp_path, "gap_um = 180.0\n", f"gap_um = {gap}\n")
+    if passed:
+        assert sizing.inputs(path)["floorplan"]["gap_um"] == gap
+    else:
+        with pytest.raises(params.ParameterError, match="outside"):
+            sizing.inputs(path)
+
+
+def test_the_sizes_file_puts_its_notes_above_their_table():
+    text = sizing.toml_text({"halves": {"inner_um": 97.05}, "floorplan": {"k_cores": 1e-4}},
+                            {"floorplan": ["from a run"]})
+    assert "\n\n[halves]\ninner_um = 97.05\n\n# from a run\n[floorplan]\nk_cores = 0.0001\n" in text
 
 
 # the tail from the supply budget and the wells' second resistor

@@ -1,10 +1,12 @@
 import json
 import os
+import tomllib
 
 import numpy as np
 import pytest
 
-from routedtank import measure, tran
+from routedtank import inductor, measure, tran
+from routedtank.characterise import spice
 from routedtank.characterise.spice import SpiceError
 from conftest import ROOT
 from test_measure import CYCLES, FREQUENCY, PERIOD, grid, record, settle
@@ -311,4 +313,141 @@ def test_the_command_fails_before_ngspice_when_a_probed_net_is_missing(tmp_path,
     environment = SETTINGS | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist)}
     assert tran.main(["--manifest", str(ROOT / "build" / "manifest" / "qvco.json")], environment=environment) == 1
     assert "qvco has no net" in capsys.readouterr().err
+    assert not (tmp_path / tran.DECK).exists()
+
+
+# coupling of the tank coils
+
+SIZES_TEXT = (ROOT / "params" / "qvco_sizes.toml").read_text()
+COMMITTED = tomllib.loads(SIZES_TEXT)["floorplan"]
+
+
+def k_lines(lines):
+    return {words[0]: words[1:] for words in (line.split() for line in lines) if words and words[0][0] in "Kk"}
+
+
+def test_the_coupling_joins_the_halves_of_each_core_and_every_pair_across_the_cores():
+    found = k_lines(tran.coupling())
+    halves, cores = str(COMMITTED["k_halves"]), str(COMMITTED["k_cores"])
+    assert found == {
+        "Khalves1": ["L.xdut.xl1n.Lcoil", "L.xdut.xl1s.Lcoil", halves],
+        "Khalves2": ["L.xdut.xl2e.Lcoil", "L.xdut.xl2w.Lcoil", halves],
+        "Kcores_l1n_l2e": ["L.xdut.xl1n.Lcoil", "L.xdut.xl2e.Lcoil", cores],
+        "Kcores_l1n_l2w": ["L.xdut.xl1n.Lcoil", "L.xdut.xl2w.Lcoil", cores],
+        "Kcores_l1s_l2e": ["L.xdut.xl1s.Lcoil", "L.xdut.xl2e.Lcoil", cores],
+        "Kcores_l1s_l2w": ["L.xdut.xl1s.Lcoil", "L.xdut.xl2w.Lcoil", cores],
+    }
+
+
+def test_the_coupling_names_its_source():
+    assert tran.coupling()[0] == "* coupling of the tank coils, from [floorplan] of qvco_sizes.toml (make sizing)"
+
+
+def test_the_run_deck_holds_the_coupling_before_its_end():
+    text = tran.deck_text("/run/header.spice", "/run/cells.spice", coupling=tran.coupling()).splitlines()
+    assert text[-1] == ".end"
+    assert text[-7:-1] == tran.coupling()[1:]
+
+
+def test_the_tune_bench_holds_the_same_coupling():
+    lines = (ROOT / "benches" / "tune.sp").read_text().splitlines()
+    assert k_lines(lines) == k_lines(tran.coupling())
+
+
+def sizes_with(tmp_path, old, new):
+    assert old in SIZES_TEXT
+    path = tmp_path / "qvco_sizes.toml"
+    path.write_text(SIZES_TEXT.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("key", tran.COUPLINGS)
+def test_a_missing_factor_fails(tmp_path, key):
+    line = f"{key} = {COMMITTED[key]!r}\n"
+    with pytest.raises(SpiceError, match=f"{key} is missing"):
+        tran.coupling(sizes_with(tmp_path, line, ""))
+
+
+@pytest.mark.parametrize("value, passed", [
+    ("1.0", True), ("-1.0", True), ("1.0001", False), ("-1.0001", False), ('"1e-4"', False), ("true", False),
+    ("nan", False), ("inf", False),
+])
+def test_a_factor_is_read_only_as_a_number_from_minus_1_to_1(tmp_path, value, passed):
+    line = f"k_cores = {COMMITTED['k_cores']!r}\n"
+    path = sizes_with(tmp_path, line, f"k_cores = {value}\n")
+    if passed:
+        assert k_lines(tran.coupling(path))["Kcores_l1n_l2e"][-1] == repr(float(value))
+    else:
+        with pytest.raises(SpiceError, match="is not a coupling factor"):
+            tran.coupling(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[floorplan]", "[elsewhere]", r"no table \[floorplan\]"),
+    ("[floorplan]", "[floorplan", "cannot be read"),
+])
+def test_sizes_without_a_readable_floorplan_table_fail(tmp_path, old, new, message):
+    with pytest.raises(SpiceError, match=message):
+        tran.coupling(sizes_with(tmp_path, old, new))
+
+
+def test_missing_sizes_fail(tmp_path):
+    with pytest.raises(SpiceError, match="cannot be read"):
+        tran.coupling(tmp_path / "none.toml")
+
+
+COUPLED = """* the four halves of the tank, coupled as the run deck couples them
+.include model.spice
+.subckt tanks IP IN QP QN T1 T2 VSS
+XL1N IP T1 VSS inductor2
+XL1S T1 IN VSS inductor2
+XL2E QP T2 VSS inductor2
+XL2W T2 QN VSS inductor2
+.ends tanks
+Xdut IP 0 QP 0 T1 T2 0 tanks
+Ip 0 IP dc 0 ac 1
+Rq QP 0 1e12
+{coupling}
+.control
+ac lin 1 1e9 1e9
+let l_nh = imag(v(IP)) / (2 * pi * 1e9) * 1e9
+let m_nh = imag(v(QP)) / (2 * pi * 1e9) * 1e9
+print l_nh m_nh
+.endc
+.end
+"""
+
+
+def test_the_coupling_reaches_the_coils_in_ngspice(tmp_path):
+    # 1 % and 0.1 % in place of the committed factors, so that both show in a 1 GHz run
+    path = sizes_with(tmp_path, f"k_halves = {COMMITTED['k_halves']!r}\n", "k_halves = 0.01\n")
+    path.write_text(path.read_text().replace(f"k_cores = {COMMITTED['k_cores']!r}\n", "k_cores = 0.001\n"))
+    deck = tmp_path / "tanks.sp"
+    deck.write_text(COUPLED.format(coupling="\n".join(tran.coupling(path))))
+    geometry = (2, 8.0, 2.1, 97.05)
+    output = spice.run(deck, tmp_path / "run", {"model.spice": inductor.spice_model2(*geometry)})
+    found = spice.figures(output, ["l_nh", "m_nh"])
+    half = inductor.inductance_nh(*geometry)
+    # IP to IN is both coils of core 1 with M between them; QP sees M of both its coils to both of them
+    assert found["l_nh"][0] == pytest.approx(2 * half * 1.01, rel=1e-5)
+    assert found["m_nh"][0] == pytest.approx(4 * 0.001 * half, rel=1e-4)
+
+
+# the halves that the bench couples
+
+def test_a_half_missing_from_the_netlist_is_named(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt qvco IP IN QP QN VSS\nXL1N IP T1 VSS inductor2 w=8u s=2.1u\n+ d=97.05u nr_r=2\n"
+                       "XL1S T1 IN VSS inductor2 w=8u\nXL2E QP T2 VSS inductor3 w=8u\nXL2W T2 QN T2 VSS inductor2\n"
+                       ".ends qvco\n")
+    assert tran.uncoupled(netlist) == ["xl2e", "xl2w"]
+
+
+def test_the_command_fails_before_ngspice_when_a_half_is_missing(tmp_path, capsys):
+    schematic = (ROOT / "build" / "schematic" / "qvco.spice").read_text()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(schematic.replace("XL2W ", "XL2X "))
+    environment = SETTINGS | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist)}
+    assert tran.main(["--manifest", str(ROOT / "build" / "manifest" / "qvco.json")], environment=environment) == 1
+    assert "qvco has no inductor2 xl2w" in capsys.readouterr().err
     assert not (tmp_path / tran.DECK).exists()

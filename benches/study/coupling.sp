@@ -1,7 +1,8 @@
 * coupling: QVCO in steady oscillation at one VTUNE, with the sources of M1 to M4 and the coupling wells written out
 .include corner.spice
-.include inductor3.spice
+.include inductor2.spice
 .include qvco.spice
+.include coupling.spice
 
 * vtune comes with the corner in corner.spice
 .param cload=50f

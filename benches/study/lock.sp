@@ -1,7 +1,8 @@
 * lock: QVCO phase lock from a set start phase of Q against I, kicks into both tanks 1 ns after EN
 .include corner.spice
-.include inductor3.spice
+.include inductor2.spice
 .include qvco.spice
+.include coupling.spice
 
 .param vtune=0.6
 .param stop=150n

@@ -296,24 +296,88 @@ def bias_sizes(params):
     }
 
 
-def core_devices(subckt, params, core, sizes):
-    """M1 and M2 with C1, C2, the spiral, the tail, the enable switch and the VB network of one core."""
-    number = core["core"]
-    gate = params["common_gate"]
-    each = gate["w"] / gate["instances"]
-    fingers = round(each / params["switch"]["finger_w"])
-    for side, (output, x) in enumerate(zip(core["outputs"], core["x"])):
-        name = f"M{2 * number - 1 + side}"
-        for k in range(gate["instances"]):
-            pmos(subckt, f"{name}_{k}", output, core["gate"], x, x, each, params["switch"]["l"], fingers)
-        suffix = "P" if side == 0 else "N"
-        mim(subckt, f"C1{suffix}{number}", output, x, params["mim"]["c1_side_um"])
-        mim(subckt, f"C2{suffix}{number}", x, "VSS", params["mim"]["c2_side_um"])
+# the inductor2 halves of each core's tank, from its positive output to the centre tap and on to the negative
+TANK_HALVES = {1: ("N", "S"), 2: ("E", "W")}
 
-    spiral = params["spiral"]
-    subckt.add(f"L{number}", [core["outputs"][0], core["tap"], core["outputs"][1], "VSS"], "inductor3",
-               w=um(spiral["width_um"]), s=um(spiral["spacing_um"]), d=um(spiral["inner_um"]),
-               nr_r=spiral["turns"])
+
+# one side of one core on generic nets, as the whole QVCO draws it: the
+# varactor array, the switch and the common-gate device, each with a dummy at
+# either end, and C1 and C2; P sides take the first of each pair of CORES nets
+SIDE_NETS = ["OUT", "X", "XB", "VB", "SW", "VW", "VTUNE", "VDD", "VSS"]
+
+
+def side_parts(params):
+    """The MOS of one side as {row: [(name, drain, gate, source, bulk, w, l, ng, dummy)]}, and C1 and C2."""
+    switch = params["switch"]
+    gate = params["common_gate"]
+    varactor = params["varactor"]
+    if gate["instances"] != 2:
+        raise ValueError(f"the common-gate device is drawn as two halves, not {gate['instances']} instances")
+    dummy_w = switch["dummy_fingers"] * switch["finger_w"]
+    width = varactor["fingers"] * varactor["finger_w"]
+    rows = {
+        "varactor": [(f"var{k}", "VTUNE", "OUT", "VTUNE", "VW", width, varactor["l"], varactor["fingers"], False)
+                     for k in range(varactor["instances"])],
+        "switch": [(f"sw{k}", "X", "XB", "VDD", "SW", switch["w"] / 2, switch["l"],
+                    round(switch["w"] / 2 / switch["finger_w"]), False) for k in range(2)]
+                  + [(f"sw_dummy{k}", "VDD", "VDD", "VDD", "VDD", dummy_w, switch["l"], switch["dummy_fingers"], True)
+                     for k in range(2)],
+        "gate": [(f"cg{k}", "OUT", "VB", "X", "X", gate["w"] / 2, switch["l"],
+                  round(gate["w"] / 2 / switch["finger_w"]), False) for k in range(2)]
+                + [(f"cg_dummy{k}", "VB", "VB", "VB", "VB", dummy_w, switch["l"], switch["dummy_fingers"], True)
+                   for k in range(2)],
+    }
+    mims = [("C1", "OUT", "X", params["mim"]["c1_side_um"]), ("C2", "X", "VSS", params["mim"]["c2_side_um"])]
+    return rows, mims
+
+
+def side_nets(core, side):
+    """The block's nets of one side (0 for P, 1 for N) of core, keyed by the side's generic nets."""
+    other = 1 - side
+    return {"OUT": core["outputs"][side], "X": core["x"][side], "XB": core["x"][other], "VB": core["gate"],
+            "SW": core["switch_wells"][side], "VW": core["varactor_wells"][side], "VTUNE": "VTUNE",
+            "VDD": "VDD", "VSS": "VSS"}
+
+
+SIDE_NAMES = {(1, 0): "P1", (1, 1): "N1", (2, 0): "P2", (2, 1): "N2"}
+
+
+def side_devices(subckt, params, core, side):
+    nets = side_nets(core, side)
+    prefix = SIDE_NAMES[(core["core"], side)]
+    rows, mims = side_parts(params)
+    for row in rows.values():
+        for name, drain, gate, source, bulk, w, l, ng, _ in row:
+            pmos(subckt, f"{prefix}_{name}", nets[drain], nets[gate], nets[source], nets[bulk], w, l, ng)
+    for name, top, bottom, side_um in mims:
+        mim(subckt, f"{prefix}_{name}", nets[top], nets[bottom], side_um)
+
+
+TAIL_ROW_FINGERS = 60
+
+
+def tail_rows(fingers):
+    """Fingers of each row of a tail of this many fingers, shared out as evenly as they go."""
+    if fingers < 1:
+        raise ValueError(f"a tail of {fingers} fingers cannot be drawn")
+    rows = -(-fingers // TAIL_ROW_FINGERS)
+    return [fingers // rows + (1 if k >= rows - fingers % rows else 0) for k in range(rows)]
+
+
+def core_devices(subckt, params, core, sizes):
+    """The two sides, the tank halves, the tail, the enable switch and the VB network of one core."""
+    number = core["core"]
+    for side in (0, 1):
+        side_devices(subckt, params, core, side)
+
+    # each half carries half of the drawn connection between them in its model's lext and rext
+    halves, share = params["halves"], params["floorplan"]
+    positive, negative = core["outputs"]
+    ends = [(positive, core["tap"]), (core["tap"], negative)]
+    for half, (first, second) in zip(TANK_HALVES[number], ends):
+        subckt.add(f"L{number}{half}", [first, second, "VSS"], "inductor2",
+                   w=um(halves["width_um"]), s=um(halves["spacing_um"]), d=um(halves["inner_um"]),
+                   nr_r=halves["turns"], lext=f"{share['lext_nh']:g}n", rext=f"{share['rext_ohm']:g}")
 
     # the enable switch sits above the tail source, so that the source does not
     # float up while EN is low and pull the gate line down at the EN edge
@@ -322,8 +386,9 @@ def core_devices(subckt, params, core, sizes):
     enable = params["enable"]
     nmos(subckt, f"MEN{number}", core["tap"], "ENB", core["tail"], "VSS",
          enable["switch_w"], 0.13, enable["switch_fingers"])
-    nmos(subckt, f"MT{number}", core["tail"], "NB", "VSS", "VSS",
-         finger * sizes["tail_fingers"], mirror["l"], sizes["tail_fingers"])
+    # the tail in the rows that its layout folds it into, as many instances
+    for k, fingers in enumerate(tail_rows(sizes["tail_fingers"])):
+        nmos(subckt, f"MT{number}_{k}", core["tail"], "NB", "VSS", "VSS", finger * fingers, mirror["l"], fingers)
 
     nmos(subckt, f"MS{number}", core["gate"], "NB", "VSS", "VSS",
          finger * mirror["sink_fingers"], mirror["l"], mirror["sink_fingers"])
@@ -349,16 +414,10 @@ def flatten(subckt, children):
 
 
 def schematic(layout, params):
-    """The whole QVCO as a netlist, from the cells' own subcircuits and the parts not drawn yet."""
-    children = {name: CELLS[name](layout, params).subckt for name in ("switch_pair", "varactor_pair")}
+    """The whole QVCO as one netlist of kit devices, split into instances as the layout draws them."""
     sizes = bias_sizes(params)
     subckt = Subckt("qvco", QVCO_PORTS)
-
     for core in CORES:
-        number = core["core"]
-        subckt.add(f"SW{number}", ["VDD", "VSS", *core["x"], *core["switch_wells"]], "switch_pair")
-        subckt.add(f"VAR{number}", ["VTUNE", *core["outputs"], *core["varactor_wells"], "VSS"],
-                   "varactor_pair")
         core_devices(subckt, params, core, sizes)
 
     # gate line NB driven by a source follower from IBIAS; the resistor puts the
@@ -386,7 +445,7 @@ def schematic(layout, params):
         rppd(subckt, f"RT{net}", net, "VTUNE", wells["resistor_w"], sizes["tracking_l"])
 
     use_rf_card(subckt, QVCO_RF_NETS)
-    return [children["switch_pair"], children["varactor_pair"], subckt], manifest(subckt, children, sizes)
+    return [subckt], manifest(subckt, {}, sizes)
 
 
 def manifest(subckt, children, sizes):

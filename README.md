@@ -14,8 +14,9 @@ On a machine with the tools below:
     make setup    # Python environment in .venv, with the pinned packages from PyPI
     make check    # builds every view, runs the tests and signs off
 
-`make` alone builds the views under `build/`, runs the geometric check on
-every cell and the project's extraction of the spiral, runs the characterisation of
+`make` alone builds the views under `build/`, the whole QVCO's layout among
+them, runs the geometric check on every cell and on the QVCO, and the
+project's extraction of the spiral and of the QVCO, runs the characterisation of
 the kit's devices (`make char`, from the decks in `benches/char/`) and the
 hand sizing of the QVCO (`make sizing`), and prints the sizing table. `make
 views` copies what the build derived into the committed files that signoff
@@ -57,11 +58,13 @@ and fault that is not met or not built yet.
 |---|---|
 | `routedtank/primitives/` | guard ring, PMOS pair, varactor array, MIM array, spiral and the mirrored router |
 | `routedtank/blocks/qvco.py` | the QVCO cells `switch_pair`, `cg_pair`, `varactor_pair`, `mim_pair` and `spiral`, and the schematic of the whole QVCO |
-| `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell |
+| `routedtank/blocks/qvco_layout.py` | the whole QVCO on its figure-eight floorplan: tank halves, connections, sides, centre routes, taps, rings and pins, with its layout manifest in `build/layout/` |
+| `routedtank/blocks/qvco_bias.py`, `routedtank/primitives/nmos_row.py` | the tail block, the shared bias block and the pair of well resistors of the QVCO, and the NMOS rows they are drawn with |
+| `routedtank/build.py` | writes GDS, schematic netlist and manifest of every cell and block |
 | `routedtank/geometry.py` | the geometric check of guard rings, matched groups and route pairs, run by `make` on every cell |
-| `routedtank/extract.py`, `magic/extract.tcl` | the project's extraction of cells that hold a spiral, into `build/pex/` |
+| `routedtank/extract.py`, `magic/extract.tcl` | the project's extraction of cells that hold a spiral, the whole QVCO among them, into `build/pex/` |
 | `routedtank/characterise/` | ngspice characterisation runs of the kit's devices |
-| `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit), `inductor.py` (spiral model) and `mutual.py` (mutual inductance of two spirals) |
+| `routedtank/sizing.py` | hand sizing of the QVCO, with `tank.py` (small-signal half circuit), `inductor.py` (models of inductor2 and inductor3) and `mutual.py` (mutual inductance of the spirals and of the figure-eight tanks' closed loops) |
 | `routedtank/tran.py` | the tran bench, which signoff runs as a command: a nominal run goes on in steps of 10 ns until its phase is decided |
 | `routedtank/measure.py` | the figures of the tran and tune benches, and the tune bench's post script |
 | `routedtank/analysis/` | the sympy solution of the lead paper's equation 5, the coupling, lock, offset and spiral coupling studies of the schematic, the split variant of the schematic, and the tables of the design attempts' runs |
