@@ -1151,11 +1151,11 @@ The whole QVCO was drawn on the plan's figure eight turned by 45 degrees
 (*QVCO layout*), with every device of a core on its own axis. One fresh
 reviewer read the requirements of the layout, the plan, the locked
 specification and *QVCO layout*, and nothing else. Cases F1 to F10 are its
-findings. The first tran run of the extraction at tt and VTUNE 0 V read a
-phase of 105.2 deg at 20 ns and then failed its own cross-check of the
-phase, against a settled 90.8 deg on the schematic (``signoff sim`` of the
-working tree of this change), which makes cases F1, F2, F4 and F5 the first
-to close. The
+findings. In the timed CI run of 2b4db89 the tran run of the extraction at
+tt and VTUNE 0 V read a phase of 105.0 deg by its crossings at 20 ns and
+then failed its own cross-check of the phase, and an 80 ns run of the same
+deck settles at 101.3 deg, against 91.0 deg on the schematic (*QVCO layout*,
+Extraction), which makes cases F1, F2, F4 and F5 the first to close. The
 closing of the rows on the extraction belongs to the next piece of work, so
 none of these is fixed in the layout yet unless its row says so.
 

@@ -442,6 +442,6 @@ ngspice gives 2.172 nH from IP with IN grounded at 1 GHz, against 2.160 nH
 for the schematic, and the test's stand-in (1 nH plus lext and 1 Ohm, for a
 build without that model) gives the same to 0.1 pH. At 4 GHz the extracted cell reads
 2.385 nH, which puts 69.07 fF at the input of an ideal 2.160 nH, and the
-netlist's capacitance at IP and a quarter of that at T1 add up to 69.07 fF
-by hand. These figures come from the tests of ``tests/test_extract.py`` and
+netlist's capacitance at IP and a quarter of that at T1, summed from its
+capacitor lines, also give 69.07 fF. These figures come from the tests of ``tests/test_extract.py`` and
 ``python3 -m routedtank.extract`` on the same tree as the merge table.

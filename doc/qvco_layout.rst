@@ -179,8 +179,8 @@ same run with every wire resistor of the extraction cut to 1 % swings
 3069 mVpp and starts in 5.5 ns, and cutting only the drain nets' or only the
 outputs' resistors recovers about half of the swing each (design review,
 F11). At tt above VTUNE 0.6 V, at ff_cold at 1.2 V and at every point of
-ss_hot the extraction does not start within its run, so the local signoff
-run of this change gives no value there. The quadrature error follows from
+ss_hot the extraction does not start within its run, so the timed CI run of
+2b4db89 gives no value there. The quadrature error follows from
 the longer lock time constant together with the couplings of cases F1, F2,
 F4 and F5. The rows stand in ``signoff/pending`` with these figures; closing
 them on the extraction is the next piece of work.

@@ -4,9 +4,10 @@ QVCO schematic
 The schematic of the whole QVCO is written by the netlister from the same
 parameter files as the cells (``routedtank/blocks/qvco.py``, ``make``), to
 ``build/schematic/qvco.spice``, with a manifest of the device terminals that
-the tran bench reads. The layout of the whole block is not drawn yet, so
-signoff holds the spec rows to this schematic (the items marked
-``/schematic`` in its report).
+the tran bench reads. signoff compares it with the layout of the whole
+block in LVS, and the spec rows now run on the block's extraction (*QVCO
+layout*); the runs of this document are those of the schematic, made
+before the block was drawn or with ``signoff sim --schematic``.
 
 Netlist
 -------
@@ -414,6 +415,17 @@ although the samples' length was cut from 20 to 18 ns, which saved about
 rule (case T4 of *Design review*), spent a whole 300 ns fault run at tt and
 VTUNE 0.6 V and was stopped in the faults check; its spec check took 2557 s
 while a review ran ngspice on other cores of the same machine.
+
+With the whole QVCO drawn and every spec row on its extraction, the timed
+run of 2b4db89 passed in 1565 s (26.1 minutes), ending ``SIGNOFF OPEN``,
+with 1570 tests passed and 31 listed misses. Its tests took 138 s, drc 90 s,
+pex 120 s and lvs 148 s for the six cells, the spec check 1236 s and the
+three faults 44 s. The run is short because most tran runs of the
+extraction stop at their first step, where the block does not oscillate or
+the phase readings disagree (*QVCO layout*, Extraction); once the rows
+close, the runs will be as long as on the schematic again, and the tally of
+the run of 4c41f8e, 49.3 minutes, plus the layout's 6 minutes is the
+estimate to plan with.
 
 Lock
 ----

@@ -16,6 +16,22 @@ from routedtank import inductor, netlist, params as parameters, tech
 from routedtank.blocks import qvco, qvco_layout
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    layout.technology_name = tech.TECHNOLOGY
+    return layout
+
+
+def write_gds(layout, cell, path):
+    """Write cell alone, without KLayout's context records, as GDS2 to path."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)
+
+
 def build(params_path, out, cells=None, schematics=None, blocks=None):
     values = parameters.load(params_path)
     if db.Library.library_by_name(tech.PCELL_LIBRARY) is None:
@@ -26,16 +42,9 @@ def build(params_path, out, cells=None, schematics=None, blocks=None):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     for name in cells or qvco.CELLS:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
-        layout.technology_name = tech.TECHNOLOGY
+        layout = new_layout()
         drawn = qvco.CELLS[name](layout, values)
-
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        options.select_cell(drawn.cell.cell_index())
-        layout.write(str(out / "gds" / f"{name}.gds"), options)
+        write_gds(layout, drawn.cell, out / "gds" / f"{name}.gds")
 
         netlist.write(out / "schematic" / f"{name}.spice", [drawn.subckt],
                       f"{name}: schematic netlist written by routedtank.build from {params_path}")
@@ -44,9 +53,7 @@ def build(params_path, out, cells=None, schematics=None, blocks=None):
         print(f"built {name}")
 
     for name in schematics or qvco.SCHEMATICS:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
-        layout.technology_name = tech.TECHNOLOGY
+        layout = new_layout()
         subckts, manifest = qvco.SCHEMATICS[name](layout, values)
         netlist.write(out / "schematic" / f"{name}.spice", subckts,
                       f"{name}: schematic netlist written by routedtank.build from {params_path}")
@@ -57,15 +64,9 @@ def build(params_path, out, cells=None, schematics=None, blocks=None):
     # blocks drawn apart from their schematic, with their layout manifest in a folder of its own
     (out / "layout").mkdir(exist_ok=True)
     for name in blocks or qvco_layout.BLOCKS:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
-        layout.technology_name = tech.TECHNOLOGY
+        layout = new_layout()
         drawn = qvco_layout.BLOCKS[name](layout, values)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        options.select_cell(drawn.cell.cell_index())
-        layout.write(str(out / "gds" / f"{name}.gds"), options)
+        write_gds(layout, drawn.cell, out / "gds" / f"{name}.gds")
         manifest = dict(drawn.manifest, generator="routedtank.build", params=str(params_path))
         (out / "layout" / f"{name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
         print(f"built the layout of {name}")

@@ -1111,7 +1111,7 @@ def test_halves_in_ngspice_against_the_schematic(halves, built, tmp_path):
     assert extracted["l1_nh"] == pytest.approx(schematic["l1_nh"], rel=0.02)
 
     # the rise of L to 4 GHz against the capacitance at IP and a quarter of that at the connection,
-    # read from the netlist by hand
+    # summed from the netlist's capacitors
     _, lines = extract.read_subckts(out.read_text())["halves"]
 
     def shunt(net):

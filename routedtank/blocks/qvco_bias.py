@@ -581,16 +581,12 @@ def build(params_path, out, names=None):
     out = Path(out)
     for folder in ("gds", "schematic", "manifest", "lvs"):
         (out / folder).mkdir(parents=True, exist_ok=True)
+    from routedtank.build import new_layout, write_gds
+
     for name in names or CELLS:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
-        layout.technology_name = tech.TECHNOLOGY
+        layout = new_layout()
         drawn = CELLS[name](layout, values)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        options.select_cell(drawn.cell.cell_index())
-        layout.write(str(out / "gds" / f"{name}.gds"), options)
+        write_gds(layout, drawn.cell, out / "gds" / f"{name}.gds")
         netlist.write(out / "schematic" / f"{name}.spice", [drawn.subckt],
                       f"{name}: schematic netlist written by routedtank.blocks.qvco_bias from {params_path}")
         (out / "lvs" / f"{name}.spice").write_text(

@@ -8,7 +8,8 @@ from routedtank import netlist, tech
 from routedtank.blocks import qvco_bias
 from routedtank.netlist import Subckt, um
 from routedtank.primitives.draw import Drawn, Rect, box, cut_positions, cuts, pin
-from routedtank.primitives.router import Route, RouteError, draw, pair
+from routedtank.primitives.mim_array import place_unit
+from routedtank.primitives.router import Route, pair
 from routedtank.primitives.row import Device, draw_row
 from routedtank.primitives.varactor_array import varactor_array
 
@@ -236,12 +237,7 @@ def gate_row(layout, params):
 
 def place_mim(cell, side, x, y):
     """A cap_cmim PCell of side um with its MIM's lower left corner at (x, y); returns the MIM box."""
-    layout = cell.layout()
-    pcell = layout.create_cell("cmim", tech.PCELL_LIBRARY, {"w": f"{side:.4f}u", "l": f"{side:.4f}u"})
-    if pcell is None:
-        raise RuntimeError(f"the {tech.PCELL_LIBRARY} cmim PCell is not loaded; run under klayout -zz "
-                           "with KLAYOUT_PATH set to the kit's klayout folder")
-    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DCplxTrans(db.DVector(tech.snap(x), tech.snap(y)))))
+    place_unit(cell, side, x, y)
     return Rect(tech.snap(x), tech.snap(y), tech.snap(x + side), tech.snap(y + side))
 
 
