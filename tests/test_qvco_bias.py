@@ -10,8 +10,8 @@ from layout_checks import flat_region, read, ring_holes
 from routedtank import geometry, params, tech
 from routedtank.blocks import qvco, qvco_bias
 from routedtank.netlist import Instance, Subckt
-from routedtank.primitives.draw import Rect
-from routedtank.primitives.nmos_row import Mos, Wiring, WiringError, cut_array, nmos_rows, pmos_well
+from routedtank.primitives.draw import Rect, cut_array
+from routedtank.primitives.nmos_row import Mos, Wiring, WiringError, nmos_rows, pmos_well
 
 SIZED = params.load(ROOT / "params" / "qvco.toml")
 CELLS = {qvco_bias.TAIL_CELL: qvco_bias.TAIL_PORTS, qvco_bias.BIAS_CELL: qvco_bias.BIAS_PORTS}

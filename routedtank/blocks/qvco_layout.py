@@ -7,7 +7,7 @@ import klayout.db as db
 from routedtank import netlist, tech
 from routedtank.blocks import qvco_bias
 from routedtank.netlist import Subckt, um
-from routedtank.primitives.draw import Drawn, Rect, box, cut_positions, cuts, pin
+from routedtank.primitives.draw import Drawn, Rect, box, cut_array, cuts, pin
 from routedtank.primitives.mim_array import place_unit
 from routedtank.primitives.router import Route, pair
 from routedtank.primitives.row import Device, draw_row
@@ -177,7 +177,7 @@ def tank(layout, params):
 # and C1 and C2, stacked outward from the centre along the core's axis, with
 # vertical Metal4 spines beside the rows; nets are generic and the placements
 # give each copy its own
-SIDE_NETS = ["OUT", "X", "XB", "VB", "SW", "VW", "VTUNE", "VDD", "VSS"]
+SIDE_NETS = qvco_bias.qvco.SIDE_NETS
 # spines by pair, left and right at mirrored places: the switch's drain and gate
 # innermost, so that each core's drain lines run straight between its two sides;
 # the coupling spines CL and CR carry the switch well and the varactor well,
@@ -456,31 +456,12 @@ def stack(cell, x, y, lower, upper, size=LINE):
         via = names[level]
         for metal in tech.VIA_METALS[via]:
             box(cell, metal, rect)
-        via_array(cell, via, rect)
+        # 0.1 um at least, which also meets the end-cap enclosure of a via at a line end
+        enclosure = 0.42 if via == "TopVia1" else max(tech.CUTS[via]["below"], tech.CUTS[via]["above"], 0.1)
+        cut_array(cell, via, rect, enclosure)
     return rect
 
 
-# Via1 and Via2 arrays larger than 3 by 3 cuts need the wider spacing of rule Vn.b1
-WIDE_SPACE = 0.29
-
-
-def via_array(cell, via, rect):
-    """Cuts of via over rect, at the wider spacing where the array would pass 3 by 3."""
-    rule = tech.CUTS[via]
-    # 0.1 um at least, which also meets the end-cap enclosure of a via at a line end
-    enclosure = 0.42 if via == "TopVia1" else max(rule["below"], rule["above"], 0.1)
-    space = rule["space"]
-    xs = cut_positions(rect.x0, rect.x1, rule["size"], space, enclosure)
-    ys = cut_positions(rect.y0, rect.y1, rule["size"], space, enclosure)
-    if len(xs) > 3 and len(ys) > 3 and space < WIDE_SPACE:
-        space = WIDE_SPACE
-        xs = cut_positions(rect.x0, rect.x1, rule["size"], space, enclosure)
-        ys = cut_positions(rect.y0, rect.y1, rule["size"], space, enclosure)
-    half = rule["size"] / 2
-    for x in xs:
-        for y in ys:
-            box(cell, via, Rect(x - half, y - half, x + half, y + half))
-    return len(xs) * len(ys)
 
 
 def strip_labels(layout, keep):
@@ -600,9 +581,8 @@ def ports(top, transforms, slots):
         pin(top, "Metal4", Rect(x - LINE / 2, y - LINE / 2, x + LINE / 2, y + LINE / 2), net)
 
 
-def output_leads(top, params, transforms, sides_manifest, side_places):
-    """TopMetal1 from each output's lead down onto the top plate of its side's C1."""
-    gap = params["floorplan"]["gap_um"]
+def output_leads(top, transforms, sides_manifest, side_places):
+    """TopMetal1 from each output's lead along its axis onto the top plate of its side's C1."""
     for entry in HALVES:
         for terminal, net in entry["nets"].items():
             if net.startswith("T"):
@@ -611,10 +591,10 @@ def output_leads(top, params, transforms, sides_manifest, side_places):
             c1 = Rect(*sides_manifest[side_name]["mims"]["C1"])
             plate_top = transformed(Rect(c1.x0, c1.y1 - 2.0, c1.x1, c1.y1 - TOP_INSET), side_places[side_name])
             stub = transformed(lead(terminal), transforms[entry["half"]])
-            box(top, "TopMetal1", Rect(min(stub.x0, plate_top.x0) if False else stub.x0,
-                                       min(stub.y0, plate_top.y0), stub.x1, max(stub.y1, plate_top.y1))
-                if stub.width < stub.height else
-                Rect(min(stub.x0, plate_top.x0), stub.y0, max(stub.x1, plate_top.x1), stub.y1))
+            if stub.width < stub.height:
+                box(top, "TopMetal1", Rect(stub.x0, min(stub.y0, plate_top.y0), stub.x1, max(stub.y1, plate_top.y1)))
+            else:
+                box(top, "TopMetal1", Rect(min(stub.x0, plate_top.x0), stub.y0, max(stub.x1, plate_top.x1), stub.y1))
 
 
 def qvco(layout, params):
@@ -640,7 +620,7 @@ def qvco(layout, params):
     if inner <= slots[-1] + LINE:
         raise ValueError(f"the sides start {offset} um from the centre, inside their own spines")
 
-    output_leads(top, params, transforms, manifests, places)
+    output_leads(top, transforms, manifests, places)
     routes = central_routes(top, slots, inner)
     supply_link(top, slots)
     draw_rings(top)

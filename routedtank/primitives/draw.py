@@ -80,6 +80,25 @@ def cuts(cell, name, rect, enclosure=None):
     return len(xs) * len(ys)
 
 
+# cuts per side past which an array needs the wider space of rules Cnt.b1 and Vn.b1
+ARRAY_LIMIT = {"Cont": (4, 0.20), "Via1": (3, 0.29), "Via2": (3, 0.29)}
+def cut_array(cell, name, rect, enclosure=None):
+    """Fill rect with cuts of name, at the wider space where the array grows past the kit's limit."""
+    rule = tech.CUTS[name]
+    enclosure = max(rule["below"], rule["above"]) if enclosure is None else enclosure
+    xs = cut_positions(rect.x0, rect.x1, rule["size"], rule["space"], enclosure)
+    ys = cut_positions(rect.y0, rect.y1, rule["size"], rule["space"], enclosure)
+    if name in ARRAY_LIMIT:
+        limit, space = ARRAY_LIMIT[name]
+        if len(xs) > limit and len(ys) > limit:
+            ys = cut_positions(rect.y0, rect.y1, rule["size"], space, enclosure)
+    half = rule["size"] / 2
+    for x in xs:
+        for y in ys:
+            box(cell, name, Rect(x - half, y - half, x + half, y + half))
+    return len(xs) * len(ys)
+
+
 def via_stack(cell, rect, bottom, top):
     """Cuts and landing metal between two metal levels (1 to 3) over rect."""
     count = 0

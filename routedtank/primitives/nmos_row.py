@@ -11,14 +11,13 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from routedtank import tech
-from routedtank.primitives.draw import Rect, box, cut_positions
+from routedtank.primitives.draw import Rect, box, cut_array
 from routedtank.primitives.guard_ring import draw_ring
 from routedtank.primitives.row import ACTIV_END, COLUMN_OFFSET, COLUMN_WIDTH, GATE_OFFSET, column_vias
 
 # least space to another net; the wide-metal values, so that no width needs checking
 SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64}
 # cut arrays of more than this many rows and columns need the wider space in one direction
-ARRAY_LIMIT = {"Cont": (4, 0.20), "Via1": (3, 0.29), "Via2": (3, 0.29)}
 
 GATE_GAP = 0.25
 GATE_HEIGHT = 0.42
@@ -119,21 +118,6 @@ def region(rects):
     return result.merged()
 
 
-def cut_array(cell, name, rect, enclosure=None):
-    """Fill rect with cuts of name, at the wider space where the array grows past the kit's limit."""
-    rule = tech.CUTS[name]
-    enclosure = max(rule["below"], rule["above"]) if enclosure is None else enclosure
-    xs = cut_positions(rect.x0, rect.x1, rule["size"], rule["space"], enclosure)
-    ys = cut_positions(rect.y0, rect.y1, rule["size"], rule["space"], enclosure)
-    if name in ARRAY_LIMIT:
-        limit, space = ARRAY_LIMIT[name]
-        if len(xs) > limit and len(ys) > limit:
-            ys = cut_positions(rect.y0, rect.y1, rule["size"], space, enclosure)
-    half = rule["size"] / 2
-    for x in xs:
-        for y in ys:
-            box(cell, name, Rect(x - half, y - half, x + half, y + half))
-    return len(xs) * len(ys)
 
 
 class Wiring:
