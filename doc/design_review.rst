@@ -1265,8 +1265,8 @@ none of these is fixed in the layout yet unless its row says so.
        enough series resistance in the path of C1, the varactors and M1 to
        M4 that the extracted block does not start at ss_hot, nor at tt
        above VTUNE 0.6 V. With every wire resistor of the extraction cut
-       to 1 %, the tt run at VTUNE 0 V swings 3069 mVpp and starts in 5.5
-       ns, against 1364 mVpp and 13.6 ns as drawn.
+       to 1 %, a 20 ns run at tt and VTUNE 0 V swings 3069 mVpp and starts in 5.5
+       ns, against 1309 mVpp and 14.7 ns as drawn (*QVCO layout*, Extraction).
      - blocks every row
      - Not done yet: tank nets (OUT and X) on wide tracks and spines with
        full via arrays, sized from the extraction's resistance.

@@ -174,11 +174,11 @@ where its two readings of a phase that still moves differ by 0.7 deg.
 Every shift is over 5 %, and two causes are known. The frequency falls
 because the layout adds about 125 fF to each output (the sizing counted
 20 fF of wiring) and about 123 fF to each drain node. The swing, the
-start-up and the lock fall because the sides' tank wiring is resistive: the
-same run with every wire resistor of the extraction cut to 1 % swings
-3069 mVpp and starts in 5.5 ns, and cutting only the drain nets' or only the
-outputs' resistors recovers about half of the swing each (design review,
-F11). At tt above VTUNE 0.6 V, at ff_cold at 1.2 V and at every point of
+start-up and the lock fall because the sides' tank wiring is resistive: a
+20 ns run at tt and VTUNE 0 V of the same extraction with every wire
+resistor cut to 1 % (``signoff sim`` on a copy of the tree) swings 3069 mVpp
+and starts in 5.5 ns, and 30 ns runs with only the drain nets' or only the
+outputs' resistors cut swing 1994 and 1954 mVpp (design review, F11). At tt above VTUNE 0.6 V, at ff_cold at 1.2 V and at every point of
 ss_hot the extraction does not start within its run, so the timed CI run of
 2b4db89 gives no value there. The quadrature error follows from
 the longer lock time constant together with the couplings of cases F1, F2,
