@@ -449,8 +449,7 @@ Cases that the hand sizing found on the kit's models. Their figures come from
        -0.07 V. Wider devices would lower the source-gate voltages, but they
        add capacitance at x that C2 cannot absorb (case 8).
      - blocks operation at the cold crossing
-     - None within the tank. The cold crossing is not a corner of the locked
-       specification, and the crossings are run outside CI
+     - None within the tank. The extraction does not start there
        (``study:crossings``).
      - A listed miss of ``tests/test_sizing.py`` with this figure.
 
@@ -715,8 +714,8 @@ the same frequency, swing and current as the project's.
        0.52 mA (1.07 mA at tt), the core reaches 90 % of its envelope 33 ns
        after EN, and Q lags I.
      - blocks start-up at the cold crossing
-     - None yet. The cold crossing is not a corner of the locked
-       specification. It is case S4 seen in the schematic.
+     - None yet. It is case S4 seen in the schematic. The extraction does
+       not start there (``study:crossings``).
      - ``make crossings`` (``study:crossings`` in the pending list).
 
 Review after the schematic
@@ -900,8 +899,8 @@ the built schematic at the kit's corners.
        carries 0.71 mA and start-up at VTUNE 1.2 V takes 15.0 ns (8.2 ns at
        0.225 V).
      - degrades margin
-     - None yet (Q2). The cold crossing is not a corner of the locked
-       specification.
+     - None yet (Q2). The extraction does not start there
+       (``study:crossings``).
      - ``make crossings`` (``study:crossings`` in the pending list).
    * - R15
      - At VTUNE 0 V the coupling wells swing down to 0.670 V at tt and 0.651 V
@@ -1285,3 +1284,10 @@ none of these is fixed in the layout yet unless its row says so.
      - Not done yet: the kick's frequency fitted to the netlist under test,
        and the cross-check made at the stop that decides the phase.
      - None yet.
+   * - F13
+     - The extraction does not oscillate at ss, -40 C, 1.14 V, even at
+       VTUNE 0 V: no tail headroom there, and F11's wiring resistance keeps
+       the loop gain under one.
+     - blocks every row
+     - None yet (S4, F11).
+     - ``study:crossings``.

@@ -744,8 +744,8 @@ unmet, and ``tests/test_sizing.py`` lists each as a miss:
   VB at -0.025 V, which a sink to VSS cannot hold.
 - At the cold crossing the stack does not fit. The source-gate voltages of
   Msw and M1 need VB at -0.18 V, and widening them adds capacitance at x
-  that the tank cannot take. The cold crossing is not a corner of the locked
-  specification.
+  that the tank cannot take. The extraction does not start there
+  (``study:crossings``).
 - The largest single-ended peak is 1.31 V at tt and 1.29 V at ff_cold, at
   VTUNE 0, and the varactor's gate voltage reaches 2.22 V and 2.14 V. The
   estimate is the one of the budget's 2.21 mA per tail into the tank
