@@ -1440,6 +1440,92 @@ def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS"
     return written_spirals, wells, magic_elements, kept
 
 
+# comparison up to node names
+
+def node_base(name):
+    """The part of a node's name that names its net: X2P of X2P__7, and a_5_6# of a_5_6#.n10."""
+    name = name.split("__", 1)[0]
+    return re.sub(r"\.[a-z]+\d+$", "", name)
+
+
+def netlist_shapes(texts, cell):
+    """Each netlist's elements of cell, as a Counter in which each node stands as a class that its name does not decide.
+
+    Ports keep their names and every other node starts from its net's part
+    of the name. The classes are then refined together over all the
+    netlists, by the elements on each node and the classes of their other
+    nodes, until they split no further. R and C elements are counted by
+    kind, value and the two classes either way round, and instances by name,
+    model, parameters and the classes of their nodes in order.
+    """
+    graphs = []
+    for text in texts:
+        subckts = read_subckts(text)
+        if cell not in subckts:
+            raise ExtractError(f"the netlist has no subcircuit {cell}")
+        ports, lines = subckts[cell]
+        elements = []
+        for fields in lines:
+            kind = fields[0][0].upper()
+            if kind in "RC":
+                name, first, second, value = two_terminal(fields)
+                elements.append(((kind, f"{value:.6g}"), (first, second), True))
+            elif kind == "X":
+                nodes = [field for field in fields[1:] if "=" not in field]
+                if len(nodes) < 2:
+                    raise ExtractError(f"instance '{' '.join(fields)}' names no model")
+                parameters = tuple(field for field in fields[1:] if "=" in field)
+                elements.append(((fields[0], nodes[-1], parameters), tuple(nodes[:-1]), False))
+            else:
+                raise ExtractError(f"'{' '.join(fields)}' is neither R, C nor an instance")
+        graphs.append((set(ports), elements))
+
+    # plain integers for labels and classes, so that signatures sort and hash quickly
+    labels = {label: k for k, label in enumerate(sorted({label for _, elements in graphs
+                                                         for label, _, _ in elements}, key=repr))}
+    graphs = [(ports, [(labels[label], nodes, symmetric) for label, nodes, symmetric in elements])
+              for ports, elements in graphs]
+    start = [{node: ("port", node) if node in ports else ("net", node_base(node))
+              for _, nodes, _ in elements for node in nodes} for ports, elements in graphs]
+    order = {value: k for k, value in enumerate(sorted({value for first in start for value in first.values()}))}
+    colour = [{node: order[value] for node, value in first.items()} for first in start]
+    count = len(order)
+    while True:
+        signatures = []
+        for (_, elements), colours in zip(graphs, colour):
+            seen = {node: [] for node in colours}
+            for label, nodes, symmetric in elements:
+                around = tuple(colours[node] for node in nodes)
+                if symmetric:
+                    around = tuple(sorted(around))
+                for index, node in enumerate(nodes):
+                    seen[node].append((label, -1 if symmetric else index, around))
+            signatures.append({node: (colours[node], tuple(sorted(items))) for node, items in seen.items()})
+        order = {value: k for k, value in enumerate(sorted({value for signature in signatures
+                                                            for value in signature.values()}))}
+        colour = [{node: order[value] for node, value in signature.items()} for signature in signatures]
+        if len(order) == count:
+            break
+        count = len(order)
+
+    named = {k: label for label, k in labels.items()}
+    shapes = []
+    for (_, elements), colours in zip(graphs, colour):
+        shape = Counter()
+        for label, nodes, symmetric in elements:
+            classes = tuple(colours[node] for node in nodes)
+            shape[(named[label], tuple(sorted(classes)) if symmetric else classes)] += 1
+        shapes.append(shape)
+    return shapes
+
+
+def netlist_differences(first, second, cell):
+    """Elements of cell that only one of two netlists holds, up to node names; empty where they are the same."""
+    one, other = netlist_shapes([first, second], cell)
+    return ([f"only in the first: {label}" for label, _ in sorted((one - other).items(), key=repr)]
+            + [f"only in the second: {label}" for label, _ in sorted((other - one).items(), key=repr)])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m routedtank.extract", description=__doc__.splitlines()[0])
     parser.add_argument("--gds", required=True)

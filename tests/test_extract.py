@@ -619,6 +619,73 @@ def test_wiring_capacitance_is_counted_once(built, tmp_path, cell, signoff_fF):
     assert {node for fields in wiring for node in fields[1:3]} <= resistor_nodes | set(ports)
 
 
+
+# one layout, one netlist
+
+SHAPE = """* toy extraction
+.subckt toy A B VSS
+R0 A A__1 5
+R1 A__1 A__2 7
+R2 B B__1 3
+C0_0 A__1 B 1f
+C0_1 A__2 B__1 2f
+C1_0 A__2 VSS 0.5f
+XM1 A__2 B__1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends toy
+"""
+
+
+def test_netlists_that_differ_only_in_node_names_and_line_order_are_the_same():
+    renamed = SHAPE.replace("A__1", "A__9").replace("A__2", "A__1").replace("A__9", "A__2")
+    renamed = renamed.replace("R1 A__2 A__1 7", "R1 A__1 A__2 7").replace("R0 A A__2 5", "R9 A__2 A 5")
+    lines = renamed.splitlines()
+    shuffled = "\n".join(lines[:2] + lines[2:-1][::-1] + lines[-1:]) + "\n"
+    assert renamed != SHAPE and extract.netlist_differences(SHAPE, shuffled, "toy") == []
+
+
+@pytest.mark.parametrize("changed", [
+    # a capacitor piece moved to the other inner node of its net
+    SHAPE.replace("C0_0 A__1 B 1f", "C0_0 A__2 B 1f"),
+    # two pieces that trade their values
+    SHAPE.replace("C0_0 A__1 B 1f", "C0_0 A__1 B 2f").replace("C0_1 A__2 B__1 2f", "C0_1 A__2 B__1 1f"),
+    # a resistor value, and a device's drain and source
+    SHAPE.replace("R2 B B__1 3", "R2 B B__1 3.001"),
+    SHAPE.replace("XM1 A__2 B__1 VSS", "XM1 VSS B__1 A__2"),
+    # a piece more
+    SHAPE.replace(".ends", "C1_1 A VSS 0.5f\n.ends"),
+])
+def test_netlists_that_differ_in_more_than_names_differ_in_either_order(changed):
+    first = extract.netlist_differences(SHAPE, changed, "toy")
+    second = extract.netlist_differences(changed, SHAPE, "toy")
+    assert first and second
+    assert sorted(line.replace("first", "x").replace("second", "first").replace("x", "second") for line in first) \
+        == sorted(second)
+
+
+@pytest.mark.parametrize("garbled,found", [
+    (SHAPE.replace(".subckt toy", ".subckt other").replace(".ends toy", ".ends other"), "no subcircuit toy"),
+    (SHAPE.replace("R2 B B__1 3", "R2 B B__1 three"), "not a SPICE number"),
+    (SHAPE.replace("R2 B B__1 3", "V2 B B__1 3"), "neither R, C nor an instance"),
+    (SHAPE.replace(".ends toy\n", ""), "has no .ends"),
+])
+def test_garbled_netlist_cannot_be_compared(garbled, found):
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.netlist_differences(SHAPE, garbled, "toy")
+
+
+@pytest.mark.xfail(strict=True, reason="the capacitance goes to nodes taken in the order of Magic's node names, "
+                                       "which change from run to run")
+def test_one_qvco_layout_gives_one_netlist(built, tmp_path):
+    texts = []
+    for run in ("first", "second"):
+        out = tmp_path / run / "qvco.spice"
+        extract.extract(built / "gds" / "qvco.gds", built / "layout" / "qvco.json",
+                        built / "schematic" / "qvco.spice", out, tmp_path / run / "work")
+        texts.append(out.read_text())
+    differences = extract.netlist_differences(*texts, "qvco")
+    assert not differences, f"{len(differences)} elements differ, among them {differences[:3]}"
+
+
 # flattened schematic
 
 NESTED = """* nested
