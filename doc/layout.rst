@@ -317,10 +317,10 @@ substrate, are the capacitance of record. The second run gives the R
 network and the devices' terminal nodes, and its C elements are dropped.
 
 The R network is merged before the capacitance is placed on it. Series and
-parallel resistors are joined and dead ends dropped, which leaves the
-resistance between the remaining nodes exactly as Magic gave it. Then every
-resistor under 0.05 Ohm is shorted, and the joins are repeated until
-nothing changes. The ports, the spirals' pads, the substrate node and the
+parallel resistors are joined and dead ends dropped until none is left,
+which leaves the resistance between the remaining nodes exactly as Magic
+gave it. Then every resistor under 0.05 Ohm is shorted, and both steps are
+repeated until nothing changes. The ports, the spirals' pads, the substrate node and the
 nodes on which a device's line is written are never joined through,
 although two of them may be shorted together. The threshold is set with
 ``--merge-ohm``:
@@ -357,13 +357,27 @@ These counts and resistances come from ``python3 -m routedtank.extract
 --merge-ohm X`` on the cells built from commit 557b52b, with this
 extraction as an uncommitted change on top.
 
-Each capacitor of record is then split into four equal pieces. The ends of
-the pieces are taken at even steps through the resistor nodes of each of
-its two nets, sorted by name with numbers in numeric order (XP.n2 before
-XP.n10), and pieces that fall on the same pair of nodes are joined. A net
-without resistors keeps its one node. The substrate has no R network of its
-own, so every end on the substrate net stays on the substrate node (VSS)
-rather than on the resistors of the metal that taps it.
+Each capacitor of record is then spread over the anchors of its two nets,
+which are the nodes that the merge keeps: the ports, the spirals' pads and
+the nodes on which a device's line is written. An anchor lies at the
+centres of the devices on it, or else at the points that Magic's
+``.res.ext`` gives for its node, as for a port. Half of the capacitor goes
+in equal shares from each anchor of one net to the nearest anchor of the
+other, and the other half the same way back, split evenly where several
+anchors are equally near. Pieces that fall on the same pair of nodes are
+joined. Where one net has a single node, the capacitor goes in equal shares
+from the other net's anchors to it. A net without anchors keeps the one
+node that names it. The substrate has no R network of its own, so every
+end on the substrate net stays on the substrate node (VSS) rather than on
+the resistors of the metal that taps it.
+
+The placement uses only what the layout fixes: the devices' boxes, the
+labels and the merged network. Magic numbers the nodes of its resistance
+run differently on every run, and between runs it also moves the odd inner
+node and changes the last digit of a node's capacitance, so neither the
+names nor the inner nodes decide where a piece goes. Two extractions of one
+layout give the same netlist up to the names of the nodes inside each net,
+which ``tests/test_extract.py`` checks on the built QVCO.
 
 A net of the first run is matched to a net of the second by its name,
 which carries the labels and ports, and by the terminals of the devices,

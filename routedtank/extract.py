@@ -10,9 +10,9 @@ kit's models give.
 
 Magic extracts the copy twice, because its resistance extraction puts a
 capacitor to the substrate on every node of the R network on top of the
-coupling capacitors. The run without it gives the capacitance, which is split
-over nodes of the network, and the run with it gives the R network and the
-devices' terminal nodes.
+coupling capacitors. The run without it gives the capacitance, which is spread
+over the nodes that the merged network keeps, and the run with it gives the R
+network and the devices' terminal nodes.
 
 Magic writes one device for each finger on the kit's default card. Each
 device of the flattened schematic comes back instead as its own instance
@@ -29,6 +29,7 @@ import subprocess
 import sys
 import time
 from collections import Counter
+from fractions import Fraction
 from pathlib import Path
 from typing import NamedTuple
 
@@ -70,9 +71,6 @@ MODELS = {
 MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
 # micrometres between the size of a drawn device and its schematic instance
 SIZE_TOLERANCE_UM = 1e-3
-
-# pieces of each capacitor of Magic's C run, spread over the nodes of its two nets
-PIECES = 4
 
 # resistors of Magic's network under this are shorted once its series and parallel
 # resistors are joined; the tank's own loss is about 2 Ohm a core
@@ -1047,6 +1045,32 @@ def turns_capacitance(path, top):
 
 # the R network
 
+def res_points(folder, top):
+    """{node: the points in um where it lies} of the R network in Magic's .res.ext file of top."""
+    path = Path(folder) / f"{top}.res.ext"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ExtractError(f"Magic wrote no {path}") from None
+    unit = ext_unit(text, path)
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("rnode "):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 7 or len(fields[1]) < 3 or fields[1][0] != '"' or fields[1][-1] != '"':
+                raise ValueError
+            x, y = int(fields[4]), int(fields[5])
+        except ValueError:
+            raise ExtractError(f"{path}: the node line '{line}' cannot be read") from None
+        # a port labelled in two places is one node that lies at both
+        points.setdefault(fields[1][1:-1], set()).add((x * unit, y * unit))
+    if not points:
+        raise ExtractError(f"{path} gives no node of the R network")
+    return points
+
+
 def merge_network(resistors, keep, threshold):
     """Magic's resistors with series and parallel ones joined, dead ends dropped and those under threshold shorted.
 
@@ -1088,49 +1112,45 @@ def merge_network(resistors, keep, threshold):
             pair = tuple(sorted((first, second)))
             conductance[pair] = conductance.get(pair, 0.0) + 1.0 / value
 
-    changed = True
-    while changed:
-        changed = False
-
-        # series and parallel resistors, and dead ends, joined exactly
+    while True:
+        # series and parallel resistors, and dead ends, joined exactly until none is left, so that
+        # the shorts below see one network whatever the order
         neighbours = {}
         for first, second in conductance:
             neighbours.setdefault(first, set()).add(second)
             neighbours.setdefault(second, set()).add(first)
-        for node in sorted(neighbours, key=natural):
-            if node in keep or node not in neighbours:
+        waiting = sorted((node for node in neighbours if node not in keep), key=natural, reverse=True)
+        while waiting:
+            node = waiting.pop()
+            if node not in neighbours or len(neighbours[node]) > 2:
                 continue
-            around = sorted(neighbours[node], key=natural)
-            if len(around) > 2:
-                continue
+            around = sorted(neighbours.pop(node), key=natural)
             if not around:
-                del neighbours[node]
                 continue
-            values = [1.0 / conductance.pop(tuple(sorted((node, other)))) for other in around]
+            values = [conductance.pop(tuple(sorted((node, other)))) for other in around]
             for other in around:
                 neighbours[other].discard(node)
-            del neighbours[node]
             moved[node] = around[0]
             if len(around) == 2:
                 pair = tuple(sorted(around))
-                conductance[pair] = conductance.get(pair, 0.0) + 1.0 / sum(values)
+                conductance[pair] = conductance.get(pair, 0.0) + 1.0 / sum(1.0 / value for value in values)
                 neighbours[around[0]].add(around[1])
                 neighbours[around[1]].add(around[0])
-            changed = True
+            waiting += [other for other in around if other not in keep and len(neighbours[other]) <= 2]
 
         # the smallest resistors shorted
         small = [pair for pair, value in conductance.items() if 1.0 / value < threshold]
-        if small:
-            changed = True
-            for first, second in small:
-                join(first, second)
-            merged = {}
-            for (first, second), value in conductance.items():
-                first, second = root(first), root(second)
-                if first != second:
-                    pair = tuple(sorted((first, second)))
-                    merged[pair] = merged.get(pair, 0.0) + value
-            conductance = merged
+        if not small:
+            break
+        for first, second in small:
+            join(first, second)
+        merged = {}
+        for (first, second), value in conductance.items():
+            first, second = root(first), root(second)
+            if first != second:
+                pair = tuple(sorted((first, second)))
+                merged[pair] = merged.get(pair, 0.0) + value
+        conductance = merged
 
     kept = [(f"R{k}", first, second, 1.0 / value) for k, ((first, second), value)
             in enumerate(sorted(conductance.items(), key=lambda item: [natural(node) for node in item[0]]))]
@@ -1215,24 +1235,36 @@ def body_capacitance(elements, bodies, substrate):
     return placed
 
 
-def spread_capacitance(elements, mapping, r_nets, resistors, substrate, pieces=PIECES):
-    """The C run's capacitors, each split evenly over pieces node pairs of the R network of its two nets.
+def spread_capacitance(elements, mapping, r_nets, anchors, substrate):
+    """The C run's capacitors, each spread over the anchors of its two nets.
 
-    A net's nodes are taken at even steps through its resistors' nodes in natural order. A net without
-    resistors has its one node, and pieces that fall on the same pair are joined.
+    anchors gives the points, in um, of each node that takes capacitance.
+    Half of a capacitor goes in equal shares from each anchor of its first
+    net to the nearest anchor of the second, and the other half from each
+    anchor of the second to the nearest of the first, split evenly where
+    several are equally near. Where one net has a single node (the
+    substrate, or a net without anchors, which keeps the node that names
+    it), the capacitor goes in equal shares from the other net's anchors to
+    that node. Pieces on the same pair of nodes are joined.
     """
-    network = {}
-    for _, first, second, _ in resistors:
-        for node in (first, second):
-            network.setdefault(r_nets[node], set()).add(node)
+    sites = {}
+    for node in anchors:
+        sites.setdefault(r_nets[node], []).append(node)
+    sites = {net: sorted(nodes, key=natural) for net, nodes in sites.items()}
 
     # the substrate has no R network of its own, so its end stays on the substrate node rather than
     # on the resistors of the metal that taps it
-    network[r_nets.get(substrate, substrate)] = {substrate}
+    sites[r_nets.get(substrate, substrate)] = [substrate]
 
-    def chosen(net):
-        nodes = sorted(network.get(net, {net}), key=natural)
-        return [nodes[k * len(nodes) // pieces] for k in range(pieces)]
+    nearest = {}
+
+    def nearest_of(node, net):
+        if (node, net) not in nearest:
+            distances = [min((x - u) ** 2 + (y - v) ** 2 for x, y in anchors[node] for u, v in anchors[other])
+                         for other in sites[net]]
+            closest = min(distances)
+            nearest[(node, net)] = [other for other, distance in zip(sites[net], distances) if distance == closest]
+        return nearest[(node, net)]
 
     placed = []
     for name, first, second, value in elements:
@@ -1240,10 +1272,41 @@ def spread_capacitance(elements, mapping, r_nets, resistors, substrate, pieces=P
         if nets[0] == nets[1]:
             raise ExtractError(f"Magic's {name} joins {first} and {second}, which are both on the R run's net "
                                f"{nets[0]}")
-        pairs = Counter(zip(chosen(nets[0]), chosen(nets[1])))
-        for k, ((one, other), count) in enumerate(pairs.items()):
-            placed.append((f"{name}_{k}", one, other, value * count / pieces))
+        ones, others = (sites.get(net, [net]) for net in nets)
+        shares = Counter()
+        if len(ones) == 1 or len(others) == 1:
+            for one in ones:
+                for other in others:
+                    shares[(one, other)] += Fraction(1, len(ones) * len(others))
+        else:
+            for one in ones:
+                targets = nearest_of(one, nets[1])
+                for other in targets:
+                    shares[(one, other)] += Fraction(1, 2 * len(ones) * len(targets))
+            for other in others:
+                targets = nearest_of(other, nets[0])
+                for one in targets:
+                    shares[(one, other)] += Fraction(1, 2 * len(others) * len(targets))
+        pairs = sorted(shares, key=lambda pair: [natural(node) for node in pair])
+        placed += [(f"{name}_{k}", one, other, value * float(shares[(one, other)]))
+                   for k, (one, other) in enumerate(pairs)]
     return placed
+
+
+def anchor_points(nodes, devices, points):
+    """{node: points in um} of the nodes that take capacitance: the centres of the devices on each, or else
+    the points of Magic's node, as for a port or a label."""
+    anchors = {node: set() for node in nodes}
+    for device in devices:
+        for node in device.nodes:
+            if node in anchors:
+                anchors[node].add((device.x, device.y))
+    for node, found in anchors.items():
+        if not found:
+            if node not in points:
+                raise ExtractError(f"Magic's .res.ext gives no place for the node {node}")
+            found |= points[node]
+    return anchors
 
 
 def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=None, threshold=0.0):
@@ -1251,7 +1314,8 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=Non
 
     keep, where given, is a function of the R run's ports and devices that
     returns the nodes that the R network must keep; the network is then
-    merged at threshold (Ohm) before the capacitance is spread over it.
+    merged at threshold (Ohm). The capacitance is spread over the nodes
+    that are kept, or else over the ports and the devices' nodes.
     """
     capacitance = magic_run(capacitance_folder, top)
     resistance = magic_run(resistance_folder, top)
@@ -1264,6 +1328,7 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=Non
 
     ports, elements, devices, r_substrate = resistance
     resistors = [element for element in elements if element[0][0].upper() == "R"]
+    points = res_points(resistance_folder, top)
     if keep is not None:
         wanted = set(keep(ports, devices)) | set(ports) | {substrate}
         resistors, merged = merge_network(resistors, wanted, threshold)
@@ -1272,9 +1337,16 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=Non
         others = [(name, merged.get(first, first), merged.get(second, second), value)
                   for name, first, second, value in elements if name[0].upper() != "R"]
         resistance = (ports, resistors + others, devices, r_substrate)
+        shorted = {}
+        for node in wanted & set(points):
+            shorted.setdefault(merged.get(node, node), set()).update(points[node])
+        points, wanted = shorted, {merged.get(node, node) for node in wanted}
+    else:
+        wanted = set(ports) | {node for device in devices for node in device.nodes}
 
     mapping, r_nets = net_map(capacitance, resistance, substrate)
-    placed = spread_capacitance(capacitance[1], mapping, r_nets, resistors, substrate)
+    wanted = {node for node in wanted if node in r_nets and node != substrate}
+    placed = spread_capacitance(capacitance[1], mapping, r_nets, anchor_points(wanted, devices, points), substrate)
     return resistance[0], resistors + placed, resistance[2]
 
 

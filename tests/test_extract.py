@@ -421,6 +421,23 @@ C5 B VSS 1.1f
 .ends
 """
 R_RES_EXT = """scale 1000 1 0.5
+rnode "D" 0 10.5 0 300 0
+rnode "D.n2" 0 3.2 100 300 0
+rnode "D.n10" 0 3.2 150 300 0
+rnode "D.t0" 0 4.1 200 300 0
+rnode "D.n1" 0 1.0 250 300 0
+rnode "G" 0 2.0 200 0 0
+rnode "G.t0" 0 2.0 200 290 0
+rnode "S" 0 3.0 400 300 0
+rnode "S.t0" 0 1.0 210 300 0
+rnode "a_5_6#.t0" 0 0 1000 -1000 0
+rnode "a_5_6#.n0" 0 0 1000 -1200 0
+rnode "M" 0 2.0 1000 -1200 0
+rnode "M.t0" 0 2.0 1000 -1000 0
+rnode "B" 0 2.0 200 600 0
+rnode "B.t0" 0 2.0 200 310 0
+rnode "VSS" 0 0 0 0 0
+rnode "VSS.n0" 0 0 0 -10 0
 device msubckt sg13_lv_pmos 200 300 201 301  "B.t0" "G.t0" 52 0 "D.t0" 800 0 "S.t0" 800 30400,876
 device csubckt cap_cmim 1000 -1000 1001 -999  "None" "a_5_6#.t0" 6960 0 "M.t0" 0 4443664,21872
 """
@@ -462,20 +479,78 @@ def test_c_run_capacitance_is_placed_once_on_the_r_network(tmp_path):
     assert total == farads(9.7e-15)
     assert [device.nodes for device in devices] == [("S.t0", "G.t0", "D.t0", "B.t0"), ("a_5_6#.t0", "M.t0")]
 
-    # four pieces at even steps through each net's nodes, D.n2 before D.n10; pieces on one pair are joined
+    # the ports lie at their nodes and the device's nodes at its centre (1.0025, 1.5025) um; half of C0
+    # goes from D and D.t0 to the nearest of G and G.t0, and half back, in quarters
     placed = {name: (first, second, value) for name, first, second, value in elements if name.startswith("C")}
-    assert [placed[f"C0_{k}"][:2] for k in range(4)] == [("D", "G"), ("D.n1", "G"), ("D.n2", "G.t0"),
-                                                         ("D.n10", "G.t0")]
-    assert all(placed[f"C0_{k}"][2] == farads(0.3e-15) for k in range(4))
-    # the substrate end stays on VSS itself
+    assert placed["C0_0"] == ("D", "G.t0", farads(0.3e-15))
+    assert placed["C0_1"] == ("D.t0", "G", farads(0.3e-15))
+    assert placed["C0_2"] == ("D.t0", "G.t0", farads(0.6e-15))
+    assert "C0_3" not in placed
+
+    # the substrate end stays on VSS itself, and the other end is shared by G's port and the device
     assert placed["C2_0"] == ("G", "VSS", farads(0.35e-15))
     assert placed["C2_1"] == ("G.t0", "VSS", farads(0.35e-15))
     assert "C2_2" not in placed
 
-    # a net without a label lands through the capacitor's plate
-    assert placed["C3_0"] == ("a_5_6#.n0", "M", farads(1.65e-15))
-    assert placed["C3_1"] == ("a_5_6#.t0", "M.t0", farads(1.65e-15))
-    assert "C3_2" not in placed
+    # a net without a port lands through the capacitor's plate, on the one node that the device gives each net
+    assert placed["C3_0"] == ("a_5_6#.t0", "M.t0", farads(3.3e-15))
+    assert "C3_1" not in placed
+
+
+def test_capacitor_goes_to_the_nearest_anchors_and_splits_a_tie_in_either_order():
+    r_nets = {"A1": "A", "A2": "A", "B1": "B", "B2": "B"}
+    anchors = {"A1": {(0.0, 0.0)}, "A2": {(10.0, 0.0)}, "B1": {(5.0, 0.0)}, "B2": {(10.0, 1.0)}}
+    mapping = {"A": "A", "B": "B"}
+    forward = extract.spread_capacitance([("C0", "A", "B", 8e-15)], mapping, r_nets, anchors, "VSS")
+    # B1 is as near A1 as A2, so its quarter is halved between them
+    assert [(first, second, farads(value)) for _, first, second, value in forward] == [
+        ("A1", "B1", 3e-15), ("A2", "B1", 1e-15), ("A2", "B2", 4e-15)]
+    backward = extract.spread_capacitance([("C0", "B", "A", 8e-15)], mapping, r_nets, anchors, "VSS")
+    assert sorted((second, first, value) for _, first, second, value in backward) == \
+        [(first, second, value) for _, first, second, value in forward]
+
+
+def test_unequal_anchors_share_a_capacitor_by_their_count_not_their_order():
+    r_nets = {"A1": "A", "A2": "A", "A3": "A", "B1": "B", "B2": "B"}
+    anchors = {"A1": {(0.0, 0.0)}, "A2": {(1.0, 0.0)}, "A3": {(2.0, 0.0)}, "B1": {(9.0, 0.0)}, "B2": {(-9.0, 0.0)}}
+    for order in (["A1", "A2", "A3", "B1", "B2"], ["B2", "B1", "A3", "A2", "A1"]):
+        placed = extract.spread_capacitance([("C0", "A", "B", 3e-15)], {"A": "A", "B": "B"}, r_nets,
+                                            {node: anchors[node] for node in order}, "VSS")
+        # A's half in thirds, A1's third split between B1 and B2; B's half in halves, each to its nearest
+        assert [(first, second, farads(value)) for _, first, second, value in placed] == [
+            ("A1", "B1", 0.25e-15), ("A1", "B2", 1e-15), ("A2", "B1", 0.5e-15), ("A3", "B1", 1.25e-15)]
+
+
+@pytest.mark.parametrize("line,found", [
+    ('rnode "D" 0 10.5 0 300', "cannot be read"),
+    ('rnode "D" 0 10.5 0.5 300 0', "cannot be read"),
+    ('rnode D 0 10.5 0 300 0', "cannot be read"),
+])
+def test_garbled_node_of_the_r_run_fails(tmp_path, line, found):
+    for folder, run in (("c", C_RUN), ("r", R_RUN)):
+        (tmp_path / folder).mkdir()
+        write(tmp_path / folder, "toy.spice", run)
+        write(tmp_path / folder, "toy.ext", C_EXT)
+    write(tmp_path / "r", "toy.res.ext", R_RES_EXT.replace('rnode "D" 0 10.5 0 300 0', line))
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
+
+
+def test_r_run_without_nodes_or_the_place_of_a_port_fails(tmp_path):
+    for folder, run in (("c", C_RUN), ("r", R_RUN)):
+        (tmp_path / folder).mkdir()
+        write(tmp_path / folder, "toy.spice", run)
+        write(tmp_path / folder, "toy.ext", C_EXT)
+    write(tmp_path / "r", "toy.res.ext", "\n".join(line for line in R_RES_EXT.splitlines()
+                                                     if not line.startswith("rnode")) + "\n")
+    with pytest.raises(extract.ExtractError, match="gives no node of the R network"):
+        extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
+    write(tmp_path / "r", "toy.res.ext", R_RES_EXT.replace('rnode "G" 0 2.0 200 0 0\n', ""))
+    with pytest.raises(extract.ExtractError, match="gives no place for the node G"):
+        extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
+    (tmp_path / "r" / "toy.res.ext").unlink()
+    with pytest.raises(extract.ExtractError, match="wrote no .*toy.res.ext"):
+        extract.res_points(tmp_path / "r", "toy")
 
 
 @pytest.mark.parametrize("c_run,c_ext,substrate,found", [
@@ -673,8 +748,6 @@ def test_garbled_netlist_cannot_be_compared(garbled, found):
         extract.netlist_differences(SHAPE, garbled, "toy")
 
 
-@pytest.mark.xfail(strict=True, reason="the capacitance goes to nodes taken in the order of Magic's node names, "
-                                       "which change from run to run")
 def test_one_qvco_layout_gives_one_netlist(built, tmp_path):
     texts = []
     for run in ("first", "second"):
