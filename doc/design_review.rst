@@ -1150,13 +1150,14 @@ The whole QVCO was drawn on the plan's figure eight turned by 45 degrees
 (*QVCO layout*), with every device of a core on its own axis. One fresh
 reviewer read the requirements of the layout, the plan, the locked
 specification and *QVCO layout*, and nothing else. Cases F1 to F10 are its
-findings. In the timed CI run of 2b4db89 the tran run of the extraction at
-tt and VTUNE 0 V read a phase of 105.0 deg by its crossings at 20 ns and
-then failed its own cross-check of the phase, and an 80 ns run of the same
-deck settles at 101.3 deg, against 91.0 deg on the schematic (*QVCO layout*,
-Extraction), which makes cases F1, F2, F4 and F5 the first to close. The
-closing of the rows on the extraction belongs to the next piece of work, so
-none of these is fixed in the layout yet unless its row says so.
+findings. In the timed CI run of 75f19b4 the tran run of the extraction at
+tt and VTUNE 0 V gives no value, because at the bench's 10 ps step its
+window holds 18.8 samples per cycle, and an 80 ns run of the same deck at
+a 5 ps step settles at 99.9 deg, against 91.0 deg on the schematic (*QVCO
+layout*, Extraction), which makes cases F1, F2, F4 and F5 the first to
+close. The closing of the rows on the extraction belongs to the next piece
+of work, so none of these is fixed in the layout yet unless its row says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -1257,21 +1258,22 @@ none of these is fixed in the layout yet unless its row says so.
      - A DC solve of the extraction at tt, EN high: 3.93 mA from VDD, the
        lowest VDD node 18.4 mV below the pin and the highest VSS node
        11.5 mV above ground (*QVCO layout*, Supply).
-     - The DC solve of ``build/pex/qvco.spice`` of this change.
+     - The DC solve of ``build/pex/qvco.spice`` of 75f19b4.
    * - F11
      - Found by the runs of this change: the tank's wiring in the sides
        (0.8 um Metal2 tracks, 2 um Metal4 spines and their via pads) puts
        enough series resistance in the path of C1, the varactors and M1 to
        M4 that the extracted block does not start at ss_hot, nor at tt
-       above VTUNE 0.6 V. With every wire resistor of the extraction cut
-       to 1 %, a 20 ns run at tt and VTUNE 0 V swings 3069 mVpp and starts in 5.5
-       ns, against 1309 mVpp and 14.7 ns as drawn (*QVCO layout*, Extraction).
+       from VTUNE 0.6 V up. With every wire resistor of the extraction cut
+       to 1 %, a 20 ns run at tt and VTUNE 0 V swings 3060 mVpp and starts
+       in 4.8 ns, against 1207 mVpp and 10.9 ns as drawn (*QVCO layout*,
+       Extraction).
      - blocks every row
      - Not done yet: tank nets (OUT and X) on wide tracks and spines with
        full via arrays, sized from the extraction's resistance.
-     - The tran runs of the extraction at tt, VTUNE 0 V, as drawn and with
-       the wire resistors scaled (``routedtank.tran.run`` on the deck of
-       the local signoff run of this change).
+     - The tran runs of the extraction of 75f19b4 at tt, VTUNE 0 V, as
+       drawn and with the wire resistors scaled, at a 5 ps step
+       (``routedtank.tran.run`` on the deck of a local signoff run).
    * - F12
      - Found by the runs of this change: the tran bench times the Q kick
        from a fit of the schematic's frequency (6.17 GHz at VTUNE 0 V). On
@@ -1291,3 +1293,9 @@ none of these is fixed in the layout yet unless its row says so.
      - blocks every row
      - None yet (S4, F11).
      - ``study:crossings``.
+   * - F14
+     - Capacitance was placed in the order of Magic's node names, which
+       change on every run, so one layout gave other figures.
+     - false pass or fail
+     - Pieces go to the nearest anchors (*Layout methods*, Extraction).
+     - Two extractions in ``tests/test_extract.py``.

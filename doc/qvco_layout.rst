@@ -106,7 +106,7 @@ Supply
 VDD enters at the join of the upper left, VSS and VTUNE at the joins of the
 upper right, and the rings spread them to the tails, the well resistors and
 the bias block. A DC solve of the extraction (``build/pex/qvco.spice`` of
-this change, tt, EN high, VTUNE 0.6 V, no oscillation) draws 3.93 mA from
+75f19b4, tt, EN high, VTUNE 0.6 V, no oscillation) draws 3.93 mA from
 VDD. The lowest VDD node of the block sits 18.4 mV below the pin and the
 highest VSS node 11.5 mV above ground. By hand, taking about 0.13 Ohm per
 square for Metal1 and 0.1 Ohm for Metal4, the core of the lower right draws
@@ -119,24 +119,26 @@ Extraction
 ----------
 
 ``make`` extracts the block by the project's method (*Layout methods*,
-Extraction) into ``build/pex/qvco.spice``: 4821 resistors after merging
-those under 0.05 Ohm, 1214 capacitors, 133 devices as their schematic
+Extraction) into ``build/pex/qvco.spice``: 4831 resistors after merging
+those under 0.05 Ohm, 15653 capacitors, 133 devices as their schematic
 instances on rfmode=1 where the schematic has it, the four halves as their
 model's instances, and 108.8 fF of n-well junction on each of the coupling
 nets A to D, which come out equal. The bench decks add the K elements of the
 tank coils at their top level. signoff's DRC, LVS (with the kit's KLayout
 deck, for the inductor2 halves) and its check of the extraction's
-capacitance pass on the block. One tran run of the extraction to 20 ns at
-tt, pinned to one core of this machine, took 24.9 s, against the budget of
-about 35 s.
+capacitance pass on the block. One tran run of the extraction of 75f19b4 to
+20 ns at tt, pinned to one core of this machine, took 37.8 s, over the
+budget of about 35 s.
 
 The first figures of the extraction are far from the schematic's. The
 table compares the nominal tran run at tt and VTUNE 0 V: the schematic from
 ``signoff sim signoff/lo.toml tran --corner tt --schematic --samples 0 --at
-vtune=0`` on the tree of this change, the extraction from an 80 ns run of
-the same deck on ``build/pex/qvco.spice`` (``routedtank.tran.run`` and
-``routedtank.measure.tran``), because the bench's own run stops at 20 ns,
-where its two readings of a phase that still moves differ by 0.7 deg.
+vtune=0`` on the tree of 2b4db89, the extraction from an 80 ns run of the
+same deck on ``build/pex/qvco.spice`` of 75f19b4 (``routedtank.tran.run``
+and ``routedtank.measure.tran``, outside CI). That run steps at 5 ps rather
+than the bench's 10 ps. At 10 ps the window holds 18.8 samples per cycle,
+under the 20 that the measurement needs, and the outputs swing about 920
+mVpp, so the bench's step itself lowers the swing at this frequency.
 
 .. list-table::
    :header-rows: 1
@@ -148,39 +150,40 @@ where its two readings of a phase that still moves differ by 0.7 deg.
      - Change
    * - frequency
      - 6.159 GHz
-     - 5.439 GHz
-     - -11.7 %
+     - 5.473 GHz
+     - -11.1 %
    * - lock time constant
      - 6.1 ns
-     - 13.0 ns
-     - x 2.1
+     - 12.1 ns
+     - x 2.0
    * - swing, differential peak to peak
      - 2971 mVpp
-     - 1309 mVpp
-     - -56 %
+     - 1207 mVpp
+     - -59 %
    * - supply current
      - 4.70 mA
-     - 4.33 mA
-     - -8 %
+     - 4.29 mA
+     - -9 %
    * - start-up
      - 4.5 ns
-     - 14.7 ns
-     - x 3.3
+     - 10.9 ns
+     - x 2.4
    * - quadrature error
      - 0.96 deg
-     - 11.3 deg
+     - 9.9 deg
      -
 
 Every shift is over 5 %, and two causes are known. The frequency falls
 because the layout adds about 125 fF to each output (the sizing counted
 20 fF of wiring) and about 123 fF to each drain node. The swing, the
-start-up and the lock fall because the sides' tank wiring is resistive: a
-20 ns run at tt and VTUNE 0 V of the same extraction with every wire
-resistor cut to 1 % (``signoff sim`` on a copy of the tree) swings 3069 mVpp
-and starts in 5.5 ns, and 30 ns runs with only the drain nets' or only the
-outputs' resistors cut swing 1994 and 1954 mVpp (design review, F11). At tt above VTUNE 0.6 V, at ff_cold at 1.2 V and at every point of
-ss_hot the extraction does not start within its run, so the timed CI run of
-2b4db89 gives no value there. The quadrature error follows from
-the longer lock time constant together with the couplings of cases F1, F2,
-F4 and F5. The rows stand in ``signoff/pending`` with these figures; closing
+start-up and the lock fall because the sides' tank wiring is resistive.
+Runs of the same deck at 5 ps on copies of the extraction show it: with
+every wire resistor cut to 1 %, a 20 ns run swings 3060 mVpp and starts in
+4.8 ns, and 30 ns runs with only the resistors of the drain nets (X1P, X1N,
+X2P, X2N) or only those of the outputs cut swing 1910 and 1868 mVpp
+(design review, F11). At tt at VTUNE 0.6 and 1.2 V, at ff_cold at 1.2 V
+and at every point of ss_hot the extraction does not start within its run,
+so the timed CI run of 75f19b4 gives no value there. The quadrature error
+follows from the longer lock time constant together with the couplings of
+cases F1, F2, F4 and F5. The rows stand in ``signoff/pending`` with these figures; closing
 them on the extraction is the next piece of work.

@@ -417,15 +417,15 @@ VTUNE 0.6 V and was stopped in the faults check; its spec check took 2557 s
 while a review ran ngspice on other cores of the same machine.
 
 With the whole QVCO drawn and every spec row on its extraction, the timed
-run of 2b4db89 passed in 1565 s (26.1 minutes), ending ``SIGNOFF OPEN``,
-with 1570 tests passed and 31 listed misses. Its tests took 138 s, drc 90 s,
-pex 120 s and lvs 148 s for the six cells, the spec check 1236 s and the
-three faults 44 s. The run is short because most tran runs of the
+run of 75f19b4 passed in 1906 s (31.8 minutes), ending ``SIGNOFF OPEN``,
+with 1587 tests passed and 31 listed misses. Its tests took 135 s, drc 82 s,
+pex 95 s and lvs 96 s for the six cells, the spec check 1611 s and the
+three faults 28 s. The run is short because most tran runs of the
 extraction stop at their first step, where the block does not oscillate or
-the phase readings disagree (*QVCO layout*, Extraction); once the rows
-close, the runs will be as long as on the schematic again, and the tally of
-the run of 4c41f8e, 49.3 minutes, plus the layout's 6 minutes is the
-estimate to plan with.
+the window holds too few samples per cycle (*QVCO layout*, Extraction);
+once the rows close, the runs will be as long as on the schematic again,
+and the tally of the run of 4c41f8e, 49.3 minutes, plus the layout's 6
+minutes is the estimate to plan with.
 
 Lock
 ----
