@@ -237,13 +237,18 @@ def ext_records(text, path):
     return records
 
 
+def magic_text(path):
+    """The text of a file that Magic writes, or an error where it wrote none."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise ExtractError(f"Magic wrote no {path}") from None
+
+
 def ext_devices(folder, top, netlist_devices):
     """Magic's devices of top, from its .ext file with the R network's node names from its .res.ext."""
     path = Path(folder) / f"{top}.ext"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ExtractError(f"Magic wrote no {path}") from None
+    text = magic_text(path)
     unit = ext_unit(text, path)
     renamed = {}
     resistance = path.with_suffix(".res.ext")
@@ -284,20 +289,14 @@ def ext_devices(folder, top, netlist_devices):
 def ext_bodies(folder, top):
     """{body node: (first end, second end)} of the resistors in Magic's .ext file of top."""
     path = Path(folder) / f"{top}.ext"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ExtractError(f"Magic wrote no {path}") from None
+    text = magic_text(path)
     return {body: nodes[:2] for _, nodes, body in ext_records(text, path).values() if body is not None}
 
 
 def ext_substrate(folder, top):
     """Name of the substrate node in Magic's .ext file of top."""
     path = Path(folder) / f"{top}.ext"
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.startswith("substrate ")]
-    except FileNotFoundError:
-        raise ExtractError(f"Magic wrote no {path}") from None
+    lines = [line.split() for line in magic_text(path).splitlines() if line.startswith("substrate ")]
     if len(lines) != 1 or len(lines[0]) < 2:
         raise ExtractError(f"{path} has no substrate line")
     return lines[0][1].strip('"')
@@ -1048,10 +1047,7 @@ def turns_capacitance(path, top):
 def res_points(folder, top):
     """{node: the points in um where it lies} of the R network in Magic's .res.ext file of top."""
     path = Path(folder) / f"{top}.res.ext"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ExtractError(f"Magic wrote no {path}") from None
+    text = magic_text(path)
     unit = ext_unit(text, path)
     points = {}
     for line in text.splitlines():
