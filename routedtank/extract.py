@@ -34,6 +34,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
+import numpy
 
 from routedtank import geometry, tech
 
@@ -71,6 +72,13 @@ MODELS = {
 MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
 # micrometres between the size of a drawn device and its schematic instance
 SIZE_TOLERANCE_UM = 1e-3
+
+# the names of the netlist's own capacitors, which Magic's C run does not give
+TURNS, WELL = "Cturns_", "Cwell_"
+
+# how far the netlist's mean resistance from a port to its capacitance to the
+# substrate may lie from the same mean with the capacitance where Magic puts it
+PLACEMENT_SHARE, PLACEMENT_OHM = 0.25, 0.5
 
 # resistors of Magic's network under this are shorted once its series and parallel
 # resistors are joined; the tank's own loss is about 2 Ohm a core
@@ -184,6 +192,18 @@ def ext_unit(text, path):
     scales = [line.split() for line in text.splitlines() if line.startswith("scale ")]
     try:
         unit = float(scales[0][3]) / 100
+    except (IndexError, ValueError):
+        unit = math.nan
+    if not (math.isfinite(unit) and unit > 0):
+        raise ExtractError(f"{path} has no readable scale line")
+    return unit
+
+
+def ext_capacitance_unit(text, path):
+    """Farads in one capacitance unit of a .ext file, from its scale line (the second figure is in aF)."""
+    scales = [line.split() for line in text.splitlines() if line.startswith("scale ")]
+    try:
+        unit = float(scales[0][2]) * 1e-18
     except (IndexError, ValueError):
         unit = math.nan
     if not (math.isfinite(unit) and unit > 0):
@@ -1044,12 +1064,20 @@ def turns_capacitance(path, top):
 
 # the R network
 
-def res_points(folder, top):
-    """{node: the points in um where it lies} of the R network in Magic's .res.ext file of top."""
+class ResNode(NamedTuple):
+    """One node of Magic's R network: the points where it lies, in um, and the capacitance that the resistance
+    run gives it, in F."""
+    points: frozenset
+    farads: float
+
+
+def res_nodes(folder, top):
+    """{node: ResNode} of the R network in Magic's .res.ext file of top."""
     path = Path(folder) / f"{top}.res.ext"
     text = magic_text(path)
     unit = ext_unit(text, path)
-    points = {}
+    scale = ext_capacitance_unit(text, path)
+    points, farads = {}, Counter()
     for line in text.splitlines():
         if not line.startswith("rnode "):
             continue
@@ -1058,13 +1086,18 @@ def res_points(folder, top):
             if len(fields) != 7 or len(fields[1]) < 3 or fields[1][0] != '"' or fields[1][-1] != '"':
                 raise ValueError
             x, y = int(fields[4]), int(fields[5])
+            value = float(fields[3])
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError
         except ValueError:
             raise ExtractError(f"{path}: the node line '{line}' cannot be read") from None
-        # a port labelled in two places is one node that lies at both
-        points.setdefault(fields[1][1:-1], set()).add((x * unit, y * unit))
+        # a port labelled in two places is one node that lies at both, with the capacitance of both
+        name = fields[1][1:-1]
+        points.setdefault(name, set()).add((x * unit, y * unit))
+        farads[name] += value * scale
     if not points:
         raise ExtractError(f"{path} gives no node of the R network")
-    return points
+    return {name: ResNode(frozenset(found), farads[name]) for name, found in points.items()}
 
 
 def merge_network(resistors, keep, threshold):
@@ -1324,7 +1357,7 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=Non
 
     ports, elements, devices, r_substrate = resistance
     resistors = [element for element in elements if element[0][0].upper() == "R"]
-    points = res_points(resistance_folder, top)
+    points = {node: set(found.points) for node, found in res_nodes(resistance_folder, top).items()}
     if keep is not None:
         wanted = set(keep(ports, devices)) | set(ports) | {substrate}
         resistors, merged = merge_network(resistors, wanted, threshold)
@@ -1362,10 +1395,10 @@ def netlist(cell, ports, magic_elements, devices, spirals, wells, substrate, sou
         lines.append(instance)
         pads = spiral["pads"]
         for terminal, node in pads.items():
-            lines.append(f"Cturns_{spiral['instance']}_{terminal} {node} {spiral['substrate']} "
+            lines.append(f"{TURNS}{spiral['instance']}_{terminal} {node} {spiral['substrate']} "
                          f"{farads / len(pads):.6g}")
     for net, (area, perimeter, farads) in wells.items():
-        lines.append(f"Cwell_{net} {net} {substrate} {farads:.6g} $ {area:.4g} um2, {perimeter:.4g} um")
+        lines.append(f"{WELL}{net} {net} {substrate} {farads:.6g} $ {area:.4g} um2, {perimeter:.4g} um")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -1506,6 +1539,107 @@ def extract(gds, manifest_path, schematic, out, work, cell=None, substrate="VSS"
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return written_spirals, wells, magic_elements, kept
+
+
+# capacitance to the substrate by its resistance from a port
+
+def placement_agrees(placed, magic):
+    """Whether a mean resistance from a port to its capacitance lies within a quarter of Magic's, or within
+    0.5 Ohm where that is more."""
+    return abs(placed - magic) <= max(PLACEMENT_SHARE * magic, PLACEMENT_OHM)
+
+
+def port_resistance(resistors, port):
+    """{node: resistance in Ohm between port and node} over the network of resistors that holds port."""
+    conductance = {port: Counter()}
+    for name, first, second, value in resistors:
+        if not (math.isfinite(value) and value > 0):
+            raise ExtractError(f"resistor {name} between {first} and {second} is {value} Ohm")
+        if first != second:
+            conductance.setdefault(first, Counter())[second] += 1.0 / value
+            conductance.setdefault(second, Counter())[first] += 1.0 / value
+    reached, waiting = {port}, [port]
+    while waiting:
+        for other in conductance[waiting.pop()]:
+            if other not in reached:
+                reached.add(other)
+                waiting.append(other)
+
+    # with the port grounded, a node's own entry of the inverse is its resistance to the port
+    nodes = sorted(reached - {port}, key=natural)
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = numpy.zeros((len(nodes), len(nodes)))
+    for node, k in index.items():
+        for other, value in conductance[node].items():
+            matrix[k, k] += value
+            if other != port:
+                matrix[k, index[other]] -= value
+    inverse = numpy.linalg.inv(matrix) if nodes else matrix
+    return {port: 0.0, **{node: float(inverse[k, k]) for node, k in index.items()}}
+
+
+def mean_resistance(pieces, resistance):
+    """The mean of resistance over the nodes of pieces [(node, farads)], weighted by their capacitance."""
+    total = sum(value for _, value in pieces)
+    if not pieces or not total > 0:
+        raise ExtractError("there is no capacitance to weigh")
+    lost = sorted({node for node, _ in pieces if node not in resistance}, key=natural)
+    if lost:
+        raise ExtractError(f"the node {lost[0]} has no path through the resistors to the port")
+    return sum(value * resistance[node] for node, value in pieces) / total
+
+
+def substrate_pieces(text, cell, net, substrate):
+    """The resistors of port net in an extracted netlist of cell, and its capacitors to substrate as
+    (node, farads, from Magic's C run)."""
+    subckts = read_subckts(text)
+    if cell not in subckts:
+        raise ExtractError(f"the netlist has no subcircuit {cell}")
+    ports, lines = subckts[cell]
+    for node in (net, substrate):
+        if node not in ports:
+            raise ExtractError(f"{node} is not a port of {cell}")
+    resistors, pieces = [], []
+    for fields in lines:
+        if fields[0][0].upper() not in "RC":
+            continue
+        name, first, second, value = two_terminal(fields)
+        if name[0].upper() == "R":
+            if node_base(first) == net and node_base(second) == net:
+                resistors.append((name, first, second, value))
+            continue
+        for one, other in ((first, second), (second, first)):
+            if other == substrate and node_base(one) == net:
+                pieces.append((one, value, not name.startswith((TURNS, WELL))))
+    if not any(magic for _, _, magic in pieces):
+        raise ExtractError(f"the netlist holds no capacitance of Magic's between {net} and {substrate}")
+    return resistors, pieces
+
+
+def substrate_resistance(text, cell, net, substrate):
+    """The mean resistance from port net to its capacitance to substrate in an extracted netlist."""
+    resistors, pieces = substrate_pieces(text, cell, net, substrate)
+    return mean_resistance([(node, value) for node, value, _ in pieces], port_resistance(resistors, net))
+
+
+def magic_substrate_resistance(text, cell, folder, top, net, substrate):
+    """The same mean with the capacitance of Magic's C run spread over the R network of Magic's resistance run
+    in folder by the capacitance that its .res.ext gives each node; the netlist's own capacitors stay."""
+    resistors, pieces = substrate_pieces(text, cell, net, substrate)
+    ports, elements, _ = magic_netlist(Path(folder) / f"{top}.spice", top)
+    if net not in ports:
+        raise ExtractError(f"{net} is not a port of Magic's netlist of {top}")
+    resistance = port_resistance([element for element in elements if element[0][0].upper() == "R"], net)
+    nodes = res_nodes(folder, top)
+    lost = sorted(set(resistance) - set(nodes), key=natural)
+    if lost:
+        raise ExtractError(f"Magic's .res.ext gives no node {lost[0]}")
+    spread = mean_resistance([(node, nodes[node].farads) for node in resistance], resistance)
+    own = [(node, value) for node, value, magic in pieces if not magic]
+    magic = sum(value for _, value, from_magic in pieces if from_magic)
+    own_total = sum(value for _, value in own)
+    own_mean = mean_resistance(own, port_resistance(resistors, net)) if own else 0.0
+    return (magic * spread + own_total * own_mean) / (magic + own_total)
 
 
 # comparison up to node names

@@ -536,6 +536,15 @@ def test_garbled_node_of_the_r_run_fails(tmp_path, line, found):
         extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
 
 
+def test_node_of_the_r_run_lies_at_each_of_its_points_with_the_capacitance_of_all(tmp_path):
+    write(tmp_path, "toy.res.ext", R_RES_EXT + 'rnode "D" 0 1.5 0 900 0\n')
+    nodes = extract.res_nodes(tmp_path, "toy")
+    # one unit is 0.005 um and one capacitance unit 1 aF
+    assert nodes["D"].points == {(0.0, 1.5), (0.0, 4.5)}
+    assert nodes["D"].farads == farads(12e-18)
+    assert nodes["a_5_6#.t0"].farads == 0.0
+
+
 def test_r_run_without_nodes_or_the_place_of_a_port_fails(tmp_path):
     for folder, run in (("c", C_RUN), ("r", R_RUN)):
         (tmp_path / folder).mkdir()
@@ -550,7 +559,7 @@ def test_r_run_without_nodes_or_the_place_of_a_port_fails(tmp_path):
         extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
     (tmp_path / "r" / "toy.res.ext").unlink()
     with pytest.raises(extract.ExtractError, match="wrote no .*toy.res.ext"):
-        extract.res_points(tmp_path / "r", "toy")
+        extract.res_nodes(tmp_path / "r", "toy")
 
 
 @pytest.mark.parametrize("c_run,c_ext,substrate,found", [
@@ -695,6 +704,118 @@ def test_wiring_capacitance_is_counted_once(built, tmp_path, cell, signoff_fF):
 
 
 
+# capacitance to the substrate by its resistance from a port
+
+@pytest.fixture(scope="module")
+def qvco_extraction(built, tmp_path_factory):
+    """The built QVCO's netlist, as make extracts it, and the folder of Magic's resistance run."""
+    folder = tmp_path_factory.mktemp("qvco_pex")
+    out = folder / "qvco.spice"
+    extract.extract(built / "gds" / "qvco.gds", built / "layout" / "qvco.json", built / "schematic" / "qvco.spice",
+                    out, folder / "work")
+    return out.read_text(), folder / "work" / "qvco" / "resistance"
+
+
+def test_resistance_from_a_port_takes_every_path():
+    resistors = network("""
+        A B 1
+        B C 1
+        A C 2
+        X Y 5
+        """)
+    # B sees 1 || 3 Ohm and C sees 2 || 2 Ohm; X and Y are not on the port's network
+    assert extract.port_resistance(resistors, "A") == {"A": 0.0, "B": pytest.approx(0.75), "C": pytest.approx(1.0)}
+    assert extract.port_resistance([], "A") == {"A": 0.0}
+    with pytest.raises(extract.ExtractError, match="is -1.0 Ohm"):
+        extract.port_resistance(network("A B -1"), "A")
+
+
+def test_mean_resistance_weighs_unequal_pieces_in_either_order():
+    resistance = {"A": 0.0, "B": 0.75, "C": 1.0}
+    for pieces in ([("B", 1e-15), ("C", 3e-15)], [("C", 3e-15), ("B", 1e-15)]):
+        assert extract.mean_resistance(pieces, resistance) == pytest.approx(0.9375)
+    with pytest.raises(extract.ExtractError, match="node D has no path"):
+        extract.mean_resistance([("B", 1e-15), ("D", 1e-15)], resistance)
+    with pytest.raises(extract.ExtractError, match="no capacitance to weigh"):
+        extract.mean_resistance([("B", 0.0)], resistance)
+
+
+@pytest.mark.parametrize("placed,magic,agrees", [
+    # a quarter of 4 Ohm is 1 Ohm, more than 0.5 Ohm
+    (4.99, 4.0, True), (5.01, 4.0, False), (3.01, 4.0, True), (2.99, 4.0, False),
+    # a quarter of 1 Ohm is under 0.5 Ohm
+    (1.49, 1.0, True), (1.51, 1.0, False), (0.51, 1.0, True), (0.49, 1.0, False),
+    (math.nan, 1.0, False),
+])
+def test_placement_agrees_within_a_quarter_or_half_an_ohm(placed, magic, agrees):
+    assert extract.placement_agrees(placed, magic) is agrees
+
+
+PLACED = """* toy extraction
+.subckt toy D VSS
+R0 D D__1 2
+R1 D__1 D__2 2
+R2 VSS VSS__1 1
+C0_0 D VSS 1f
+C0_1 D__2 VSS 3f
+C1_0 D__1 VSS__1 5f
+C2_0 D__1 G 6f
+Cturns_L1_LA D VSS 4f
+.ends toy
+"""
+
+
+def test_mean_resistance_to_the_substrate_of_a_netlist_and_of_magics_placement(tmp_path):
+    # 1 fF at 0 Ohm, 3 fF at 4 Ohm and the turns' 4 fF at the port; C1_0 ends on VSS__1, not on the substrate
+    assert extract.substrate_resistance(PLACED, "toy", "D", "VSS") == pytest.approx(12 / 8)
+
+    # Magic's D is a chain of 1 Ohm resistors from D over D.n2, D.n10 and D.t0 to D.n1, whose nodes hold
+    # 10.5, 3.2, 3.2, 4.1 and 1.0 aF, so the C run's 4 fF sits 25.9 / 22 Ohm from the port on average
+    for name, text in (("toy.spice", R_RUN), ("toy.res.ext", R_RES_EXT)):
+        write(tmp_path, name, text)
+    magic = extract.magic_substrate_resistance(PLACED, "toy", tmp_path, "toy", "D", "VSS")
+    assert magic == pytest.approx(4 * 25.9 / 22 / 8)
+
+
+@pytest.mark.parametrize("change,found", [
+    (("R0 D D__1 2", "R0 D D__1 0"), "is 0.0 Ohm"),
+    (("R1 D__1 D__2 2", "R1 D__1 X__2 2"), "node D__2 has no path"),
+    (("C0_0 D VSS 1f\nC0_1 D__2 VSS 3f", ""), "no capacitance of Magic's between D and VSS"),
+    ((".subckt toy D VSS", ".subckt toy D__1 VSS"), "D is not a port of toy"),
+    ((".subckt toy D VSS", ".subckt other D VSS"), "no subcircuit toy"),
+])
+def test_garbled_netlist_has_no_mean_resistance(tmp_path, change, found):
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.substrate_resistance(PLACED.replace(*change), "toy", "D", "VSS")
+
+
+@pytest.mark.parametrize("run,res_ext,found", [
+    (R_RUN, R_RES_EXT.replace('rnode "D.n1" 0 1.0', 'rnode "D.n1" 0 -1.0'), "cannot be read"),
+    (R_RUN, R_RES_EXT.replace('rnode "D.n1" 0 1.0 250 300 0\n', ""), "gives no node D.n1"),
+    (R_RUN, R_RES_EXT.replace("scale 1000 1 0.5", "scale 1000 x 0.5"), "no readable scale line"),
+    (R_RUN, None, "wrote no .*toy.res.ext"),
+    (R_RUN.replace(".subckt toy D G", ".subckt toy G"), R_RES_EXT, "D is not a port of Magic's netlist"),
+])
+def test_garbled_resistance_run_has_no_mean_resistance(tmp_path, run, res_ext, found):
+    write(tmp_path, "toy.spice", run)
+    if res_ext is not None:
+        write(tmp_path, "toy.res.ext", res_ext)
+    with pytest.raises(extract.ExtractError, match=found):
+        extract.magic_substrate_resistance(PLACED, "toy", tmp_path, "toy", "D", "VSS")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the extraction puts each net's capacitance on the device terminals at the far end of the gate poly and "
+    "contacts: 8.0 to 8.5 Ohm from the output's port against about 0.9 Ohm where Magic puts it"))
+@pytest.mark.parametrize("net", ["IP", "IN", "QP", "QN"])
+def test_output_capacitance_to_the_substrate_lies_where_magic_puts_it(qvco_extraction, net):
+    text, folder = qvco_extraction
+    placed = extract.substrate_resistance(text, "qvco", net, "VSS")
+    magic = extract.magic_substrate_resistance(text, "qvco", folder, "qvco", net, "VSS")
+    assert extract.placement_agrees(placed, magic), \
+        f"{net}: {placed:.3f} Ohm from the port on average, against {magic:.3f} Ohm where Magic puts it"
+
+
 # one layout, one netlist
 
 SHAPE = """* toy extraction
@@ -748,14 +869,11 @@ def test_garbled_netlist_cannot_be_compared(garbled, found):
         extract.netlist_differences(SHAPE, garbled, "toy")
 
 
-def test_one_qvco_layout_gives_one_netlist(built, tmp_path):
-    texts = []
-    for run in ("first", "second"):
-        out = tmp_path / run / "qvco.spice"
-        extract.extract(built / "gds" / "qvco.gds", built / "layout" / "qvco.json",
-                        built / "schematic" / "qvco.spice", out, tmp_path / run / "work")
-        texts.append(out.read_text())
-    differences = extract.netlist_differences(*texts, "qvco")
+def test_one_qvco_layout_gives_one_netlist(built, qvco_extraction, tmp_path):
+    out = tmp_path / "qvco.spice"
+    extract.extract(built / "gds" / "qvco.gds", built / "layout" / "qvco.json", built / "schematic" / "qvco.spice",
+                    out, tmp_path / "work")
+    differences = extract.netlist_differences(qvco_extraction[0], out.read_text(), "qvco")
     assert not differences, f"{len(differences)} elements differ, among them {differences[:3]}"
 
 
