@@ -357,27 +357,41 @@ These counts and resistances come from ``python3 -m routedtank.extract
 --merge-ohm X`` on the cells built from commit 557b52b, with this
 extraction as an uncommitted change on top.
 
-Each capacitor of record is then spread over the anchors of its two nets,
-which are the nodes that the merge keeps: the ports, the spirals' pads and
-the nodes on which a device's line is written. An anchor lies at the
-centres of the devices on it, or else at the points that Magic's
-``.res.ext`` gives for its node, as for a port. Half of the capacitor goes
-in equal shares from each anchor of one net to the nearest anchor of the
-other, and the other half the same way back, split evenly where several
-anchors are equally near. Pieces that fall on the same pair of nodes are
-joined. Where one net has a single node, the capacitor goes in equal shares
-from the other net's anchors to it. A net without anchors keeps the one
-node that names it. The substrate has no R network of its own, so every
-end on the substrate net stays on the substrate node (VSS) rather than on
-the resistors of the metal that taps it.
+Each capacitor of record then goes where Magic's resistance run puts a
+net's capacitance. Its ``.res.ext`` file gives every node of the R network
+its points and its capacitance, and that capacitance is carried onto the
+merged network. A node joined in series is shared between its two
+neighbours by their conductance to it, which keeps its place along the
+resistance between them, a dead end goes to its neighbour, and a shorted
+node goes to the node that it is shorted to. A net's part of a capacitor is
+shared over the net's merged nodes in proportion to what they carry. A
+merged node lies at the points of the nodes that went wholly to it, and a
+node on a device's terminal lies at the centres of the devices on it,
+because Magic puts such a node at a different point of the terminal on
+each run.
 
-The placement uses only what the layout fixes: the devices' boxes, the
-labels and the merged network. Magic numbers the nodes of its resistance
-run differently on every run, and between runs it also moves the odd inner
-node and changes the last digit of a node's capacitance, so neither the
-names nor the inner nodes decide where a piece goes. Two extractions of one
-layout give the same netlist up to the names of the nodes inside each net,
-which ``tests/test_extract.py`` checks on the built QVCO.
+Half of the capacitor goes from each merged node of one net to the nearest
+merged node of the other that carries capacitance, and the other half the
+same way back, split evenly where several nodes are equally near. Where one
+net is a single node (the substrate, or a net that Magic does not split),
+the capacitor goes from the other net's nodes to that node. The substrate
+has no R network of its own, so every end on the substrate net stays on the
+substrate node (VSS) rather than on the resistors of the metal that taps
+it. Pieces that fall on the same pair of nodes are joined, and capacitors
+of zero value are dropped. The node capacitance of ``.res.ext`` only weighs
+the pieces and is not itself the capacitance of record, since it is larger
+than the first run's capacitance to the substrate.
+
+Nothing in the placement depends on the names of the nodes. Magic numbers
+them differently on every run and changes the last digit of a node's
+capacitance, so two extractions of one layout give the same netlist up to
+the names of the nodes inside each net and to values that differ by less
+than 0.1 %, which ``tests/test_extract.py`` checks on the built QVCO. The
+same file checks on the built QVCO that the capacitance of each output net
+to the substrate lies, on average, within a quarter (or 0.5 Ohm, whichever
+is larger) of the resistance from the port at which it lies when the first
+run's capacitance is spread over Magic's own network by the node
+capacitance of ``.res.ext``.
 
 A net of the first run is matched to a net of the second by its name,
 which carries the labels and ports, and by the terminals of the devices,
@@ -385,8 +399,10 @@ which both runs find at the same places. The first run's substrate node
 goes to the substrate net. The extraction stops where a net of the first
 run matches no net or two nets of the second, where a net of the second
 would take two nets of the first, where a capacitor would join a net to
-itself, and where the two runs find different devices, so that no
-capacitance is lost or merged unseen.
+itself, where a capacitor ends on a net whose nodes have no capacitance in
+``.res.ext``, where a node of the R network has no line in ``.res.ext``,
+and where the two runs find different devices, so that no capacitance is
+lost or merged unseen.
 
 The extraction also stops with an error where Magic stops early or
 crashes, where Magic finds a device of a model not in the table above,

@@ -10,9 +10,9 @@ kit's models give.
 
 Magic extracts the copy twice, because its resistance extraction puts a
 capacitor to the substrate on every node of the R network on top of the
-coupling capacitors. The run without it gives the capacitance, which is spread
-over the nodes that the merged network keeps, and the run with it gives the R
-network and the devices' terminal nodes.
+coupling capacitors. The run without it gives the capacitance, and the run with
+it gives the R network, the devices' terminal nodes and the capacitance of each
+node, by which the first run's capacitance is spread over the merged network.
 
 Magic writes one device for each finger on the kit's default card. Each
 device of the flattened schematic comes back instead as its own instance
@@ -29,7 +29,6 @@ import subprocess
 import sys
 import time
 from collections import Counter
-from fractions import Fraction
 from pathlib import Path
 from typing import NamedTuple
 
@@ -1104,10 +1103,15 @@ def merge_network(resistors, keep, threshold):
     """Magic's resistors with series and parallel ones joined, dead ends dropped and those under threshold shorted.
 
     Nodes in keep are never dropped or joined through, though two of them
-    may be shorted together. Returns the resistors and {node: the node that
-    it was merged into}, where a dropped node goes to a neighbour on its net.
+    may be shorted together. Returns the resistors, {node: the node that it
+    was merged into}, where a dropped node goes to a neighbour on its net,
+    and {node: {node of the merged network: share}} for every node. A node
+    joined in series is shared between its two neighbours by their
+    conductance to it, a dead end goes to its neighbour, and a shorted node
+    to the node that it is shorted to, so the shares of a node are its
+    weights in the merged network.
     """
-    parent, moved = {}, {}
+    parent, moved, steps = {}, {}, []
 
     def root(node):
         parent.setdefault(node, node)
@@ -1130,6 +1134,7 @@ def merge_network(resistors, keep, threshold):
         if first != second:
             winner, loser = sorted((first, second), key=rank)
             parent[loser] = winner
+            steps.append((loser, [(winner, 1.0)]))
 
     conductance = {}
     for _, first, second, value in resistors:
@@ -1160,6 +1165,7 @@ def merge_network(resistors, keep, threshold):
             for other in around:
                 neighbours[other].discard(node)
             moved[node] = around[0]
+            steps.append((node, [(other, value / sum(values)) for other, value in zip(around, values)]))
             if len(around) == 2:
                 pair = tuple(sorted(around))
                 conductance[pair] = conductance.get(pair, 0.0) + 1.0 / sum(1.0 / value for value in values)
@@ -1181,9 +1187,17 @@ def merge_network(resistors, keep, threshold):
                 merged[pair] = merged.get(pair, 0.0) + value
         conductance = merged
 
+    # a node's neighbours at the step that took it out stay in the network until a later step
+    shares = {}
+    for node, targets in reversed(steps):
+        shares[node] = Counter()
+        for other, share in targets:
+            for target, part in shares.get(other, {other: 1.0}).items():
+                shares[node][target] += share * part
     kept = [(f"R{k}", first, second, 1.0 / value) for k, ((first, second), value)
             in enumerate(sorted(conductance.items(), key=lambda item: [natural(node) for node in item[0]]))]
-    return kept, {node: final(node) for node in parent if final(node) != node}
+    return (kept, {node: final(node) for node in parent if final(node) != node},
+            {node: dict(shares.get(node, {node: 1.0})) for node in parent})
 
 
 # capacitance on the R network
@@ -1264,78 +1278,89 @@ def body_capacitance(elements, bodies, substrate):
     return placed
 
 
-def spread_capacitance(elements, mapping, r_nets, anchors, substrate):
-    """The C run's capacitors, each spread over the anchors of its two nets.
+def nearest_nodes(nodes, others):
+    """{node: the nodes of others nearest to it} for each of nodes, with points in um given for both."""
+    names = sorted(others, key=natural)
+    points = numpy.array([point for other in names for point in sorted(others[other])])
+    owners = numpy.array([k for k, other in enumerate(names) for _ in others[other]])
+    found = {}
+    for node, where in nodes.items():
+        distances = numpy.full(len(names), numpy.inf)
+        for x, y in where:
+            numpy.minimum.at(distances, owners, (points[:, 0] - x) ** 2 + (points[:, 1] - y) ** 2)
+        found[node] = [names[k] for k in numpy.flatnonzero(distances == distances.min())]
+    return found
 
-    anchors gives the points, in um, of each node that takes capacitance.
-    Half of a capacitor goes in equal shares from each anchor of its first
-    net to the nearest anchor of the second, and the other half from each
-    anchor of the second to the nearest of the first, split evenly where
-    several are equally near. Where one net has a single node (the
-    substrate, or a net without anchors, which keeps the node that names
-    it), the capacitor goes in equal shares from the other net's anchors to
-    that node. Pieces on the same pair of nodes are joined.
+
+def spread_capacitance(elements, mapping, r_nets, nodes, shares, substrate):
+    """The C run's capacitors, spread over the merged R network as Magic's resistance run spreads capacitance.
+
+    nodes gives each node of Magic's R network as .res.ext does, and shares
+    each node's weights in the merged network, where it is not a node of
+    its own. Each node's capacitance in .res.ext is carried onto the merged
+    network by its shares, and a net's part of a capacitor is shared over
+    the net's merged nodes by what they carry. A merged node lies at the
+    points of the nodes that went wholly to it. Half of a capacitor goes
+    from each node of its first net to the nearest node of the second, and
+    the other half back, split evenly where several are equally near. Where
+    one net is a single node (the substrate, or a net that Magic did not
+    split), all of it goes from the other net's nodes to that node. Pieces
+    on the same pair of nodes are joined.
     """
-    sites = {}
-    for node in anchors:
-        sites.setdefault(r_nets[node], []).append(node)
-    sites = {net: sorted(nodes, key=natural) for net, nodes in sites.items()}
-
-    # the substrate has no R network of its own, so its end stays on the substrate node rather than
-    # on the resistors of the metal that taps it
-    sites[r_nets.get(substrate, substrate)] = [substrate]
-
+    ground = r_nets.get(substrate, substrate)
+    split = {r_nets[node] for node in nodes if node in r_nets}
+    carried, points = {}, {}
+    for node, found in nodes.items():
+        if node not in r_nets:
+            continue
+        moves = shares.get(node, {node: 1.0})
+        if len(moves) == 1:
+            points.setdefault(next(iter(moves)), set()).update(found.points)
+        if found.farads > 0 and r_nets[node] != ground:
+            for target, share in moves.items():
+                carried.setdefault(r_nets[node], Counter())[target] += found.farads * share
+    weights = {net: {node: value / sum(found.values()) for node, value in found.items()}
+               for net, found in carried.items()}
     nearest = {}
 
-    def nearest_of(node, net):
-        if (node, net) not in nearest:
-            distances = [min((x - u) ** 2 + (y - v) ** 2 for x, y in anchors[node] for u, v in anchors[other])
-                         for other in sites[net]]
-            closest = min(distances)
-            nearest[(node, net)] = [other for other, distance in zip(sites[net], distances) if distance == closest]
-        return nearest[(node, net)]
+    def towards(one, other):
+        if (one, other) not in nearest:
+            nearest[(one, other)] = nearest_nodes({node: points[node] for node in weights[one]},
+                                                  {node: points[node] for node in weights[other]})
+        return nearest[(one, other)]
 
-    placed = []
+    spread = Counter()
     for name, first, second, value in elements:
         nets = [mapping[first], mapping[second]]
         if nets[0] == nets[1]:
             raise ExtractError(f"Magic's {name} joins {first} and {second}, which are both on the R run's net "
                                f"{nets[0]}")
-        ones, others = (sites.get(net, [net]) for net in nets)
-        shares = Counter()
-        if len(ones) == 1 or len(others) == 1:
-            for one in ones:
-                for other in others:
-                    shares[(one, other)] += Fraction(1, len(ones) * len(others))
+        if value == 0:
+            continue
+        ends = [substrate if net == ground else net for net in nets]
+        empty = [net for net in nets if net in split and net not in weights and net != ground]
+        if empty:
+            raise ExtractError(f"Magic's {name} ends on the net {empty[0]}, whose nodes have no capacitance in "
+                               f".res.ext")
+        pieces = Counter()
+        if nets[0] in weights and nets[1] in weights:
+            for one, other, forward in ((nets[0], nets[1], True), (nets[1], nets[0], False)):
+                targets = towards(one, other)
+                for node, weight in weights[one].items():
+                    for target in targets[node]:
+                        pair = (node, target) if forward else (target, node)
+                        pieces[pair] += value * weight / (2 * len(targets[node]))
+        elif nets[0] in weights:
+            pieces.update({(node, ends[1]): value * weight for node, weight in weights[nets[0]].items()})
+        elif nets[1] in weights:
+            pieces.update({(ends[0], node): value * weight for node, weight in weights[nets[1]].items()})
         else:
-            for one in ones:
-                targets = nearest_of(one, nets[1])
-                for other in targets:
-                    shares[(one, other)] += Fraction(1, 2 * len(ones) * len(targets))
-            for other in others:
-                targets = nearest_of(other, nets[0])
-                for one in targets:
-                    shares[(one, other)] += Fraction(1, 2 * len(others) * len(targets))
-        pairs = sorted(shares, key=lambda pair: [natural(node) for node in pair])
-        placed += [(f"{name}_{k}", one, other, value * float(shares[(one, other)]))
-                   for k, (one, other) in enumerate(pairs)]
-    return placed
+            pieces[tuple(ends)] += value
+        for (one, other), piece in pieces.items():
+            spread[tuple(sorted((one, other), key=natural))] += piece
 
-
-def anchor_points(nodes, devices, points):
-    """{node: points in um} of the nodes that take capacitance: the centres of the devices on each, or else
-    the points of Magic's node, as for a port or a label."""
-    anchors = {node: set() for node in nodes}
-    for device in devices:
-        for node in device.nodes:
-            if node in anchors:
-                anchors[node].add((device.x, device.y))
-    for node, found in anchors.items():
-        if not found:
-            if node not in points:
-                raise ExtractError(f"Magic's .res.ext gives no place for the node {node}")
-            found |= points[node]
-    return anchors
+    pairs = sorted(spread, key=lambda pair: [natural(node) for node in pair])
+    return [(f"C{k}", one, other, spread[(one, other)]) for k, (one, other) in enumerate(pairs)]
 
 
 def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=None, threshold=0.0):
@@ -1343,8 +1368,8 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=Non
 
     keep, where given, is a function of the R run's ports and devices that
     returns the nodes that the R network must keep; the network is then
-    merged at threshold (Ohm). The capacitance is spread over the nodes
-    that are kept, or else over the ports and the devices' nodes.
+    merged at threshold (Ohm). The capacitance goes where the resistance
+    run's .res.ext puts it, carried onto the merged network.
     """
     capacitance = magic_run(capacitance_folder, top)
     resistance = magic_run(resistance_folder, top)
@@ -1357,25 +1382,29 @@ def combine_runs(capacitance_folder, resistance_folder, top, substrate, keep=Non
 
     ports, elements, devices, r_substrate = resistance
     resistors = [element for element in elements if element[0][0].upper() == "R"]
-    points = {node: set(found.points) for node, found in res_nodes(resistance_folder, top).items()}
+    # Magic puts a device's terminal node at a different point of the terminal from one run to the next,
+    # so such a node lies at the centres of its devices
+    nodes = res_nodes(resistance_folder, top)
+    lost = sorted({node for _, first, second, _ in resistors for node in (first, second)} - set(nodes), key=natural)
+    if lost:
+        raise ExtractError(f"Magic's .res.ext gives no place for the node {lost[0]}")
+    centres = {}
+    for device in devices:
+        for node in device.nodes:
+            centres.setdefault(node, set()).add((device.x, device.y))
+    nodes = {node: found._replace(points=frozenset(centres[node])) if node in centres else found
+             for node, found in nodes.items()}
+    mapping, r_nets = net_map(capacitance, resistance, substrate)
+    shares = {}
     if keep is not None:
         wanted = set(keep(ports, devices)) | set(ports) | {substrate}
-        resistors, merged = merge_network(resistors, wanted, threshold)
+        resistors, merged, shares = merge_network(resistors, wanted, threshold)
         devices = [device._replace(nodes=tuple(merged.get(node, node) for node in device.nodes))
                    for device in devices]
         others = [(name, merged.get(first, first), merged.get(second, second), value)
                   for name, first, second, value in elements if name[0].upper() != "R"]
         resistance = (ports, resistors + others, devices, r_substrate)
-        shorted = {}
-        for node in wanted & set(points):
-            shorted.setdefault(merged.get(node, node), set()).update(points[node])
-        points, wanted = shorted, {merged.get(node, node) for node in wanted}
-    else:
-        wanted = set(ports) | {node for device in devices for node in device.nodes}
-
-    mapping, r_nets = net_map(capacitance, resistance, substrate)
-    wanted = {node for node in wanted if node in r_nets and node != substrate}
-    placed = spread_capacitance(capacitance[1], mapping, r_nets, anchor_points(wanted, devices, points), substrate)
+    placed = spread_capacitance(capacitance[1], mapping, r_nets, nodes, shares, substrate)
     return resistance[0], resistors + placed, resistance[2]
 
 
@@ -1651,14 +1680,18 @@ def node_base(name):
 
 
 def netlist_shapes(texts, cell):
-    """Each netlist's elements of cell, as a Counter in which each node stands as a class that its name does not decide.
+    """Each netlist's elements of cell, in which each node stands as a class that its name does not decide.
 
     Ports keep their names and every other node starts from its net's part
     of the name. The classes are then refined together over all the
     netlists, by the elements on each node and the classes of their other
-    nodes, until they split no further. R and C elements are counted by
-    kind, value and the two classes either way round, and instances by name,
-    model, parameters and the classes of their nodes in order.
+    nodes, until they split no further. Returns for each netlist {(kind,
+    classes): sorted values} of its R and C elements, the classes either way
+    round, and {(name, model, parameters, classes in order): count} of its
+    instances. Values are left out of the refinement, so that two netlists
+    whose values differ slightly still give the same classes; the values of
+    elements between nodes that the refinement cannot tell apart are
+    compared as one group.
     """
     graphs = []
     for text in texts:
@@ -1671,24 +1704,24 @@ def netlist_shapes(texts, cell):
             kind = fields[0][0].upper()
             if kind in "RC":
                 name, first, second, value = two_terminal(fields)
-                elements.append(((kind, f"{value:.6g}"), (first, second), True))
+                elements.append(((kind,), (first, second), True, value))
             elif kind == "X":
                 nodes = [field for field in fields[1:] if "=" not in field]
                 if len(nodes) < 2:
                     raise ExtractError(f"instance '{' '.join(fields)}' names no model")
                 parameters = tuple(field for field in fields[1:] if "=" in field)
-                elements.append(((fields[0], nodes[-1], parameters), tuple(nodes[:-1]), False))
+                elements.append(((fields[0], nodes[-1], parameters), tuple(nodes[:-1]), False, None))
             else:
                 raise ExtractError(f"'{' '.join(fields)}' is neither R, C nor an instance")
         graphs.append((set(ports), elements))
 
     # plain integers for labels and classes, so that signatures sort and hash quickly
     labels = {label: k for k, label in enumerate(sorted({label for _, elements in graphs
-                                                         for label, _, _ in elements}, key=repr))}
-    graphs = [(ports, [(labels[label], nodes, symmetric) for label, nodes, symmetric in elements])
+                                                         for label, *_ in elements}, key=repr))}
+    graphs = [(ports, [(labels[label], nodes, symmetric, value) for label, nodes, symmetric, value in elements])
               for ports, elements in graphs]
     start = [{node: ("port", node) if node in ports else ("net", node_base(node))
-              for _, nodes, _ in elements for node in nodes} for ports, elements in graphs]
+              for _, nodes, _, _ in elements for node in nodes} for ports, elements in graphs]
     order = {value: k for k, value in enumerate(sorted({value for first in start for value in first.values()}))}
     colour = [{node: order[value] for node, value in first.items()} for first in start]
     count = len(order)
@@ -1696,7 +1729,7 @@ def netlist_shapes(texts, cell):
         signatures = []
         for (_, elements), colours in zip(graphs, colour):
             seen = {node: [] for node in colours}
-            for label, nodes, symmetric in elements:
+            for label, nodes, symmetric, _ in elements:
                 around = tuple(colours[node] for node in nodes)
                 if symmetric:
                     around = tuple(sorted(around))
@@ -1713,19 +1746,45 @@ def netlist_shapes(texts, cell):
     named = {k: label for label, k in labels.items()}
     shapes = []
     for (_, elements), colours in zip(graphs, colour):
-        shape = Counter()
-        for label, nodes, symmetric in elements:
+        values, instances = {}, Counter()
+        for label, nodes, symmetric, value in elements:
             classes = tuple(colours[node] for node in nodes)
-            shape[(named[label], tuple(sorted(classes)) if symmetric else classes)] += 1
-        shapes.append(shape)
+            if symmetric:
+                values.setdefault((named[label][0], tuple(sorted(classes))), []).append(value)
+            else:
+                instances[(*named[label], classes)] += 1
+        shapes.append(({key: sorted(found) for key, found in values.items()}, instances))
     return shapes
 
 
-def netlist_differences(first, second, cell):
-    """Elements of cell that only one of two netlists holds, up to node names; empty where they are the same."""
-    one, other = netlist_shapes([first, second], cell)
-    return ([f"only in the first: {label}" for label, _ in sorted((one - other).items(), key=repr)]
-            + [f"only in the second: {label}" for label, _ in sorted((other - one).items(), key=repr)])
+def netlist_differences(first, second, cell, tolerance=0.0):
+    """Elements of cell that only one of two netlists holds, up to node names; empty where they are the same.
+
+    An R or C element matches one of the other netlist between the same
+    classes of nodes whose value is the same or differs from its own by
+    less than tolerance, as a share of the larger.
+    """
+    (one_values, one_instances), (other_values, other_instances) = netlist_shapes([first, second], cell)
+    only = {"first": [], "second": []}
+    for key in sorted(set(one_values) | set(other_values), key=repr):
+        kind, classes = key
+        ones, others = one_values.get(key, []), other_values.get(key, [])
+        k = m = 0
+        while k < len(ones) or m < len(others):
+            if k < len(ones) and m < len(others) and (ones[k] == others[m] or abs(ones[k] - others[m])
+                                                      < tolerance * max(abs(ones[k]), abs(others[m]))):
+                k, m = k + 1, m + 1
+            elif m == len(others) or (k < len(ones) and ones[k] < others[m]):
+                only["first"].append(f"{kind} {ones[k]:.6g} between classes {classes}")
+                k += 1
+            else:
+                only["second"].append(f"{kind} {others[m]:.6g} between classes {classes}")
+                m += 1
+    for key in sorted(set(one_instances) | set(other_instances), key=repr):
+        surplus = one_instances[key] - other_instances[key]
+        side = "first" if surplus > 0 else "second"
+        only[side] += [f"{key[0]} {key[1]} {' '.join(key[2])} on classes {key[3]}"] * abs(surplus)
+    return [f"only in the {side}: {item}" for side in ("first", "second") for item in only[side]]
 
 
 def main(argv=None):

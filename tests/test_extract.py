@@ -431,7 +431,7 @@ rnode "G.t0" 0 2.0 200 290 0
 rnode "S" 0 3.0 400 300 0
 rnode "S.t0" 0 1.0 210 300 0
 rnode "a_5_6#.t0" 0 0 1000 -1000 0
-rnode "a_5_6#.n0" 0 0 1000 -1200 0
+rnode "a_5_6#.n0" 0 1.5 1000 -1200 0
 rnode "M" 0 2.0 1000 -1200 0
 rnode "M.t0" 0 2.0 1000 -1000 0
 rnode "B" 0 2.0 200 600 0
@@ -470,6 +470,10 @@ def combined(tmp_path, c_run=C_RUN, c_ext=C_EXT, substrate="VSS", keep=None, thr
     return extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", substrate, keep, threshold)
 
 
+def placed_pieces(elements):
+    return {(first, second): value for name, first, second, value in elements if name.startswith("C")}
+
+
 def test_c_run_capacitance_is_placed_once_on_the_r_network(tmp_path):
     ports, elements, devices = combined(tmp_path)
     assert [element[0] for element in elements[:10]] == [f"R{k}" for k in range(10)]
@@ -479,46 +483,84 @@ def test_c_run_capacitance_is_placed_once_on_the_r_network(tmp_path):
     assert total == farads(9.7e-15)
     assert [device.nodes for device in devices] == [("S.t0", "G.t0", "D.t0", "B.t0"), ("a_5_6#.t0", "M.t0")]
 
-    # the ports lie at their nodes and the device's nodes at its centre (1.0025, 1.5025) um; half of C0
-    # goes from D and D.t0 to the nearest of G and G.t0, and half back, in quarters
-    placed = {name: (first, second, value) for name, first, second, value in elements if name.startswith("C")}
-    assert placed["C0_0"] == ("D", "G.t0", farads(0.3e-15))
-    assert placed["C0_1"] == ("D.t0", "G", farads(0.3e-15))
-    assert placed["C0_2"] == ("D.t0", "G.t0", farads(0.6e-15))
-    assert "C0_3" not in placed
+    # by hand: D's nodes hold 10.5, 3.2, 3.2, 4.1 and 1.0 of 22 aF, and the device's nodes lie at its
+    # centre (1.0025, 1.5025) um; half of C0 goes from D's nodes to G.t0, the nearest node of G, and
+    # G and G.t0 each send a quarter to D.t0, the nearest node of D
+    def share(aF):
+        return aF / 22
+    expected = {
+        ("D", "G.t0"): 0.6e-15 * share(10.5), ("D.n2", "G.t0"): 0.6e-15 * share(3.2),
+        ("D.n10", "G.t0"): 0.6e-15 * share(3.2), ("D.t0", "G.t0"): 0.6e-15 * share(4.1) + 0.3e-15,
+        ("D.n1", "G.t0"): 0.6e-15 * share(1.0), ("D.t0", "G"): 0.3e-15,
+        # C1: S and S.t0 hold 3.0 and 1.0 aF and send their half to D.n1 and D.t0; every node of D is
+        # nearer S.t0 than S
+        ("D.n1", "S"): 1.25e-15 * 0.75, ("D.t0", "S.t0"): 1.25e-15 * 0.25 + 1.25e-15 * share(4.1),
+        ("D", "S.t0"): 1.25e-15 * share(10.5), ("D.n2", "S.t0"): 1.25e-15 * share(3.2),
+        ("D.n10", "S.t0"): 1.25e-15 * share(3.2), ("D.n1", "S.t0"): 1.25e-15 * share(1.0),
+        # the substrate end stays on VSS itself, and G, M and B each have two nodes of equal capacitance
+        ("G", "VSS"): 0.35e-15, ("G.t0", "VSS"): 0.35e-15, ("M", "VSS"): 0.45e-15, ("M.t0", "VSS"): 0.45e-15,
+        ("B", "VSS"): 0.55e-15, ("B.t0", "VSS"): 0.55e-15,
+        # C3: a_5_6# has capacitance on a_5_6#.n0 alone, which M shares with it; M.t0 sends its quarter there
+        ("M", "a_5_6#.n0"): 2.475e-15, ("M.t0", "a_5_6#.n0"): 0.825e-15,
+    }
+    assert placed_pieces(elements) == {pair: farads(value) for pair, value in expected.items()}
 
-    # the substrate end stays on VSS itself, and the other end is shared by G's port and the device
-    assert placed["C2_0"] == ("G", "VSS", farads(0.35e-15))
-    assert placed["C2_1"] == ("G.t0", "VSS", farads(0.35e-15))
-    assert "C2_2" not in placed
 
-    # a net without a port lands through the capacitor's plate, on the one node that the device gives each net
-    assert placed["C3_0"] == ("a_5_6#.t0", "M.t0", farads(3.3e-15))
-    assert "C3_1" not in placed
-
-
-def test_capacitor_goes_to_the_nearest_anchors_and_splits_a_tie_in_either_order():
-    r_nets = {"A1": "A", "A2": "A", "B1": "B", "B2": "B"}
-    anchors = {"A1": {(0.0, 0.0)}, "A2": {(10.0, 0.0)}, "B1": {(5.0, 0.0)}, "B2": {(10.0, 1.0)}}
+def test_capacitor_goes_to_the_nearest_nodes_by_capacitance_and_splits_a_tie_in_either_order():
+    nodes = {"A1": extract.ResNode(frozenset({(0.0, 0.0)}), 1e-18),
+             "A2": extract.ResNode(frozenset({(10.0, 0.0)}), 3e-18),
+             "B1": extract.ResNode(frozenset({(5.0, 0.0)}), 1e-18),
+             "B2": extract.ResNode(frozenset({(10.0, 1.0)}), 1e-18),
+             "B3": extract.ResNode(frozenset({(10.0, 0.0)}), 0.0)}
+    r_nets = {"A1": "A", "A2": "A", "B1": "B", "B2": "B", "B3": "B"}
     mapping = {"A": "A", "B": "B"}
-    forward = extract.spread_capacitance([("C0", "A", "B", 8e-15)], mapping, r_nets, anchors, "VSS")
-    # B1 is as near A1 as A2, so its quarter is halved between them
-    assert [(first, second, farads(value)) for _, first, second, value in forward] == [
-        ("A1", "B1", 3e-15), ("A2", "B1", 1e-15), ("A2", "B2", 4e-15)]
-    backward = extract.spread_capacitance([("C0", "B", "A", 8e-15)], mapping, r_nets, anchors, "VSS")
-    assert sorted((second, first, value) for _, first, second, value in backward) == \
-        [(first, second, value) for _, first, second, value in forward]
+    forward = extract.spread_capacitance([("C0", "A", "B", 8e-15)], mapping, r_nets, nodes, {}, "VSS")
+    # A1 holds a quarter of A and A2 three; B1 is as near A1 as A2, so its half is halved between
+    # them, and B3, which holds no capacitance, takes none
+    assert placed_pieces(forward) == {("A1", "B1"): farads(1e-15 + 1e-15), ("A2", "B1"): farads(1e-15),
+                                      ("A2", "B2"): farads(3e-15 + 2e-15)}
+    backward = extract.spread_capacitance([("C0", "B", "A", 8e-15)], mapping, r_nets, nodes, {}, "VSS")
+    assert placed_pieces(backward) == placed_pieces(forward)
 
 
-def test_unequal_anchors_share_a_capacitor_by_their_count_not_their_order():
-    r_nets = {"A1": "A", "A2": "A", "A3": "A", "B1": "B", "B2": "B"}
-    anchors = {"A1": {(0.0, 0.0)}, "A2": {(1.0, 0.0)}, "A3": {(2.0, 0.0)}, "B1": {(9.0, 0.0)}, "B2": {(-9.0, 0.0)}}
-    for order in (["A1", "A2", "A3", "B1", "B2"], ["B2", "B1", "A3", "A2", "A1"]):
-        placed = extract.spread_capacitance([("C0", "A", "B", 3e-15)], {"A": "A", "B": "B"}, r_nets,
-                                            {node: anchors[node] for node in order}, "VSS")
-        # A's half in thirds, A1's third split between B1 and B2; B's half in halves, each to its nearest
-        assert [(first, second, farads(value)) for _, first, second, value in placed] == [
-            ("A1", "B1", 0.25e-15), ("A1", "B2", 1e-15), ("A2", "B1", 0.5e-15), ("A3", "B1", 1.25e-15)]
+def test_unequal_nodes_share_a_capacitor_by_their_capacitance_not_their_order():
+    points = {"A1": (0.0, 0.0), "A2": (1.0, 0.0), "B1": (9.0, 0.0), "B2": (-9.0, 0.0)}
+    aF = {"A1": 1.0, "A2": 2.0, "B1": 3.0, "B2": 1.0}
+    r_nets = {"A1": "A", "A2": "A", "B1": "B", "B2": "B"}
+    for order in (["A1", "A2", "B1", "B2"], ["B2", "B1", "A2", "A1"]):
+        nodes = {node: extract.ResNode(frozenset({points[node]}), aF[node] * 1e-18) for node in order}
+        placed = extract.spread_capacitance([("C0", "A", "B", 3e-15), ("C1", "A", "VSS", 6e-15)],
+                                            {"A": "A", "B": "B", "VSS": "VSS"}, r_nets, nodes, {}, "VSS")
+        # A's half in thirds, A1's split between B1 and B2, which are equally near, and A2's to B1;
+        # B's half in quarters, B1's to A2 and B2's to A1; the substrate takes A's capacitance in thirds
+        assert placed_pieces(placed) == {("A1", "B1"): farads(0.25e-15), ("A1", "B2"): farads(0.25e-15 + 0.375e-15),
+                                         ("A2", "B1"): farads(1e-15 + 1.125e-15),
+                                         ("A1", "VSS"): farads(2e-15), ("A2", "VSS"): farads(4e-15)}
+
+
+def test_capacitance_is_carried_onto_the_merged_network_before_it_is_paired():
+    def node(x, y, aF):
+        return extract.ResNode(frozenset({(x, y)}), aF * 1e-18)
+    nodes = {"A": node(0, 0, 1), "A.t0": node(10, 0, 1), "A1": node(5, 0, 2),
+             "B": node(0, 1, 1), "B1": node(10, 1, 0), "B.n0": node(10, 2, 1)}
+    r_nets = {name: name[0] for name in nodes}
+    # A1 lies in series between A and A.t0, and B.n0 is a dead end on B
+    shares = {"A1": {"A": 0.25, "A.t0": 0.75}, "B.n0": {"B": 1.0}}
+    placed = extract.spread_capacitance([("C0", "A", "B", 4e-15)], {"A": "A", "B": "B"}, r_nets, nodes, shares,
+                                        "VSS")
+    # A and A.t0 carry 1.5 and 2.5 aF and send their half to B, the one node of B that carries any; B lies
+    # at its own point and at its dead end's, and sends its half to A, 1 um from it
+    assert placed_pieces(placed) == {("A", "B"): farads(0.75e-15 + 2e-15), ("A.t0", "B"): farads(1.25e-15)}
+
+
+def test_capacitor_on_a_net_without_capacitance_in_the_resistance_run_fails(tmp_path):
+    for folder, run in (("c", C_RUN), ("r", R_RUN)):
+        (tmp_path / folder).mkdir()
+        write(tmp_path / folder, "toy.spice", run)
+        write(tmp_path / folder, "toy.ext", C_EXT)
+    write(tmp_path / "r", "toy.res.ext", R_RES_EXT.replace('rnode "a_5_6#.n0" 0 1.5', 'rnode "a_5_6#.n0" 0 0'))
+    with pytest.raises(extract.ExtractError, match="C3 ends on the net a_5_6#.n0, whose nodes have no capacitance"):
+        extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
 
 
 @pytest.mark.parametrize("line,found", [
@@ -646,7 +688,6 @@ def test_extraction_of_the_built_spiral(built, tmp_path):
 
     # the copy has no resistors, so each of Magic's capacitors stays one piece on its nets
     pieces = [fields[:3] for fields in lines if fields[0].startswith("C") and not fields[0].startswith("Cturns_")]
-    assert all(name.endswith("_0") for name, *_ in pieces)
     assert sorted(sorted(nodes) for _, *nodes in pieces) == [["LA", "LC"], ["LA", "VSS"], ["LB", "LC"],
                                                              ["LB", "VSS"], ["LC", "VSS"]]
 
@@ -804,9 +845,6 @@ def test_garbled_resistance_run_has_no_mean_resistance(tmp_path, run, res_ext, f
         extract.magic_substrate_resistance(PLACED, "toy", tmp_path, "toy", "D", "VSS")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the extraction puts each net's capacitance on the device terminals at the far end of the gate poly and "
-    "contacts: 8.0 to 8.5 Ohm from the output's port against about 0.9 Ohm where Magic puts it"))
 @pytest.mark.parametrize("net", ["IP", "IN", "QP", "QN"])
 def test_output_capacitance_to_the_substrate_lies_where_magic_puts_it(qvco_extraction, net):
     text, folder = qvco_extraction
@@ -817,6 +855,9 @@ def test_output_capacitance_to_the_substrate_lies_where_magic_puts_it(qvco_extra
 
 
 # one layout, one netlist
+
+# Magic changes the last digit of a node's capacitance in .res.ext from one run of a layout to the next
+NETLIST_TOLERANCE = 1e-3
 
 SHAPE = """* toy extraction
 .subckt toy A B VSS
@@ -858,6 +899,14 @@ def test_netlists_that_differ_in_more_than_names_differ_in_either_order(changed)
         == sorted(second)
 
 
+@pytest.mark.parametrize("value,same", [("1.0009f", True), ("1.0011f", False), ("0.9991f", True), ("0.9989f", False)])
+def test_values_that_differ_by_less_than_the_tolerance_match_in_either_order(value, same):
+    changed = SHAPE.replace("C0_0 A__1 B 1f", f"C0_0 A__1 B {value}")
+    for first, second in ((SHAPE, changed), (changed, SHAPE)):
+        assert (extract.netlist_differences(first, second, "toy", NETLIST_TOLERANCE) == []) is same
+        assert len(extract.netlist_differences(first, second, "toy")) == 2
+
+
 @pytest.mark.parametrize("garbled,found", [
     (SHAPE.replace(".subckt toy", ".subckt other").replace(".ends toy", ".ends other"), "no subcircuit toy"),
     (SHAPE.replace("R2 B B__1 3", "R2 B B__1 three"), "not a SPICE number"),
@@ -873,7 +922,7 @@ def test_one_qvco_layout_gives_one_netlist(built, qvco_extraction, tmp_path):
     out = tmp_path / "qvco.spice"
     extract.extract(built / "gds" / "qvco.gds", built / "layout" / "qvco.json", built / "schematic" / "qvco.spice",
                     out, tmp_path / "work")
-    differences = extract.netlist_differences(qvco_extraction[0], out.read_text(), "qvco")
+    differences = extract.netlist_differences(qvco_extraction[0], out.read_text(), "qvco", NETLIST_TOLERANCE)
     assert not differences, f"{len(differences)} elements differ, among them {differences[:3]}"
 
 
@@ -1178,11 +1227,26 @@ def test_series_parallel_and_dead_ends_are_joined_exactly():
         A.n1 A.t0 6
         A.n2 A.n9 50
         """)
-    merged, moved = extract.merge_network(resistors, {"A", "A.t0"}, 0.0)
+    merged, moved, shares = extract.merge_network(resistors, {"A", "A.t0"}, 0.0)
     # 1 + (2 + 3) || 6 = 1 + 30/11; the dead end to A.n9 goes
     assert [(first, second) for _, first, second, _ in merged] == [("A", "A.t0")]
     assert merged[0][3] == pytest.approx(1 + 30 / 11)
     assert {moved[node].split(".")[0] for node in ("A.n1", "A.n2", "A.n9")} == {"A"}
+    # A.n1 sits 1 Ohm from A and 30/11 Ohm from A.t0, and A.n2 and its dead end A.n9 sit at A.n1's
+    # potential plus 2/5 of the step from A.n1 to A.t0
+    to_t0 = 1 / (1 + 30 / 11)
+    assert shares["A.n1"] == {"A": pytest.approx(1 - to_t0), "A.t0": pytest.approx(to_t0)}
+    to_t0 += (1 - to_t0) * 2 / 5
+    assert shares["A.n2"] == shares["A.n9"] == {"A": pytest.approx(1 - to_t0), "A.t0": pytest.approx(to_t0)}
+    assert shares["A"] == {"A": 1.0} and shares["A.t0"] == {"A.t0": 1.0}
+
+
+def test_node_in_series_is_shared_by_conductance_whatever_the_order():
+    # A.n1 is 1 Ohm from A and 2 + 3 Ohm from B, and A.n2 3 Ohm from A and 3 Ohm from B
+    for text in ("A A.n1 1\nA.n1 A.n2 2\nA.n2 B 3", "A.n2 B 3\nA.n1 A.n2 2\nA A.n1 1"):
+        _, _, shares = extract.merge_network(network(text), {"A", "B"}, 0.0)
+        assert shares["A.n1"] == {"A": pytest.approx(5 / 6), "B": pytest.approx(1 / 6)}
+        assert shares["A.n2"] == {"A": pytest.approx(1 / 2), "B": pytest.approx(1 / 2)}
 
 
 @pytest.mark.parametrize("small,shorted", [(0.0499, True), (0.0501, False)])
@@ -1192,9 +1256,9 @@ def test_resistor_just_under_the_threshold_is_shorted(small, shorted):
         A.t0 A.t1 1
         A A.t1 {0.2 - small}
         """)
-    merged, moved = extract.merge_network(resistors, {"A", "A.t0", "A.t1"}, 0.05)
+    merged, moved, shares = extract.merge_network(resistors, {"A", "A.t0", "A.t1"}, 0.05)
     if shorted:
-        assert moved == {"A.t0": "A"}
+        assert moved == {"A.t0": "A"} and shares["A.t0"] == {"A": 1.0}
         assert [(first, second) for _, first, second, _ in merged] == [("A", "A.t1")]
         assert merged[0][3] == pytest.approx(1 / (1 + 1 / (0.2 - small)))
     else:
@@ -1203,7 +1267,7 @@ def test_resistor_just_under_the_threshold_is_shorted(small, shorted):
 
 def test_threshold_shorts_the_smaller_of_two_unequal_resistors_in_either_order():
     for text in ("A A.t0 0.01\nA.t0 A.t1 0.09", "A.t0 A.t1 0.09\nA A.t0 0.01"):
-        merged, moved = extract.merge_network(network(text), {"A", "A.t0", "A.t1"}, 0.05)
+        merged, moved, _ = extract.merge_network(network(text), {"A", "A.t0", "A.t1"}, 0.05)
         assert moved == {"A.t0": "A"}
         assert [(first, second, pytest.approx(value)) for _, first, second, value in merged] == [("A", "A.t1", 0.09)]
 
@@ -1226,6 +1290,14 @@ def test_merged_network_keeps_the_devices_on_their_nets(tmp_path):
     assert [nets[node] for node in devices[0].nodes] == ["S", "G", "D", "B"]
     total = sum(value for name, _, _, value in elements if name.startswith("C"))
     assert total == farads(9.7e-15)
+
+    # D.n2 and D.n10, 1 and 2 Ohm from D on its 3 Ohm to D.t0, bring 3.2 aF each to D and D.t0 by
+    # thirds, and D.n1 brings its 1.0 aF to D.t0, so the substrate sees 13.7 and 8.3 aF of D's 22
+    placed = placed_pieces(elements)
+    assert placed[("B", "VSS")] == farads(1.1e-15)
+    assert placed[("G", "VSS")] == farads(0.7e-15)
+    d_to_g = {node: value for (node, other), value in placed.items() if other == "G"}
+    assert d_to_g == {"D": farads(0.6e-15 * 13.7 / 22), "D.t0": farads(0.6e-15 * 8.3 / 22 + 0.6e-15)}
 
 
 # names
