@@ -1150,12 +1150,10 @@ The whole QVCO was drawn on the plan's figure eight turned by 45 degrees
 (*QVCO layout*), with every device of a core on its own axis. One fresh
 reviewer read the requirements of the layout, the plan, the locked
 specification and *QVCO layout*, and nothing else. Cases F1 to F10 are its
-findings. In the timed CI run of 75f19b4 the tran run of the extraction at
-tt and VTUNE 0 V gives no value, because at the bench's 10 ps step its
-window holds 18.8 samples per cycle, and an 80 ns run of the same deck at
-a 5 ps step settles at 99.9 deg, against 91.0 deg on the schematic (*QVCO
-layout*, Extraction), which makes cases F1, F2, F4 and F5 the first to
-close. The closing of the rows on the extraction belongs to the next piece
+findings. In the timed CI run of 0750be3 the tran run of the extraction at
+tt and VTUNE 0 V settles at 98.9 deg, and an 80 ns run of the same deck at
+a 5 ps step at 99.9 deg, against 91.0 deg on the schematic (*QVCO layout*,
+Extraction), which makes cases F1, F2, F4 and F5 the first to close. The closing of the rows on the extraction belongs to the next piece
 of work, so none of these is fixed in the layout yet unless its row says
 so.
 
@@ -1258,20 +1256,21 @@ so.
      - A DC solve of the extraction at tt, EN high: 3.93 mA from VDD, the
        lowest VDD node 18.4 mV below the pin and the highest VSS node
        11.5 mV above ground (*QVCO layout*, Supply).
-     - The DC solve of ``build/pex/qvco.spice`` of 75f19b4.
+     - The DC solve of ``build/pex/qvco.spice`` of 0750be3.
    * - F11
      - Found by the runs of this change: the tank's wiring in the sides
        (0.8 um Metal2 tracks, 2 um Metal4 spines and their via pads) puts
        enough series resistance in the path of C1, the varactors and M1 to
-       M4 that the extracted block does not start at ss_hot, nor at tt
-       from VTUNE 0.6 V up. With every wire resistor of the extraction cut
-       to 1 %, a 20 ns run at tt and VTUNE 0 V swings 3060 mVpp and starts
-       in 4.8 ns, against 1207 mVpp and 10.9 ns as drawn (*QVCO layout*,
-       Extraction).
+       M4 that the extracted block starts in 65.3 ns at tt and VTUNE 0.6 V,
+       and at tt at 1.2 V and at ss_hot from 0.6 V it does not start within
+       the timed CI run of 0750be3. With every wire
+       resistor of the extraction cut to 1 %, a 20 ns run at tt and VTUNE
+       0 V swings 3061 mVpp and starts in 4.8 ns, against 1424 mVpp and
+       8.9 ns as drawn (*QVCO layout*, Extraction).
      - blocks every row
      - Not done yet: tank nets (OUT and X) on wide tracks and spines with
        full via arrays, sized from the extraction's resistance.
-     - The tran runs of the extraction of 75f19b4 at tt, VTUNE 0 V, as
+     - The tran runs of the extraction of 0750be3 at tt, VTUNE 0 V, as
        drawn and with the wire resistors scaled, at a 5 ps step
        (``routedtank.tran.run`` on the deck of a local signoff run).
    * - F12
@@ -1297,5 +1296,13 @@ so.
      - Capacitance was placed in the order of Magic's node names, which
        change on every run, so one layout gave other figures.
      - false pass or fail
-     - Pieces go to the nearest anchors (*Layout methods*, Extraction).
-     - Two extractions in ``tests/test_extract.py``.
+     - Pieces are paired by position on the merged network, with device
+       terminal nodes at their devices' centres (*Layout methods*,
+       Extraction).
+     - Two extractions in ``tests/test_extract.py``, values within 0.1 %.
+   * - F15
+     - Wiring capacitance sat on device terminals behind gate and contact
+       resistance, which lowered the tanks' Q in the view only.
+     - false fail
+     - Placed by Magic's node capacitance, carried onto the merged network.
+     - ``tests/test_extract.py``, each output against Magic's placement.

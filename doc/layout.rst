@@ -391,7 +391,10 @@ same file checks on the built QVCO that the capacitance of each output net
 to the substrate lies, on average, within a quarter (or 0.5 Ohm, whichever
 is larger) of the resistance from the port at which it lies when the first
 run's capacitance is spread over Magic's own network by the node
-capacitance of ``.res.ext``.
+capacitance of ``.res.ext``. Each capacitor is weighed by the two-point
+resistance between the port and its node, and the turns' own capacitance
+on the pad counts in both figures. On the QVCO built from 0750be3 the
+outputs give 0.84 to 0.87 Ohm against 0.88 to 0.89 Ohm on Magic's network.
 
 A net of the first run is matched to a net of the second by its name,
 which carries the labels and ports, and by the terminals of the devices,

@@ -106,7 +106,7 @@ Supply
 VDD enters at the join of the upper left, VSS and VTUNE at the joins of the
 upper right, and the rings spread them to the tails, the well resistors and
 the bias block. A DC solve of the extraction (``build/pex/qvco.spice`` of
-75f19b4, tt, EN high, VTUNE 0.6 V, no oscillation) draws 3.93 mA from
+0750be3, tt, EN high, VTUNE 0.6 V, no oscillation) draws 3.93 mA from
 VDD. The lowest VDD node of the block sits 18.4 mV below the pin and the
 highest VSS node 11.5 mV above ground. By hand, taking about 0.13 Ohm per
 square for Metal1 and 0.1 Ohm for Metal4, the core of the lower right draws
@@ -120,25 +120,28 @@ Extraction
 
 ``make`` extracts the block by the project's method (*Layout methods*,
 Extraction) into ``build/pex/qvco.spice``: 4831 resistors after merging
-those under 0.05 Ohm, 15653 capacitors, 133 devices as their schematic
+those under 0.05 Ohm, 16187 capacitors, 133 devices as their schematic
 instances on rfmode=1 where the schematic has it, the four halves as their
 model's instances, and 108.8 fF of n-well junction on each of the coupling
 nets A to D, which come out equal. The bench decks add the K elements of the
 tank coils at their top level. signoff's DRC, LVS (with the kit's KLayout
 deck, for the inductor2 halves) and its check of the extraction's
-capacitance pass on the block. One tran run of the extraction of 75f19b4 to
-20 ns at tt, pinned to one core of this machine, took 37.8 s, over the
-budget of about 35 s.
+capacitance pass on the block. One tran run of the extraction of 0750be3 to
+20 ns at tt, pinned to one core of this machine while other runs used its
+other cores, took 48.7 s of ngspice's analysis time, over the budget of
+about 35 s. Most of it goes to the time points of the full oscillation, of
+which ngspice rejects 440 of 2906.
 
 The first figures of the extraction are far from the schematic's. The
 table compares the nominal tran run at tt and VTUNE 0 V: the schematic from
 ``signoff sim signoff/lo.toml tran --corner tt --schematic --samples 0 --at
 vtune=0`` on the tree of 2b4db89, the extraction from an 80 ns run of the
-same deck on ``build/pex/qvco.spice`` of 75f19b4 (``routedtank.tran.run``
+same deck on ``build/pex/qvco.spice`` of 0750be3 (``routedtank.tran.run``
 and ``routedtank.measure.tran``, outside CI). That run steps at 5 ps rather
-than the bench's 10 ps. At 10 ps the window holds 18.8 samples per cycle,
-under the 20 that the measurement needs, and the outputs swing about 920
-mVpp, so the bench's step itself lowers the swing at this frequency.
+than the bench's 10 ps. The timed CI run of 0750be3 reads the same point at
+10 ps as 5.447 GHz, 1375 mVpp, 13.4 ns of start-up and 8.92 deg, so the
+bench's step itself slows the start-up and lowers the swing at this
+frequency.
 
 .. list-table::
    :header-rows: 1
@@ -150,24 +153,24 @@ mVpp, so the bench's step itself lowers the swing at this frequency.
      - Change
    * - frequency
      - 6.159 GHz
-     - 5.473 GHz
-     - -11.1 %
+     - 5.483 GHz
+     - -11.0 %
    * - lock time constant
      - 6.1 ns
-     - 12.1 ns
-     - x 2.0
+     - 12.7 ns
+     - x 2.1
    * - swing, differential peak to peak
      - 2971 mVpp
-     - 1207 mVpp
-     - -59 %
+     - 1424 mVpp
+     - -52 %
    * - supply current
      - 4.70 mA
-     - 4.29 mA
-     - -9 %
+     - 4.36 mA
+     - -7 %
    * - start-up
      - 4.5 ns
-     - 10.9 ns
-     - x 2.4
+     - 8.9 ns
+     - x 2.0
    * - quadrature error
      - 0.96 deg
      - 9.9 deg
@@ -178,12 +181,17 @@ because the layout adds about 125 fF to each output (the sizing counted
 20 fF of wiring) and about 123 fF to each drain node. The swing, the
 start-up and the lock fall because the sides' tank wiring is resistive.
 Runs of the same deck at 5 ps on copies of the extraction show it: with
-every wire resistor cut to 1 %, a 20 ns run swings 3060 mVpp and starts in
+every wire resistor cut to 1 %, a 20 ns run swings 3061 mVpp and starts in
 4.8 ns, and 30 ns runs with only the resistors of the drain nets (X1P, X1N,
-X2P, X2N) or only those of the outputs cut swing 1910 and 1868 mVpp
-(design review, F11). At tt at VTUNE 0.6 and 1.2 V, at ff_cold at 1.2 V
-and at every point of ss_hot the extraction does not start within its run,
-so the timed CI run of 75f19b4 gives no value there. The quadrature error
+X2P, X2N) or only those of the outputs cut swing 2082 and 1927 mVpp
+(design review, F11). The loss grows towards high VTUNE and at ss_hot. At
+tt and VTUNE 0.6 V a 120 ns run of the same deck at 5 ps starts in 65.3 ns,
+swings 438 mVpp with 1.78 dB between I and Q and settles at 110.5 deg, and
+at ss_hot and VTUNE 0 V an 80 ns run starts in 19.2 ns, swings 1207 mVpp
+and settles at 102.4 deg. In the timed CI run of 0750be3 the 20 and
+22 ns runs at those points end before the oscillation has grown, and at tt
+and ff_cold at 1.2 V and at ss_hot from 0.6 V up the extraction does not
+start within its run, so the run gives no value there. The quadrature error
 follows from the longer lock time constant together with the couplings of
-cases F1, F2, F4 and F5. The rows stand in ``signoff/pending`` with these figures; closing
-them on the extraction is the next piece of work.
+cases F1, F2, F4 and F5. The rows stand in ``signoff/pending`` with these
+figures; closing them on the extraction is the next piece of work.

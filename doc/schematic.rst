@@ -417,15 +417,16 @@ VTUNE 0.6 V and was stopped in the faults check; its spec check took 2557 s
 while a review ran ngspice on other cores of the same machine.
 
 With the whole QVCO drawn and every spec row on its extraction, the timed
-run of 75f19b4 passed in 1906 s (31.8 minutes), ending ``SIGNOFF OPEN``,
-with 1587 tests passed and 31 listed misses. Its tests took 135 s, drc 82 s,
-pex 95 s and lvs 96 s for the six cells, the spec check 1611 s and the
-three faults 28 s. The run is short because most tran runs of the
-extraction stop at their first step, where the block does not oscillate or
-the window holds too few samples per cycle (*QVCO layout*, Extraction);
-once the rows close, the runs will be as long as on the schematic again,
-and the tally of the run of 4c41f8e, 49.3 minutes, plus the layout's 6
-minutes is the estimate to plan with.
+run of 0750be3 passed in 2535 s (42.3 minutes) while runs outside CI used
+the machine's other cores, ending ``SIGNOFF OPEN``, with 1621 tests passed
+and 31 listed misses. Its tests took 125 s, drc 20 s, pex 20 s and lvs 95 s
+for the six cells, the spec check 2254 s and the three faults 23 s. Most
+tran runs of the extraction still stop at their first step, where the block
+has not started or the window cannot be read (*QVCO layout*, Extraction).
+Once the rows close, the runs will be as long as on the schematic again,
+and each ns of the extraction takes longer (48.7 s for 20 ns at tt, against
+the budget of about 35 s), so the tally of the run of 4c41f8e, 49.3
+minutes, plus the layout's 6 minutes is a lower bound to plan with.
 
 Lock
 ----
