@@ -1153,7 +1153,8 @@ specification and *QVCO layout*, and nothing else. Cases F1 to F10 are its
 findings. In the timed CI run of 0750be3 the tran run of the extraction at
 tt and VTUNE 0 V settles at 98.9 deg, and an 80 ns run of the same deck at
 a 5 ps step at 99.9 deg, against 91.0 deg on the schematic (*QVCO layout*,
-Extraction), which makes cases F1, F2, F4 and F5 the first to close. The closing of the rows on the extraction belongs to the next piece
+Extraction), which makes cases F1, F2, F4 and F5 the first to close. The
+closing of the rows on the extraction belongs to the next piece
 of work, so none of these is fixed in the layout yet unless its row says
 so.
 
@@ -1263,10 +1264,10 @@ so.
        enough series resistance in the path of C1, the varactors and M1 to
        M4 that the extracted block starts in 65.3 ns at tt and VTUNE 0.6 V,
        and at tt at 1.2 V and at ss_hot from 0.6 V it does not start within
-       the timed CI run of 0750be3. With every wire
-       resistor of the extraction cut to 1 %, a 20 ns run at tt and VTUNE
-       0 V swings 3061 mVpp and starts in 4.8 ns, against 1424 mVpp and
-       8.9 ns as drawn (*QVCO layout*, Extraction).
+       the timed CI run of 0750be3. With every wire resistor of the
+       extraction cut to 1 %, a 20 ns run at tt and VTUNE 0 V swings
+       3061 mVpp and starts in 4.8 ns, against 1424 mVpp and 8.9 ns as
+       drawn (*QVCO layout*, Extraction).
      - blocks every row
      - Not done yet: tank nets (OUT and X) on wide tracks and spines with
        full via arrays, sized from the extraction's resistance.

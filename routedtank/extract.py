@@ -186,28 +186,26 @@ def magic_netlist(path, top):
     return ports, [two_terminal(fields) for fields in elements if fields[0][0].upper() != "X"], devices
 
 
-def ext_unit(text, path):
-    """Micrometres in one unit of a .ext file, from its scale line (the third figure is in centimicrons)."""
+def scale_figure(text, path, index):
+    """One figure of the scale line of a .ext file, which must be positive."""
     scales = [line.split() for line in text.splitlines() if line.startswith("scale ")]
     try:
-        unit = float(scales[0][3]) / 100
+        figure = float(scales[0][index])
     except (IndexError, ValueError):
-        unit = math.nan
-    if not (math.isfinite(unit) and unit > 0):
+        figure = math.nan
+    if not (math.isfinite(figure) and figure > 0):
         raise ExtractError(f"{path} has no readable scale line")
-    return unit
+    return figure
+
+
+def ext_unit(text, path):
+    """Micrometres in one unit of a .ext file, from its scale line (the third figure is in centimicrons)."""
+    return scale_figure(text, path, 3) / 100
 
 
 def ext_capacitance_unit(text, path):
     """Farads in one capacitance unit of a .ext file, from its scale line (the second figure is in aF)."""
-    scales = [line.split() for line in text.splitlines() if line.startswith("scale ")]
-    try:
-        unit = float(scales[0][2]) * 1e-18
-    except (IndexError, ValueError):
-        unit = math.nan
-    if not (math.isfinite(unit) and unit > 0):
-        raise ExtractError(f"{path} has no readable scale line")
-    return unit
+    return scale_figure(text, path, 2) * 1e-18
 
 
 def ext_records(text, path):

@@ -461,12 +461,12 @@ C2 D.t0 VSS 0.4f $ **FLOATING
 """
 
 
-def combined(tmp_path, c_run=C_RUN, c_ext=C_EXT, substrate="VSS", keep=None, threshold=0.0):
+def combined(tmp_path, c_run=C_RUN, c_ext=C_EXT, substrate="VSS", keep=None, threshold=0.0, res_ext=R_RES_EXT):
     for folder, run, ext in (("c", c_run, c_ext), ("r", R_RUN, C_EXT)):
         (tmp_path / folder).mkdir(exist_ok=True)
         write(tmp_path / folder, "toy.spice", run)
         write(tmp_path / folder, "toy.ext", ext)
-    write(tmp_path / "r", "toy.res.ext", R_RES_EXT)
+    write(tmp_path / "r", "toy.res.ext", res_ext)
     return extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", substrate, keep, threshold)
 
 
@@ -554,13 +554,8 @@ def test_capacitance_is_carried_onto_the_merged_network_before_it_is_paired():
 
 
 def test_capacitor_on_a_net_without_capacitance_in_the_resistance_run_fails(tmp_path):
-    for folder, run in (("c", C_RUN), ("r", R_RUN)):
-        (tmp_path / folder).mkdir()
-        write(tmp_path / folder, "toy.spice", run)
-        write(tmp_path / folder, "toy.ext", C_EXT)
-    write(tmp_path / "r", "toy.res.ext", R_RES_EXT.replace('rnode "a_5_6#.n0" 0 1.5', 'rnode "a_5_6#.n0" 0 0'))
     with pytest.raises(extract.ExtractError, match="C3 ends on the net a_5_6#.n0, whose nodes have no capacitance"):
-        extract.combine_runs(tmp_path / "c", tmp_path / "r", "toy", "VSS")
+        combined(tmp_path, res_ext=R_RES_EXT.replace('rnode "a_5_6#.n0" 0 1.5', 'rnode "a_5_6#.n0" 0 0'))
 
 
 @pytest.mark.parametrize("line,found", [
